@@ -1,0 +1,12 @@
+* SUPPLY, REFERENCE AND BIAS
+vsupply vdd 0 {vdd}
+vrefsrc vrefs 0 {vdd/2}
+rref vrefs vref 1k
+ibsrc 0 ibias dc 1u
+
+* CONTROL PINS
+ren ens en 10k
+vtn vtns 0 {vt}
+rtn vtns vtune_n 10k
+vtp vtps 0 {vdd-vt}
+rtp vtps vtune_p 10k

@@ -1,0 +1,23 @@
+.subckt channel in inref out vref ibias en vtune_n vtune_p vdd vss
+
+* FEEDBACK NETWORK
+xcap in inref xn xp out vref vss caparray
+xpr xn out xp vref vtune_n vtune_p ibpr rst rstb vdd vss pseudores
+
+* AMPLIFIER
+xota xn xp out ibota vdd vss ota
+
+* BIAS AND WAKE
+xbias ibias en ibota ibpr ibwk vdd vss bias
+xwake en ibwk rst rstb vdd vss wake
+
+* WIRE LOADS BETWEEN BLOCKS
+xwxn xn vss cparasitic c=4f
+xwxp xp vss cparasitic c=4f
+xwout out vss cparasitic c=8f
+xwrst rst vss cparasitic c=6f
+xwrstb rstb vss cparasitic c=6f
+xwota ibota vss cparasitic c=3f
+xwpr ibpr vss cparasitic c=3f
+xwwk ibwk vss cparasitic c=3f
+.ends
