@@ -5,6 +5,9 @@ import sys
 UNIT_UM = 14.1          # 199 um2, about 300 fF at typical
 C1_UNITS = 100          # input to feedback ratio 100:1
 
+# C1 = 30 pF, the top of the allowed scale: the cutoff floor set by the input gate current
+# falls with C2, and the gate shot noise referred to the input falls with C1.
+
 # estimated wire loads: bottom plates to substrate on the driven nets, routing on the rest
 WIRE_LOADS = {"in": "300f", "inref": "300f", "xn": "20f", "xp": "20f", "out": "5f", "vref": "5f"}
 

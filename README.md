@@ -40,7 +40,31 @@ The benches drive the two tune pins together, vtune_n = vt and vtune_p = vdd - v
 
 ## Results
 
-RESULTS_TABLE
+The table is `spec/table.md` of the last whole sign-off run: `.ci/run` on a clean clone on 2026-12-24, which ended in SIGNOFF OPEN and took 1011 s on 8 cores. Every figure comes from the schematic with estimated wire loads; no block is drawn yet. Most AC operating points were reached only through ngspice's transient fallback (see the design notes), so the AC figures at slow and fast are not yet trustworthy. The open rows, with their figures per corner, are in `signoff/pending`.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| 1 kHz tone gain in a transient from enable, whole channel on transistors, typical corner | at least 39, at most 41 | 40.047 | dB | tt | 40.047 | 40.047 | met on the schematic |
+| 1 kHz tone gain in a transient from enable, whole channel on transistors | at least 39, at most 41 |  | dB |  |  |  | not measured |
+| midband gain at 1 kHz, 10 pF load | at least 39, at most 41 | -40.818 | dB | slow | -40.818 | 40.057 | missed on the schematic |
+| upper -3 dB cutoff, 10 pF load | at least 7500 |  | Hz |  |  |  | not measured |
+| lowest low cutoff that the tune pins reach within the supply | at most 1 | 2014.5 | Hz | tt | -1 | 2014.5 | missed on the schematic |
+| highest low cutoff that the tune pins reach within the supply | at least 300 | -1 | Hz | slow | -1 | 2014.5 | missed on the schematic |
+| input-referred noise 10 Hz to 5 kHz, input AC-grounded, low cutoff at 1 Hz | at most 6 | 96580 | uVrms | slow | 10.963 | 96580 | missed on the schematic |
+| input-referred noise 10 Hz to 5 kHz, stretch | at most 4 | 96580 | uVrms | slow | 10.963 | 96580 | missed on the schematic (stretch) |
+| largest output departure from the steady enabled value from 1 ms after enable, low cutoff at 100 Hz | at most 10 | 572.33 | mV | tt | 0.511 | 572.33 | missed on the schematic |
+| wake residue under mismatch, every sample | at most 10 |  | mV |  |  |  | not measured |
+| THD at 0.8 Vpp output and 1 kHz, low cutoff at 1 Hz | at most 1 |  | % |  |  |  | not measured |
+| supply rejection at 1 kHz | at least 50 | 15.396 | dB | slow | 15.396 | 53.514 | missed on the schematic |
+| supply current, enabled and settled, bench bias current excluded | at most 18 | 10.582 | uA | tt | 10.582 | 10.582 | met on the schematic |
+| phase margin of the channel's feedback loop, 10 pF load, enabled after wake | at least 60 | 8.1778 | deg | fast | 8.1778 | 102.47 | missed on the schematic |
+| model's integrated input noise against the transistors, absolute difference | at most 1.5 |  | dB |  |  |  | not measured |
+| phase margin of the feedback loop with the reset gates on, as during the wake pulse | at least 45 | 36.293 | deg | slow | 36.293 | 49.826 | missed on the schematic |
+| pseudo-resistor current departure from its small-signal line over +-0.4 V at the 1 Hz tune | at most 7.5 | 2.8178 | pA | slow | 2.8178 | 2.8178 | met on the schematic |
+| tail current source VDS - VDSAT with the input common mode at vref | at least 0.05 | 0.060275 | V | slow | 0.060275 | 0.26451 | met on the schematic |
+| DC gate current of the inverting input at the lowest valid tune, against the plan's 2 pA budget | at least -2, at most 2 | 31.292 | pA | fast | -10.175 | 31.292 | missed on the schematic |
+| DC gate current of the non-inverting input at the lowest valid tune, against the plan's 2 pA budget | at least -2, at most 2 | 43.556 | pA | slow | 1.819 | 43.556 | missed on the schematic |
+| flicker and gate shot noise of one 100/2 input device pair on C1 = 30 pF, 10 Hz to 5 kHz, estimate | at most 6 | 15.143 | uVrms | fast | 7.1348 | 15.143 | missed (stretch) |
 
 ## Use
 
