@@ -18,19 +18,19 @@ The plan was reviewed before design work by readers who had only the specificati
      - fatal
      - Pair chosen from measured gate current and noise (100/2 um, 5 um fingers). C1 and C2 at their largest scale, 30 pF and 300 fF.
      - ``leakage``, ``noise`` (shot share), ``pair``
-     - Open. See the tt figures in the README: the inputs carry about 5 to 15 pA and the lowest valid cutoff is far above 1 Hz. The shot share of the noise is about half.
+     - Open. The inputs carry -10.2 and 4.8 pA at tt and up to 43.6 pA at slow (rows ``gate_current_xn`` and ``_xp``). The lowest valid cutoff is 2 kHz at tt and 247 Hz at fast. The noise at fast is 83 % gate shot noise.
    * - 2
      - Pseudo-resistor sections that share their gates act as one device and clamp the output near 0.25 V.
      - fatal
      - Each section's gates follow its own node through followers, offset from the tune pins.
      - ``pr_iv`` at slow, ``thd``
-     - The out-end departure at slow is 2.8 pA against 7.5 pA. Sweeping the xn end gives 49 pA (helper bench, not in CI). ``thd`` is still far over 1 %.
+     - The out-end departure at slow is 2.8 pA against 7.5 pA (row ``pr_nonlinear``, met). Sweeping the xn end gives 49 pA in a block test outside CI. ``thd`` has no figure yet at slow.
    * - 3
      - With the reset gates on, the loop sits within a few degrees of oscillation.
      - serious
      - Nulling resistors in the Miller path, an amplifier stable at unity feedback with 10 pF, and a phase margin printed for the wake state.
      - ``stability`` (``pm_wake_deg``, own row ``pm_wake`` of 45 deg)
-     - ``pm_wake_deg`` is about 50 deg at tt with the real reset gates (13.5 kOhm). The amplifier alone with 30 to 300 kOhm gave 0 to 11 deg.
+     - ``pm_wake_deg`` is 49.8 deg at tt, 36.3 at slow and 43.7 at fast with the real reset gates. The amplifier alone with 30 to 300 kOhm gave 0 to 11 deg.
    * - 4
      - At slow the sections alone give megohms of reset resistance, too slow for the pulse.
      - serious
@@ -60,7 +60,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - minor
      - VSG and the tail's VDS taken from the model at the sized geometry.
      - ``headroom`` (own row ``headroom_tail`` of 50 mV)
-     - Every amplifier device prints its VDS - VDSAT. The smallest margins are the class-AB sink and the mirror output, about 20 to 35 mV.
+     - Every amplifier device prints its VDS - VDSAT. The tail keeps 60 mV at slow, so ``headroom_tail`` is met. The class-AB sink and the mirror output have the smallest margins.
    * - 9
      - The electrode's 200 ms tail biases a wake reference taken late in the run.
      - minor
@@ -72,13 +72,13 @@ The plan was reviewed before design work by readers who had only the specificati
      - fatal
      - Same as finding 1. Cancellation of the net gate current is the next step.
      - ``leakage``, ``tune``
-     - Held, and worse than the case: the floor is set by 5 to 15 pA. Still open.
+     - Held, and worse than the case: the inputs carry up to 43.6 pA. Still open.
    * - R2
      - The wake loop has about 8 deg of phase margin and no row holds it.
      - serious
      - Own row ``pm_wake`` at every corner.
      - ``stability``
-     - Held for the plan's 300 kOhm. Row added, see the pending list for corners below 45 deg.
+     - Held for the plan's 300 kOhm. Row added; it is missed at slow and fast.
    * - R3
      - Gain, upper cutoff and noise would be signed off on schematics in a kind models configuration.
      - serious

@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure we met on the way, with its cause and the fix or the reason it is still open. Figures are from the schematic unless an entry says otherwise.
+Each entry is a failure we met on the way, with its cause and the fix or the reason it is still open. All figures are from the schematic. Figures of a single block come from block testbenches run outside CI at tt, slow and fast; figures of the channel and of the `pair` bench come from the sign-off run named in the README.
 
 ## Input pair and gate current
 
