@@ -30,13 +30,13 @@ The plan was reviewed before design work by readers who had only the specificati
      - serious
      - Nulling resistors in the Miller path, an amplifier stable at unity feedback with 10 pF, and a phase margin printed for the wake state.
      - ``stability`` (``pm_wake_deg``, own row ``pm_wake`` of 45 deg)
-     - ``pm_wake_deg`` is 49.8 deg at tt, 36.3 at slow and 43.7 at fast with the real reset gates. The amplifier alone with 30 to 300 kOhm gave 0 to 11 deg.
+     - ``pm_wake_deg`` is 49.8 deg at tt, 36.3 at slow and 43.7 at fast with the real reset gates. The amplifier alone with 30 to 300 kOhm gave 0 to 11 deg in a block testbench outside CI.
    * - 4
      - At slow the sections alone give megohms of reset resistance, too slow for the pulse.
      - serious
      - A reset transmission gate beside each pseudo-resistor.
      - ``wake`` (``xn_err_mv``, ``xp_err_mv``)
-     - R_wake is 13.5 kOhm at tt, 44 kOhm at slow and 7.8 kOhm at fast. The voltage left across each C2 before release is printed.
+     - R_wake is 13.5 kOhm at tt, 44 kOhm at slow and 7.8 kOhm at fast (block testbench outside CI). The voltage left across C2 before release is 0.05, 0.02 and 0.07 mV on the xn side at tt, slow and fast.
    * - 5
      - The balanced network cancels the release step only at the moment of release, since xp settles about 100 times slower than xn.
      - serious

@@ -1,6 +1,6 @@
 # Neural recording channel
 
-One recording channel of a duty-cycled in-vitro microelectrode array chip, on IHP SG13G2 `sg13_lv` devices, for one supply of 1.08 to 1.32 V and 0 to 70 C. It is a capacitively coupled amplifier with capacitive feedback (gain -100, 40 dB), built on both inputs: the recording electrode and the reference electrode each drive their own C1, and each amplifier input has its own C2 and subthreshold pseudo-resistor. A wake one-shot holds the pseudo-resistors and two reset gates hard on for about 340 us after enable, then releases them to their tune values. Because both halves are alike, the release charge lands on both inputs and cancels at the output to the matching of the halves.
+One recording channel of a duty-cycled in-vitro microelectrode array chip, on IHP SG13G2 `sg13_lv` devices, for one supply of 1.08 to 1.32 V and 0 to 70 C. It is a capacitively coupled amplifier with capacitive feedback (gain -100, 40 dB), built on both inputs: the recording electrode and the reference electrode each drive their own C1, and each amplifier input has its own C2 and subthreshold pseudo-resistor. A wake one-shot holds the pseudo-resistors and two reset gates hard on for about 340 us after enable (339.9 us at tt in the sign-off run named under Results), then releases them to their tune values. Because both halves are alike, the release charge lands on both inputs and cancels at the output to the matching of the halves.
 
 The architecture is that of "Planar Microelectrode Array with CMOS Standard Process" (Materials and Method, Figs. 2, 3 and 5). The changes from it are listed under Changes below.
 
@@ -108,8 +108,8 @@ These tools and the kit are part of the machine image. `.ci/run` installs make, 
 | stability, pm_wake | `stability` | loop gain at the amplifier output by Tian's method, released and with the reset gates on; also the noise sampled at release |
 | pr_nonlinear | `pr_iv` | pseudo-resistor at its 1 Hz tune, current departure over +-0.4 V at the output end |
 | headroom_tail | `headroom` | VDS - VDSAT of every amplifier device that must stay saturated |
-| (printed) | `leakage` | gate current of each input and the low-cutoff floor it implies |
-| (printed) | `pair` | gate current and noise of three input device sizes |
+| gate_current_xn, gate_current_xp | `leakage` | gate current of each input at the lowest valid tune, and the low-cutoff floor it implies |
+| pair_noise (stretch) | `pair` | gate current and noise of three input device sizes |
 
 Every deck tunes the channel itself. Benches at a 100 Hz cutoff bisect on a spare pseudo-resistor's small-signal resistance. Benches at the lowest cutoff scan up from the highest resistance for the first band that peaks within 1 dB of 40 dB.
 

@@ -42,7 +42,9 @@ Each entry is a failure we met on the way, with its cause and the fix or the rea
 - **The default current tolerance hid the gate currents.** With abstol = 1 pA, ngspice accepts a KCL error as large as the currents that matter on xn and xp. All runs use abstol = 1e-14 and gmin = 1e-15.
 - **The enabled operating point of the whole channel does not converge in DC.** Gmin and source stepping fail, and ngspice falls back to a transient operating point in most AC and noise runs (the run logs say "Transient op started"). That point is the power-up state with the fast nodes settled and xn and xp near their reset values, not their DC equilibrium. Nodesets on the wake one-shot's latch let a reduced circuit converge, but not the whole channel. Open: the AC figures (gain, upper cutoff, PSRR, phase margins, noise) rest on that state, and the low cutoff at the DC equilibrium is what the leakage and tune benches show.
 - **The gate current sets a floor on the low cutoff far above 1 Hz.** The pseudo-resistors must carry 5 to 15 pA from each input. Near their highest resistance they cannot, and the channel has no linear operating point, so every tune search first looks for a band that peaks within 1 dB of 40 dB. This is the fatal finding of the review, still open.
-- **A copy of the blocks held in the reset state, added to the wake bench for the noise sampled at release, broke the transient.** Powered up, its loop rang through the shared vref and ngspice stopped with "timestep too small" at release. Powered down, it still made one wake run take more than 20 minutes. The estimate moved to the stability bench, which already holds the reset state (`sampled_sigma_mv`), and the wake residue does not include it yet.
-- **The 33 wake runs of a sign-off run would have taken about 40 minutes on 8 cores.** The record went from 20 ms, 2 ms off and 10 ms to 6 ms, 1 ms off and 4 ms, and one run now takes about 2.5 minutes.
+- **A copy of the blocks held in the reset state, added to the wake bench for the noise sampled at release, broke the transient.** Powered up, its loop rang through the shared vref and ngspice stopped with "timestep too small" at release. Powered down, it still made one wake run take more than 20 minutes on an idle machine. The estimate moved to the stability bench, which already holds the reset state (`sampled_sigma_mv`), and the wake residue does not include it yet.
+- **The 33 wake runs of a sign-off run would have taken about 40 minutes on 8 cores.** The record went from 20 ms, 2 ms off and 10 ms to 6 ms, 1 ms off and 4 ms, and one run now takes about 2.5 minutes on an idle machine.
 - **The wake residue is measured against a railed reference.** The operating point with en high comes from the transient fallback above and puts the output near 0.07 V at tt, while the transient itself settles near vref. The residue row stays open until the DC solve converges.
+- **Search loops lost their variables.** Vectors made with `let` belong to the plot that is current, and each `ac` makes a new one, so counters and bounds vanished after the first step. Loop state lives in `set` variables. An early `setplot noise2` also voided the noise runs, since ngspice names noise plots by count; the integrated plot is simply the current one after `.noise`.
+- **The leakage bench's spare chain, fed from current sources, made the operating point fail outright.** The bench now prints the current into each input, the drop across each pseudo-resistor and the floor I / (2 pi C2 K n UT) with K = 4 and n = 1.3.
 - **The spare pseudo-resistor search converged to vt = 0.** The AC current of a source that drives the spare flows out of its positive node, so the resistance is -1/i. Fixed.
