@@ -1,11 +1,31 @@
 CONFIG := signoff/neuroamp.toml
+# the channel, then each drawn block alone with its DRC and LVS
+CONFIGS := $(CONFIG) signoff/ota.toml signoff/pseudores.toml signoff/caparray.toml
 PYTHON ?= python3
 
-.PHONY: all sim test signoff build lock clean
+.PHONY: all sim test signoff build gds rules check lock clean
 
 all: build
 
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
 build: build/ip/caparray.spice
+
+# drawn blocks: make gds builds every layout script that exists
+gds: $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py))
+
+build/gds/%.gds: layout/%.py
+	mkdir -p $(dir $@)
+	$(KLAYOUT_ENV) klayout -zz -r $< -rd output=$@
+
+build/gds/caparray.gds: scripts/caparray.py
+
+# LU.b and the wide-metal spacings, measured by our own script on every drawn block
+rules: gds
+	set -e; for file in build/gds/*.gds; do $(PYTHON) scripts/layout_rules.py $$file; done
+
+check:
+	$(PYTHON) -m pytest -q tests
 
 build/ip/caparray.spice: scripts/caparray.py
 	mkdir -p $(dir $@)
@@ -26,10 +46,10 @@ sim:
 lock:
 	signoff lock
 
-signoff: build
-	signoff run $(CONFIG)
+signoff: build gds
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: signoff
+test: check rules signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

@@ -1,7 +1,10 @@
 * SUPPLY, REFERENCE AND BIAS
+* The reference pin is decoupled, as it is on the chip. Without the capacitor ngspice stops
+* with "timestep too small" at node vref when the reset gates release.
 vsupply vdd 0 {vdd}
 vrefsrc vrefs 0 {vdd/2}
 rref vrefs vref 1k
+cvref vref 0 100p
 ibsrc 0 ibias dc 1u
 
 * CONTROL PINS

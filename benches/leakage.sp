@@ -1,9 +1,10 @@
-leakage: DC current into xn and xp at the lowest low cutoff, and the cutoff floor it sets
+leakage: net DC current into xn, xp and the pseudo-resistor chains at the 1 Hz tune
 .include benches/electrode.spice
 .include benches/fixture.spice
+.include benches/spare.spice
 
-.param vt=0
-ven ens 0 dc {vdd}
+.param vt=0 boost=0 en0=1
+ven ens 0 dc {en0*vdd}
 vsig sig bath dc 0 ac 1
 vbath bath 0 0
 xein in sig electrode off=50m
@@ -11,124 +12,91 @@ xeref inref bath electrode off=0
 cload out 0 10p
 
 * CHANNEL WITH AMMETERS ON BOTH INPUTS
+* Wired as the channel, with a 0 V source in series with every block pin on xn and xp and
+* on the far end of each pseudo-resistor.
 xcap in inref xn xp out vref 0 caparray
-xpr xnpr out xppr vref vtune_n vtune_p ibpr rst rstb vdd 0 pseudores
-xota xnota xpota out ibota vdd 0 ota
-xbias ibias en ibota ibpr ibwk vdd 0 bias
-xwake en ibwk rst rstb vdd 0 wake
+xpr xnpr outpr xppr vrefpr vtune_n vtune_p ibpr rst rstb sleep sleepb vdd 0 pseudores
+xota xnota xpota gr out ibota vdd 0 ota
+xlc xnlc xplc gr vref iblc sleep vdd 0 leakcomp
+xbias ibias en ibota ibpr iblc ibwk vdd 0 bias
+xwake en ibwk rst rstb sleep sleepb vdd 0 wake
 vgn xn xnota dc 0
 vgp xp xpota dc 0
+vsn xn xnlc dc 0
+vsp xp xplc dc 0
 vprn xn xnpr dc 0
 vprp xp xppr dc 0
+vpro out outpr dc 0
+vprr vref vrefpr dc 0
+
+* WIRE LOADS AS IN THE CHANNEL
+xwxn xn 0 cparasitic c=4f
+xwxp xp 0 cparasitic c=4f
+xwgr gr 0 cparasitic c=4f
+xwout out 0 cparasitic c=8f
 
 * TEMPERATURE FOR THE THERMAL VOLTAGE
 btemp celsius 0 v=temper
 
-* Operating points start from the reset state of the high-impedance nodes, and from the
-* released state of the wake one-shot, whose latch otherwise defeats gmin stepping.
-.nodeset v(xn)={vdd/2} v(xp)={vdd/2} v(out)={vdd/2}
-.nodeset v(ibwk)={vdd} v(xwake.sb)=0 v(xwake.s)={vdd} v(rst)=0 v(rstb)={vdd}
 
+* WAKE TIMER BOOST
+* Only while the bench settles (boost = 1): trips the timer at once. Open circuit otherwise.
+iboost 0 ibwk dc {boost*1u}
 .control
 set num_threads=1
 
-set target = 0
-* TUNE: FIRST VALID BAND FROM THE HIGHEST RESISTANCE, THEN FL = TARGET
-* A valid band peaks within 1 dB of 40 dB. At high pseudo-resistance the input gate current
-* saturates the pseudo-resistors and the channel has no operating point in its linear range.
-* A coarse scan in 0.1 V steps finds the first valid step at or above the target, and a
-* bisection between it and the step below refines the tune.
-op
-let vmax = v(vdd)
-set vmax = "$&vmax"
-set vtlo = 0
-set vthi = -1
-set vtnow = 0
-while $vtnow le $vmax
-  alterparam vt=$vtnow
-  reset
-  ac dec 20 0.1 100k
-  let g = db(v(out)/(v(in) - v(inref)))
-  let gpk = 0
-  let fl = 0
-  meas ac gpk max g
-  let edge = gpk - 3
-  meas ac fl when g=$&edge rise=1
-  if abs(gpk - 40) le 1
-    if fl ge $target
-      set vthi = $vtnow
-      break
-    end
-  end
-  set vtlo = $vtnow
-  let next = $vtnow + 0.1
-  set vtnow = "$&next"
-end
-if $vthi lt 0
-  echo "tune: no valid band with fL of $target Hz or more up to $vmax V"
-  set vthi = $vtlo
-else
-  set k = 0
-  while $k lt 7
-    let mid = ($vtlo + $vthi)/2
-    set mid = "$&mid"
-    alterparam vt=$mid
-    reset
-    ac dec 20 0.1 100k
-    let g = db(v(out)/(v(in) - v(inref)))
-    let gpk = 0
-    let fl = 0
-    meas ac gpk max g
-    let edge = gpk - 3
-    meas ac fl when g=$&edge rise=1
-    set valid = 0
-    if abs(gpk - 40) le 1
-      if fl ge $target
-        set valid = 1
-      end
-    end
-    if $valid eq 1
-      set vthi = $mid
-    else
-      set vtlo = $mid
-    end
-    let next = $k + 1
-    set k = "$&next"
-  end
-end
-set vtune = $vthi
-alterparam vt=$vtune
-reset
-ac dec 20 0.1 100k
-let g = db(v(out)/(v(in) - v(inref)))
-let gpk = 0
-let fl = 0
-meas ac gpk max g
-let edge = gpk - 3
-meas ac fl when g=$&edge rise=1
-echo "vt_v = $vtune"
-echo "fl_hz = $&fl"
+* TUNE AND SETTLE
+set target = 1
+benches/lib/tune_spare
+set settle_time = 1
+set settle_step = 10m
+set settle_boost
+benches/lib/settle
+alter vspare acmag=0
+benches/lib/channel_fl
 
-* GATE CURRENTS, PSEUDO-RESISTOR CURRENTS AND DROPS
+* CURRENTS AT THE 1 HZ TUNE
+* Currents into a node are positive. The pair alone is the channel without cancellation.
 op
-let ign = 1e12*i(vgn)
-let igp = 1e12*i(vgp)
-let iprn = 1e12*i(vprn)
-let iprp = 1e12*i(vprp)
-let dropn = 1000*(v(xn) - v(out))
-let dropp = 1000*(v(xp) - v(vref))
-echo "ig_xn_pa = $&ign"
-echo "ig_xp_pa = $&igp"
-echo "ipr_xn_pa = $&iprn"
-echo "ipr_xp_pa = $&iprp"
-echo "drop_xn_mv = $&dropn"
-echo "drop_xp_mv = $&dropp"
+let ig_pair_xn_pa = -1e12*i(vgn)
+let ig_pair_xp_pa = -1e12*i(vgp)
+let isink_xn_pa = 1e12*i(vsn)
+let isink_xp_pa = 1e12*i(vsp)
+let inet_xn_pa = ig_pair_xn_pa - isink_xn_pa
+let inet_xp_pa = ig_pair_xp_pa - isink_xp_pa
+let ichain_n_pa = -1e12*(i(vprn) + i(vpro))
+let ichain_p_pa = -1e12*(i(vprp) + i(vprr))
+let drop_xn_mv = 1000*(v(xn) - v(out))
+let drop_xp_mv = 1000*(v(xp) - v(vref))
+echo "ig_pair_xn_pa = $&ig_pair_xn_pa"
+echo "ig_pair_xp_pa = $&ig_pair_xp_pa"
+echo "isink_xn_pa = $&isink_xn_pa"
+echo "isink_xp_pa = $&isink_xp_pa"
+echo "inet_xn_pa = $&inet_xn_pa"
+echo "inet_xp_pa = $&inet_xp_pa"
+echo "ichain_n_pa = $&ichain_n_pa"
+echo "ichain_p_pa = $&ichain_p_pa"
+echo "drop_xn_mv = $&drop_xn_mv"
+echo "drop_xp_mv = $&drop_xp_mv"
 
-* Floor I / (2 pi C2 K n UT) with C2 = 300 fF, K = 4 sections and n = 1.3.
+* CUTOFF FLOORS
+* I / (2 pi C2 K n UT) with C2 = 2 pF, K = 8 sections and n = 1.3, for the current that each
+* chain carries with and without cancellation.
 let ut = 1.380649e-23*(v(celsius) + 273.15)/1.602177e-19
-let floor_n = abs(iprn)*1e-12/(2*pi*300f*4*1.3*ut)
-let floor_p = abs(iprp)*1e-12/(2*pi*300f*4*1.3*ut)
-echo "fl_floor_xn_hz = $&floor_n"
-echo "fl_floor_xp_hz = $&floor_p"
+let scale = 1e-12/(2*pi*2p*8*1.3*ut)
+let carried_n = abs(inet_xn_pa + ichain_n_pa)
+let carried_p = abs(inet_xp_pa + ichain_p_pa)
+let floor_xn_hz = carried_n*scale
+let floor_xp_hz = carried_p*scale
+let floor_nolc_xn_hz = abs(ig_pair_xn_pa + ichain_n_pa)*scale
+let floor_nolc_xp_hz = abs(ig_pair_xp_pa + ichain_p_pa)*scale
+echo "floor_xn_hz = $&floor_xn_hz"
+echo "floor_xp_hz = $&floor_xp_hz"
+echo "floor_nolc_xn_hz = $&floor_nolc_xn_hz"
+echo "floor_nolc_xp_hz = $&floor_nolc_xp_hz"
+
+* OPERATING POINT CHECK
+set driftnodes = ( out xn xp gr )
+benches/lib/op_drift
 .endc
 .end

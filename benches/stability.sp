@@ -1,11 +1,14 @@
 stability: loop gain at the amplifier output by Tian's method, released and in wake, fL at 100 Hz
 .include benches/electrode.spice
 .include benches/fixture.spice
+.include benches/spare.spice
 
-.param vt=0 rston=0
-ven ens 0 dc {vdd}
+.param vt=0 en0=1 rston=0
+ven ens 0 dc {en0*vdd}
 vrst rst 0 dc {rston*vdd}
 vrstb rstb 0 dc {vdd - rston*vdd}
+vsleep sleep 0 dc 0
+vsleepb sleepb 0 dc {vdd}
 vsig sig bath dc 0 ac 1
 vbath bath 0 0
 xein in sig electrode off=50m
@@ -13,80 +16,30 @@ xeref inref bath electrode off=0
 cload out 0 10p
 
 * CHANNEL WITH THE LOOP OPENED AT THE AMPLIFIER OUTPUT
-* rst and rstb come from the bench, so that the wake state can be held for AC.
+* rst, rstb and the sleep lines come from the bench, so that either state can be held for AC.
 xcap in inref xn xp out vref 0 caparray
-xpr xn out xp vref vtune_n vtune_p ibpr rst rstb vdd 0 pseudores
-xota xn xp drive ibota vdd 0 ota
-xbias ibias en ibota ibpr ibwk vdd 0 bias
+xpr xn out xp vref vtune_n vtune_p ibpr rst rstb sleep sleepb vdd 0 pseudores
+xota xn xp gr drive ibota vdd 0 ota
+xlc xn xp gr vref iblc sleep vdd 0 leakcomp
+xbias ibias en ibota ibpr iblc ibwk vdd 0 bias
 vwk ibwk 0 dc 0
 vprobe drive out dc 0 ac 0
 iprobe 0 drive dc 0 ac 0
 
-* NOISE FROZEN AT RELEASE
-* Charge frozen on both inputs when the reset gates open reaches the output as (C1 + C2)/C2
-* times v(xn) - v(xp), less v(out). The amplifier's input capacitance (about 2 % of C1) is
-* left out of the factor.
-.param gfac=101
-esampled sampled 0 vol='gfac*(v(xn) - v(xp)) - v(out)'
-
-
-* SPARE PSEUDO-RESISTOR FOR THE TUNE SEARCH
-vspare spare vref dc 0 ac 1
-xspare spare vref sparep vref vtune_n vtune_p sparebias 0 vdd vdd 0 pseudores
-ispare sparebias 0 dc 100n
-
-* Operating points start from the reset state of the high-impedance nodes.
-.nodeset v(xn)={vdd/2} v(xp)={vdd/2} v(out)={vdd/2}
+* WIRE LOADS AS IN THE CHANNEL
+xwxn xn 0 cparasitic c=4f
+xwxp xp 0 cparasitic c=4f
+xwgr gr 0 cparasitic c=4f
+xwout out 0 cparasitic c=8f
 
 .control
 set num_threads=1
 
 set target = 100
-* TUNE FOR FL = TARGET ON A SPARE PSEUDO-RESISTOR
-* Bisection on the spare's small-signal resistance at 1 mHz against 1/(2 pi fL C2), C2 = 300 fF.
-* The spare carries no gate current, so this is the tune as designed.
-op
-let vmax = v(vdd)
-set vmax = "$&vmax"
-let rtarget = 1/(2*pi*$target*300f)
-set rtarget = "$&rtarget"
-set vtlo = 0
-set vthi = $vmax
-set k = 0
-while $k lt 16
-  let mid = ($vtlo + $vthi)/2
-  set mid = "$&mid"
-  alterparam vt=$mid
-  reset
-  ac lin 1 1m 1m
-  let rspare = -1/real(i(vspare))
-  if rspare gt $rtarget
-    set vtlo = $mid
-  else
-    set vthi = $mid
-  end
-  let next = $k + 1
-  set k = "$&next"
-end
-let vtune = ($vtlo + $vthi)/2
-set vtune = "$&vtune"
-alterparam vt=$vtune
-reset
-ac dec 20 0.1 100k
-let g = db(v(out)/(v(in) - v(inref)))
-let gpk = 0
-let fl = 0
-meas ac gpk max g
-let edge = gpk - 3
-meas ac fl when g=$&edge rise=1
-echo "vt_v = $vtune"
-echo "fl_hz = $&fl"
-echo "band_peak_db = $&gpk"
+benches/lib/tune_spare
 alter vspare acmag=0
 
-* TIAN'S TWO RUNS IN EACH STATE, AND THE RESET-STATE NOISE
-let gfac = 1 + 10^(gpk/20)
-alterparam gfac=$&gfac
+* TIAN'S TWO RUNS IN EACH STATE
 alter vsig acmag=0
 set label = ( pm_deg pm_wake_deg )
 set state = ( released wake )
@@ -95,6 +48,13 @@ set idx = 1
 while $idx le 2
   alterparam rston=$flag[$idx]
   reset
+  set settle_time = 1
+  set settle_step = 10m
+  benches/lib/settle
+  alterparam rston=$flag[$idx]
+  reset
+  alter vspare acmag=0
+  alter vsig acmag=0
   alter vprobe acmag=1
   alter iprobe acmag=0
   ac dec 40 0.1 100meg
@@ -117,14 +77,17 @@ while $idx le 2
   let pm = 180 + phc
   echo "$label[$idx] = $&pm"
   echo "fc_$state[$idx]_hz = $&fc"
-  if $idx eq 2
-    alter vsig acmag=1
-    noise v(sampled) vsig dec 10 10 100meg
-    let sigma_mv = 1000*onoise_total
-    echo "sampled_sigma_mv = $&sigma_mv"
-  end
   let next = $idx + 1
   set idx = "$&next"
 end
+
+* OPERATING POINT CHECK, RELEASED
+alterparam rston=0
+reset
+set settle_time = 1
+set settle_step = 10m
+benches/lib/settle
+set driftnodes = ( out xn xp gr )
+benches/lib/op_drift
 .endc
 .end

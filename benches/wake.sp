@@ -1,11 +1,12 @@
 wake: output departure from its steady enabled value from 1 ms after each enable, fL at 100 Hz
-* Two wakes: 6 ms enabled, 1 ms disabled, 4 ms enabled. The record is shorter than the
-* plan's 20 ms so that 30 mismatch samples fit in CI.
+* Two wakes: 6 ms enabled, 1 ms disabled, 4 ms enabled. The record is shorter than 20 ms so
+* that 30 mismatch samples fit in CI.
 .include ip/channel.spice
 .include benches/electrode.spice
 .include benches/fixture.spice
+.include benches/spare.spice
 
-.param vt=0 en0=1
+.param vt=0 boost=0 en0=1 hold=0 gfac=101
 ven ens 0 pwl(0 {en0*vdd} 100u {en0*vdd} 101u {vdd} 6.1m {vdd} 6.101m 0 7.1m 0 7.101m {vdd})
 vsig sig bath dc 0 ac 1
 vbath bath 0 0
@@ -14,76 +15,73 @@ xeref inref bath electrode off=0
 xdut in inref out vref ibias en vtune_n vtune_p vdd 0 channel
 cload out 0 10p
 
-* SPARE PSEUDO-RESISTOR FOR THE TUNE SEARCH
-vspare spare vref dc 0 ac 1
-xspare spare vref sparep vref vtune_n vtune_p sparebias 0 vdd vdd 0 pseudores
-ispare sparebias 0 dc 100n
+* RESET-STATE HOLD FOR THE SAMPLED NOISE
+* With hold = 1 this sink keeps the wake timer low, so the channel sits enabled with the
+* reset gates on, as during the pulse. It is an open circuit in the transient.
+ihold xdut.ibwk 0 dc {hold*50n}
 
-* Operating points start from the reset state of the high-impedance nodes, and from the
-* released state of the wake one-shot, whose latch otherwise defeats gmin stepping.
-.nodeset v(xdut.xn)={vdd/2} v(xdut.xp)={vdd/2} v(out)={vdd/2}
-.nodeset v(xdut.ibwk)={vdd} v(xdut.xwake.sb)=0 v(xdut.xwake.s)={vdd} v(xdut.rst)=0 v(xdut.rstb)={vdd}
+* NOISE FROZEN AT RELEASE
+* Charge frozen on both inputs when the reset gates open reaches the output as
+* (C1 + C2 + Cin)/C2 times v(xn) - v(xp), less v(out).
+esampled sampled 0 vol='gfac*(v(xdut.xn) - v(xdut.xp)) - v(out)'
 
+
+* WAKE TIMER BOOST
+* Only while the bench settles (boost = 1): trips the timer at once. Open circuit otherwise.
+iboost 0 xdut.ibwk dc {boost*1u}
 .control
 set num_threads=1
 
+* TUNE, SETTLE AND STEADY ENABLED VALUE
 set target = 100
-* TUNE FOR FL = TARGET ON A SPARE PSEUDO-RESISTOR
-* Bisection on the spare's small-signal resistance at 1 mHz against 1/(2 pi fL C2), C2 = 300 fF.
-* The spare carries no gate current, so this is the tune as designed.
-op
-let vmax = v(vdd)
-set vmax = "$&vmax"
-let rtarget = 1/(2*pi*$target*300f)
-set rtarget = "$&rtarget"
-set vtlo = 0
-set vthi = $vmax
-set k = 0
-while $k lt 16
-  let mid = ($vtlo + $vthi)/2
-  set mid = "$&mid"
-  alterparam vt=$mid
-  reset
-  ac lin 1 1m 1m
-  let rspare = -1/real(i(vspare))
-  if rspare gt $rtarget
-    set vtlo = $mid
-  else
-    set vthi = $mid
-  end
-  let next = $k + 1
-  set k = "$&next"
-end
-let vtune = ($vtlo + $vthi)/2
-set vtune = "$&vtune"
-alterparam vt=$vtune
-reset
-ac dec 20 0.1 100k
-let g = db(v(out)/(v(in) - v(inref)))
-let gpk = 0
-let fl = 0
-meas ac gpk max g
-let edge = gpk - 3
-meas ac fl when g=$&edge rise=1
-echo "vt_v = $vtune"
-echo "fl_hz = $&fl"
-echo "band_peak_db = $&gpk"
+benches/lib/tune_spare
+set settle_time = 1
+set settle_step = 10m
+set settle_boost
+benches/lib/settle
 alter vspare acmag=0
-
-* STEADY ENABLED VALUE
+benches/lib/channel_fl
+let gain = 1 + 10^(gpk/20)
+set gain = "$&gain"
 op
 let vsteady = v(out)
 set vsteady = "$&vsteady"
 echo "out_steady_v = $vsteady"
-let vhalf = v(vdd)/2
-set vhalf = "$&vhalf"
+set driftnodes = ( out xdut.xn xdut.xp xdut.gr )
+benches/lib/op_drift
+
+* NOISE SAMPLED AT RELEASE
+alterparam hold=1
+reset
+unset settle_boost
+set settle_time = 2m
+set settle_step = 20u
+benches/lib/settle
+alterparam hold=1
+alterparam gfac=$gain
+reset
+alter vspare acmag=0
+alter vsig acmag=0
+noise v(sampled) vsig dec 10 10 100meg 1
+let sampled_sigma_mv = 1000*onoise_total
+echo "sampled_sigma_mv = $&sampled_sigma_mv"
+let three_sigma = 3*sampled_sigma_mv
+set three_sigma = "$&three_sigma"
 
 * TWO WAKES FROM EN LOW
+alterparam hold=0
 alterparam en0=0
 reset
-save v(out) v(xdut.xn) v(xdut.xp) v(xdut.rst) v(vref)
+let vhalf = v(vdd)/2
+set vhalf = "$&vhalf"
+save v(out) v(xdut.xn) v(xdut.xp) v(xdut.rst) v(xdut.rstb) v(vref)
 tran 5u 11.1m 0 5u
+let trel = 0
 meas tran trel when v(xdut.rst)=$vhalf fall=1
+let trelb = 0
+meas tran trelb when v(xdut.rstb)=$vhalf rise=1
+let skew = (trelb - trel)*1e6
+echo "release_skew_us = $&skew"
 let tq = trel - 1u
 meas tran xnq find v(xdut.xn) at=$&tq
 meas tran oq find v(out) at=$&tq
@@ -107,8 +105,9 @@ let b2 = abs(lo2 - $vsteady)
 let d2 = 500*(a2 + b2 + abs(a2 - b2))
 echo "residue_first_mv = $&d1"
 echo "residue_second_mv = $&d2"
-let det = 0.5*(d1 + d2 + abs(d1 - d2))
-let residue_mv = det
+let worst = 0.5*(d1 + d2 + abs(d1 - d2))
+echo "departure_mv = $&worst"
+let residue_mv = worst + $three_sigma
 echo "residue_mv = $&residue_mv"
 .endc
 .end

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the specification and the plan. A second review of the plan added four cases (R1 to R4). Each finding has a bench that covers it, and the last column says what that bench shows on the schematic in the run named in the README. Findings that are still open are rows of ``signoff/pending``.
+The plan was reviewed before design work by readers who had only the specification and the plan. A second review added four cases (R1 to R4), and the revised plan (C1 = 200 pF, eight sections, gate-current cancellation, figures at the enabled equilibrium) was read once more, which gave findings 10 to 14. Each finding has a bench or run that covers it. The last column says what that bench shows now, in the clean-clone run named in the README unless a block run is named. Findings that are still open are rows of ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,78 +16,108 @@ The plan was reviewed before design work by readers who had only the specificati
    * - 1
      - A flicker-sized thin-oxide input pair draws tens of pA of gate current. It sets a floor on the low cutoff, adds shot noise on C1 and shifts xp after each wake.
      - fatal
-     - Pair chosen from measured gate current and noise (100/2 um, 5 um fingers). C1 and C2 at their largest scale, 30 pF and 300 fF.
-     - ``leakage``, ``noise`` (shot share), ``pair``
-     - Open. The inputs carry -10.2 and 4.8 pA at tt and up to 43.6 pA at slow (rows ``gate_current_xn`` and ``_xp``). The lowest valid cutoff is 2 kHz at tt and 247 Hz at fast. The noise at fast is 83 % gate shot noise.
+     - C1 = 200 pF and C2 = 2 pF, eight sections, net-current cancellation, pair 200/3 um with its drains below the gates.
+     - ``leakage``, ``noise`` (group shares)
+     - At fast the net currents into xn and xp are 0.48 and 0.42 pA against 22 pA of pair gate current, and the cutoff floor falls from 5.6 Hz to 0.04 and 0.10 Hz (``leakage``). At tt and slow the leakage run stopped in its settle transient. Noise, see finding 7.
    * - 2
      - Pseudo-resistor sections that share their gates act as one device and clamp the output near 0.25 V.
      - fatal
-     - Each section's gates follow its own node through followers, offset from the tune pins.
-     - ``pr_iv`` at slow, ``thd``
-     - The out-end departure at slow is 2.8 pA against 7.5 pA (row ``pr_nonlinear``, met). Sweeping the xn end gives 49 pA in a block test outside CI. ``thd`` has no figure yet at slow.
+     - Each section's gates follow its own node, eight sections a side, sections 5 to 8 turned round.
+     - ``pr_iv`` at slow (rows ``pr_nonlinear`` and ``pr_nonlinear_extracted``), ``thd``
+     - 3.3 pA at slow on the schematic channel and on the extracted block (rows ``pr_nonlinear`` and ``pr_nonlinear_extracted`` met). ``thd`` has no figure: its settle transient stopped at slow.
    * - 3
      - With the reset gates on, the loop sits within a few degrees of oscillation.
      - serious
-     - Nulling resistors in the Miller path, an amplifier stable at unity feedback with 10 pF, and a phase margin printed for the wake state.
-     - ``stability`` (``pm_wake_deg``, own row ``pm_wake`` of 45 deg)
-     - ``pm_wake_deg`` is 49.8 deg at tt, 36.3 at slow and 43.7 at fast with the real reset gates. The amplifier alone with 30 to 300 kOhm gave 0 to 11 deg in a block testbench outside CI.
+     - Nulling resistors in the Miller path and a phase margin printed for the wake state (own row ``pm_wake``).
+     - ``stability``
+     - Still open, and worse than the case: with the reset gates on the loop is unstable at tt and fast (block runs: -26 deg at 10 kOhm, +25.5 deg at 58 kOhm). See the design notes for the cause and the three ways out.
    * - 4
      - At slow the sections alone give megohms of reset resistance, too slow for the pulse.
      - serious
      - A reset transmission gate beside each pseudo-resistor.
-     - ``wake`` (``xn_err_mv``, ``xp_err_mv``)
-     - R_wake is 13.5 kOhm at tt, 44 kOhm at slow and 7.8 kOhm at fast (block testbench outside CI). The voltage left across C2 before release is 0.05, 0.02 and 0.07 mV on the xn side at tt, slow and fast.
+     - ``pr_range`` (row ``reset_resistance``), ``wake`` (``xn_err_mv``)
+     - R_wake is 5.9, 58 and 2.0 kOhm at tt, slow and fast on the extracted block, within the 100 kOhm limit.
    * - 5
      - The balanced network cancels the release step only at the moment of release, since xp settles about 100 times slower than xn.
      - serious
-     - Each half budgeted alone, and the steady value taken from an operating point with en high.
-     - ``wake``
-     - The residue row is open, see the pending list.
+     - Each half budgeted alone, and the steady value taken from the settled operating point with en high.
+     - ``wake``, ``pr_release`` (row ``release_charge_match``)
+     - The release charges of the two halves differ by 0.8 to 1.1 fC on the extracted block (0.4 to 0.6 mV on C2). The wake transient itself is open, see finding 3.
    * - 6
      - With the tune at the on rail no band exists, so a tune bench that looks for fL there cannot run.
      - serious
-     - Sweep up from the highest resistance in 25 mV steps, stop at the first fL of 300 Hz or more, and accept only a band peak within 1 dB of 40 dB.
+     - Each end of the tune range is taken where the spare pseudo-resistor puts fL a margin beyond the limit (0.7 Hz and 400 Hz), and a cutoff counts only below a band that peaks within 1 dB of 40 dB.
      - ``tune``
-     - The sweep also passes over the steps below the first valid band, where the gate current saturates the pseudo-resistors.
+     - 394.8 and 393.8 Hz at the 400 Hz tune at tt and fast (met). No valid band at the 0.7 Hz tune, so ``tune_low`` is open.
    * - 7
      - Flicker and the input capacitance do not fit the noise line at fast.
      - serious
-     - Noise budgeted at fast with the mirror given its own flicker share.
+     - Pair at 600 um2 a device, class-AB bias devices long and at half current, noise budgeted at fast with passives at bcs.
      - ``noise`` at every corner
-     - Open, see the pending list. No pair size reaches 6 uVrms (``pair``).
+     - 4.70 uVrms at tt (fL 0.88 Hz) and 5.67 uVrms at fast (fL 5.7 Hz) were printed, then voided by a group-share step that has since been removed. The OTA and leakcomp alone give 5.88 uVrms at fast in a block run.
    * - 8
      - The slow-corner headroom misses its own 50 mV margin.
      - minor
-     - VSG and the tail's VDS taken from the model at the sized geometry.
-     - ``headroom`` (own row ``headroom_tail`` of 50 mV)
-     - Every amplifier device prints its VDS - VDSAT. The tail keeps 60 mV at slow, so ``headroom_tail`` is met. The class-AB sink and the mirror output have the smallest margins.
+     - Tail at L = 4 um and 240 um wide, VSG taken at the sized geometry.
+     - ``headroom`` (own row ``headroom_tail``)
+     - The bench reads device probes that the extracted amplifier does not keep (pending, tool). The OTA block run on the schematic keeps 73 mV of tail margin at slow.
    * - 9
      - The electrode's 200 ms tail biases a wake reference taken late in the run.
      - minor
-     - Reference from the operating point with en high.
+     - Reference from the settled operating point with en high.
      - ``wake``
      - Handled by the bench's reference.
-   * - R1
-     - At fast, 2 pA of gate current already puts the cutoff floor near 10 Hz, and the pair draws far more.
+   * - 10
+     - A long NMOS sink at VGS = 0 passes more than the gate current, so the copy sinks cannot be turned down far enough.
      - fatal
-     - Same as finding 1. Cancellation of the net gate current is the next step.
+     - The sinks' common source follows vref one NMOS gate-source voltage down, about 0.3 V above vss, so the amplifier drives their gates below it; sinks of 1/2 um units.
+     - ``leakage`` (rows ``gate_current_xn`` and ``_xp``), leakcomp block run
+     - The sense sink spans 23 pA to 15.6 uA at tt, 1.7 pA to 18 uA at slow and 352 pA to 10 uA at fast (block run), and the net input currents are At fast the net currents into xn and xp are 0.48 and 0.42 pA against 22 pA of pair gate current, and the cutoff floor falls from 5.6 Hz to 0.04 and 0.10 Hz (``leakage``). At tt and slow the leakage run stopped in its settle transient. Noise, see finding 7.0.
+   * - 11
+     - The first wake pushes charge through the electrode, because xn follows the floating output while en is low.
+     - serious
+     - Hold gates tie xn and xp to vref while en is low.
+     - ``wake``, ``startup`` (own row ``startup_residue``)
+     - Built (228 kOhm hold at slow). Both transients are open, see finding 3.
+   * - 12
+     - The replica's gate can be pulled down but not up, so the pair is starved after power-up.
+     - serious
+     - gr is reset to vref by a gate that a hold timer inside leakcomp releases 16 us after en, so the loop settles during the pulse.
+     - ``startup`` (``tail_share_pct``)
+     - gr settles 86, 121 and 200 us after en at tt, slow and fast (block run). The start-up transient is open, see finding 3.
+   * - 13
+     - The noise budget at fast was over the limit and assumed the wrong bias.
+     - serious
+     - Every term budgeted at fast with passives at bcs, drains below the gates.
+     - ``noise`` (group shares, igs and igd of each input)
+     - At fast the net currents into xn and xp are 0.48 and 0.42 pA against 22 pA of pair gate current, and the cutoff floor falls from 5.6 Hz to 0.04 and 0.10 Hz (``leakage``). At tt and slow the leakage run stopped in its settle transient. Noise, see finding 7.3
+   * - 14
+     - The reset gates are too weak for C1 = 200 pF.
+     - serious
+     - R_wake at most 100 kOhm at slow, with the hold gates of finding 11.
+     - ``pr_range`` (row ``reset_resistance``), ``wake`` (``xn_err_mv``)
+     - 58 kOhm at slow on the extracted block. The gate is now so strong that it moves the wake-state pole onto the amplifier's crossover, which is finding 3.
+   * - R1
+     - At fast, 2 pA of gate current already puts the cutoff floor near 10 Hz.
+     - fatal
+     - Same as finding 1.
      - ``leakage``, ``tune``
-     - Held, and worse than the case: the inputs carry up to 43.6 pA. Still open.
+     - Same as findings 1 and 10.
    * - R2
      - The wake loop has about 8 deg of phase margin and no row holds it.
      - serious
      - Own row ``pm_wake`` at every corner.
      - ``stability``
-     - Held for the plan's 300 kOhm. Row added; it is missed at slow and fast.
+     - Held, and open, see finding 3.
    * - R3
-     - Gain, upper cutoff and noise would be signed off on schematics in a kind models configuration.
+     - Gain, upper cutoff and noise would be signed off on schematics.
      - serious
-     - Hold these rows in a kind analog configuration that loads the extracted ota, pseudores and caparray.
-     - pending item ``extracted_rows``
-     - Held. Not built yet: no block is drawn.
+     - ota, pseudores and caparray are drawn; each has its own kind analog configuration with DRC and LVS, and the channel's rows simulate their extraction.
+     - ``signoff/ota.toml``, ``pseudores.toml``, ``caparray.toml``
+     - DRC and LVS pass on all three but for the kit's recommended MIM area rule on the array (open).
    * - R4
-     - Noise sampled when the reset gates open is missing from the wake budget, since devices are silent in transient.
+     - Noise sampled when the reset gates open is missing from the wake budget.
      - serious
-     - ``.noise`` of the channel held in the reset state, referred to the output through (C1 + C2)/C2, and three sigma added to the residue.
-     - ``stability`` (``sampled_sigma_mv``), pending item ``wake_sampled_noise``
-     - Held. The estimate is printed by the stability bench. It is not yet added to ``residue_mv``, because the wake bench cannot hold the reset state in the same run.
+     - ``.noise`` of the channel held in the reset state, referred to the output through (C1 + C2 + Cin)/C2, three sigma added to ``residue_mv``.
+     - ``wake`` (``sampled_sigma_mv``)
+     - Built into the wake bench. Its transient is open, see finding 3.

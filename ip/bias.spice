@@ -1,4 +1,4 @@
-.subckt bias ibias en ibota ibpr ibwk vdd vss
+.subckt bias ibias en ibota ibpr iblc ibwk vdd vss
 
 * ENABLE INVERTER
 xenp enb en vdd vdd sg13_lv_pmos w=0.15u l=0.13u $ minimum, drives three gates
@@ -22,6 +22,10 @@ xott ibota nbias dota vss sg13_lv_nmos w=50u l=1u ng=10 $ ten cascode units
 * PSEUDO-RESISTOR BIAS 100 NA
 xprb dpr nbias vss vss sg13_lv_nmos w=0.5u l=20u $ one unit
 xprt ibpr nbias dpr vss sg13_lv_nmos w=5u l=1u $ one cascode unit
+
+* CANCELLATION BIAS 100 NA
+xlcb dlc nbias vss vss sg13_lv_nmos w=0.5u l=20u $ one unit
+xlct iblc nbias dlc vss sg13_lv_nmos w=5u l=1u $ one cascode unit
 
 * WAKE TIMER BIAS 5 NA
 xfdb dfeed nbias vss vss sg13_lv_nmos w=0.5u l=20u $ one unit feeds the PMOS diode

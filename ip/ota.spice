@@ -1,38 +1,55 @@
-.subckt ota inn inp out ib vdd vss
+.subckt ota inn inp gr out ib vdd vss
 
 * INPUT PAIR
-xpinn dc inn tail tail sg13_lv_pmos w=100u l=2u ng=20 ; least gate current at the flicker line
-xpinp gn inp tail tail sg13_lv_pmos w=100u l=2u ng=20
+xpinn dc inn tail tail sg13_lv_pmos w=200u l=3u ng=40 ; least flicker plus gate shot noise at fast
+xpinp gn inp tail tail sg13_lv_pmos w=200u l=3u ng=40
+
+* GATE-CURRENT REPLICA
+xprep drep gr tail tail sg13_lv_pmos w=50u l=3u ng=10 ; quarter of one input device
+xnrep drep drep ls vss sg13_lv_nmos w=10u l=20u ng=2 ; quarter of the diode load
 
 * MIRROR LOAD
-* Only the output side is cascoded. The diode side keeps the pair drains near 0.27 V at slow,
-* and gn sits at one NMOS gate-source voltage, which leaves no room for a second cascode.
-xnld dc dc vss vss sg13_lv_nmos w=40u l=20u ng=8 ; long channel for its own flicker share
-xnlo so dc vss vss sg13_lv_nmos w=40u l=20u ng=8
-xnco gn nc so vss sg13_lv_nmos w=10u l=1u ng=2 ; weak inversion, low saturation voltage
-xncb nc nc vss vss sg13_lv_nmos w=0.6u l=20u ; puts so one overdrive above the mirror knee
-xnsnk so nm vss vss sg13_lv_nmos w=8u l=16u ng=2 ; class-AB return current, below the cascode
+* The output side has no cascode. Its drain sits at gn, and the lift loop puts the diode side
+* there too, so the mirror pair sees equal drain voltages.
+xnld dc dc ls vss sg13_lv_nmos w=40u l=20u ng=8 ; long channel for its own flicker share
+xnlo gn dc ls vss sg13_lv_nmos w=40u l=20u ng=8
+xnsnk gn nm vss vss sg13_lv_nmos w=4u l=32u ; class-AB return current, 1:1 with xnsb
+
+* LOAD SOURCE LIFT
+* gn sits one xnout gate-source voltage above vss, well above the diode voltage of the long
+* load. A slow loop lifts the load sources until dc equals gn, so both input devices and the
+* replica see the same gate-drain voltage and so the same gate current.
+xpet et ib vdd vdd sg13_lv_pmos w=6u l=4u ng=2 ; 0.1 uA
+xpe1 e1 dc et vdd sg13_lv_pmos w=10u l=2u ng=2
+xpe2 e2 gn et vdd sg13_lv_pmos w=10u l=2u ng=2
+xne1 e1 e1 vss vss sg13_lv_nmos w=2u l=4u
+xne2 e2 e1 vss vss sg13_lv_nmos w=2u l=4u
+xnls ls e2 vss vss sg13_lv_nmos w=20u l=1u ng=4 ; takes the load current near 0.1 V
+xrls ls vss vss rppd w=0.5u l=140u ; keeps dc inside the error amplifier range at start-up
+xcls e2 vss cap_cmim w=36.5u l=36.5u ; 2 pF keeps the loop well below the amplifier band
 
 * BIAS MIRROR
-xpref ib ib vdd vdd sg13_lv_pmos w=15u l=1u ng=3
-xptail tail ib vdd vdd sg13_lv_pmos w=60u l=1u ng=12 ; 4 uA, about 0.1 V saturation at slow
-xpsrc gp ib vdd vdd sg13_lv_pmos w=30u l=4u ng=6 ; long, its flicker reaches the input
-xpfeed nt ib vdd vdd sg13_lv_pmos w=15u l=4u ng=3
-xpcas nc ib vdd vdd sg13_lv_pmos w=3.75u l=1u
+* The tail has the reference length, so its ratio holds over corners. The two class-AB
+* feeds are four times as long, for gate area against their flicker, which reaches the
+* input through the output stage gates. Their ratio moves by a few percent over corners.
+xpref ib ib vdd vdd sg13_lv_pmos w=60u l=4u ng=12
+xptail tail ib vdd vdd sg13_lv_pmos w=240u l=4u ng=48 ; 4 uA
+xpsrc gp ib vdd vdd sg13_lv_pmos w=72u l=16u ng=16 ; 0.3 uA
+xpfeed nt ib vdd vdd sg13_lv_pmos w=72u l=16u ng=16 ; 0.3 uA
 
 * CLASS-AB BIAS STACKS
-xnst nt nt nm vss sg13_lv_nmos w=0.3u l=1u
-xnsb nm nm vss vss sg13_lv_nmos w=4u l=16u ; also the reference of xnsnk
-xnfeed pm nm vss vss sg13_lv_nmos w=4u l=16u
+xnst nt nt nm vss sg13_lv_nmos w=0.75u l=1u ; its width trims the quiescent output current
+xnsb nm nm vss vss sg13_lv_nmos w=4u l=32u ; also the reference of xnsnk
+xnfeed pm nm vss vss sg13_lv_nmos w=4u l=32u ; 0.3 uA
 xpst pu pu vdd vdd sg13_lv_pmos w=4u l=2u ; sets the quiescent output current
 xpsb pm pm pu pu sg13_lv_pmos w=5u l=1u
 
 * FLOATING CONTROL PAIR
-xnfl gp nt gn vss sg13_lv_nmos w=2u l=1u
-xpfl gn pm gp gp sg13_lv_pmos w=5u l=1u
+xnfl gp nt gn vss sg13_lv_nmos w=1u l=1u
+xpfl gn pm gp gp sg13_lv_pmos w=2.5u l=1u
 
 * OUTPUT STAGE
-xnout out gn vss vss sg13_lv_nmos w=2u l=2u ; narrow to lift gn above the cascode knee
+xnout out gn vss vss sg13_lv_nmos w=2u l=2u ; narrow, its gate voltage sets the pair drains
 xpout out gp vdd vdd sg13_lv_pmos w=60u l=2u ng=12
 
 * POWER-DOWN CLAMPS
@@ -46,10 +63,10 @@ xnclamp gn asleep vss vss sg13_lv_nmos w=0.3u l=0.13u
 xpclamp gp awake vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * COMPENSATION
-* The nulling resistors are well above 1/gm of the output stage. The zero that this leaves
-* gives phase lead, which keeps the 10 pF phase margin near 65 deg with 4 uA in the output.
-xccn cn out cap_cmim w=36.5u l=36.5u ; 2 pF
-xrzn cn gn vss rppd w=0.5u l=190u ; about 100 kOhm
-xccp cp out cap_cmim w=36.5u l=36.5u
-xrzp cp gp vss rppd w=0.5u l=190u
+* The nulling resistors are well above 1/gm of the output stage, and the zero that this
+* leaves gives phase lead with the 10 pF load.
+xccn cn out cap_cmim w=44.7u l=44.7u ; 3 pF
+xrzn cn gn vss rppd w=0.5u l=285u ; about 150 kOhm
+xccp cp out cap_cmim w=44.7u l=44.7u
+xrzp cp gp vss rppd w=0.5u l=285u
 .ends

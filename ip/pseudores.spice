@@ -1,33 +1,35 @@
+* ONE SECTION
+* The follower gates sit on b, so the ends of a chain carry none of their gate current.
 .subckt prsection a b pa nb nc rst rstb vdd vss
 xmn a gn b vss sg13_lv_nmos w=0.15u l=10u $ narrow and long for teraohm
-xmp a gp b vdd sg13_lv_pmos w=0.15u l=10u $ narrow and long for teraohm
-xfa vss b y y sg13_lv_pmos w=1u l=1u ng=1 $ own well, lifts the node one PMOS threshold
-xsa y pa vdd vdd sg13_lv_pmos w=0.25u l=10u $ mirror of the lift current
+xmp a gp b b sg13_lv_pmos w=0.15u l=16u $ own well on b, longer than xmn to stay off at fast
+xfa vss b y y sg13_lv_pmos w=0.15u l=1u $ own well; narrow against gate-drain tunnelling into b
+xsa y pa vdd vdd sg13_lv_pmos w=0.25u l=10u $ half of the lift reference
 xfb vdd y gn vss sg13_lv_nmos w=0.15u l=20u $ narrow and long, drops the gate below the node at fast
 xsb gn nb m vss sg13_lv_nmos w=0.3u l=10u $ mirror of the tail current
 xsm m nb vss vss sg13_lv_nmos w=0.3u l=10u $ stacked to cut leakage at fast
 xrb gn rstb vdd vdd sg13_lv_pmos w=0.15u l=4u $ long for low leakage when off
-xfc tc b gp vss sg13_lv_nmos w=3u l=1u $ wide for a small gate drop
+xfc tc b gp vss sg13_lv_nmos w=0.15u l=1u $ narrow against gate-drain tunnelling into b
 xcc tc rst vdd vdd sg13_lv_pmos w=0.5u l=0.5u $ opens the follower in reset
-xsc gp nc k vss sg13_lv_nmos w=0.3u l=10u $ mirror of the PMOS tune current
-xsk k nc vss vss sg13_lv_nmos w=0.3u l=10u $ stacked to cut leakage at fast
-xrc gp rst r vss sg13_lv_nmos w=0.15u l=4u $ long for low leakage when off
-xrr r rst vss vss sg13_lv_nmos w=0.15u l=4u $ stacked to cut leakage at fast
+xsc gp nc k vss sg13_lv_nmos w=0.15u l=10u $ mirror of the PMOS tune current
+xsk k nc vss vss sg13_lv_nmos w=0.15u l=0.13u $ short, since long NMOS leak more at fast
+xrc gp rst r vss sg13_lv_nmos w=0.15u l=0.13u $ short, since long NMOS leak more at fast
+xrr r rst vss vss sg13_lv_nmos w=0.15u l=0.13u $ stacked to cut leakage at fast
 .ends
 
-.subckt pseudores xn out xp vref vtune_n vtune_p ib rst rstb vdd vss
+.subckt pseudores xn out xp vref vtune_n vtune_p ib rst rstb sleep sleepb vdd vss
 
 * BIAS REFERENCE
 xref ib ib vdd vdd sg13_lv_pmos w=5u l=2u $ takes the 100 nA from ib
+xrf nf ib vdd vdd sg13_lv_pmos w=0.5u l=10u $ 2 nA for the limiters
+xnf nf nf vss vss sg13_lv_nmos w=0.5u l=10u $ 2 nA for the limiters
 
 * NMOS GATE TUNE
 * The NMOS gate drive rises with vtune_n and the PMOS source-gate drive rises as vtune_p falls.
-xrf nf ib vdd vdd sg13_lv_pmos w=0.5u l=10u $ 2 nA for the lift limiter
-xnf nf nf vss vss sg13_lv_nmos w=0.5u l=10u $ 2 nA for the lift limiter
 xta pa vtune_n sa3 vss sg13_lv_nmos w=0.15u l=10u $ lift current rises with vtune_n
 xta2 sa3 vtune_n sa2 vss sg13_lv_nmos w=0.15u l=10u $ stacked against leakage at fast
 xda sa2 sa2 sa vss sg13_lv_nmos w=0.15u l=10u $ halves the tune slope
-xla sa nf vss vss sg13_lv_nmos w=1.25u l=10u $ caps the lift current near 5 nA
+xla sa nf vss vss sg13_lv_nmos w=2.5u l=10u $ caps the lift current near 10 nA
 xpa pa pa vdd vdd sg13_lv_pmos w=0.5u l=10u $ twice the section sources
 xlb sb ib vdd vdd sg13_lv_pmos w=1.5u l=4u $ caps the tail current near 15 nA
 xdb sb2 sb2 sb vdd sg13_lv_pmos w=0.3u l=3u $ halves the tune slope
@@ -36,26 +38,50 @@ xnb nb nb nbm vss sg13_lv_nmos w=0.3u l=10u $ matches the section mirrors
 xnbm nbm nb vss vss sg13_lv_nmos w=0.3u l=10u $ stacked like the section mirrors
 
 * PMOS GATE TUNE
-xlc sc ib vdd vdd sg13_lv_pmos w=0.5u l=4u $ caps the tune current near 5 nA
-xtc nc vtune_p sc vdd sg13_lv_pmos w=0.3u l=3u $ source-gate voltage is vdd - vtune_p
-xnc nc nc ncm vss sg13_lv_nmos w=0.3u l=10u $ matches the section mirrors
-xncm ncm nc vss vss sg13_lv_nmos w=0.3u l=10u $ stacked like the section mirrors
+* The bleed takes the first nanoampere, so that the leakage of the tune devices at fast
+* cannot turn the PMOS sections on at vt = 0.
+xlc sc ib vdd vdd sg13_lv_pmos w=1u l=4u $ caps the tune current near 10 nA
+xtc sc2 vtune_p sc vdd sg13_lv_pmos w=0.3u l=3u $ source-gate voltage is vdd - vtune_p
+xtc2 nc vtune_p sc2 vdd sg13_lv_pmos w=0.3u l=3u $ stacked against leakage at fast
+xbc nc nf vss vss sg13_lv_nmos w=0.25u l=10u $ 1 nA bleed
+xnc nc nc ncm vss sg13_lv_nmos w=0.15u l=10u $ matches the section mirrors
+xncm ncm nc vss vss sg13_lv_nmos w=0.15u l=0.13u $ stacked like the section mirrors
 
-* XN TO OUT, FOUR SECTIONS
+* XN TO OUT, EIGHT SECTIONS
+* The outer halves take their gates from the inner nodes, so that the chain is the same
+* seen from either end and the end nodes carry no follower gates.
 xsn1 xn n1 pa nb nc rst rstb vdd vss prsection
 xsn2 n1 n2 pa nb nc rst rstb vdd vss prsection
 xsn3 n2 n3 pa nb nc rst rstb vdd vss prsection
-xsn4 n3 out pa nb nc rst rstb vdd vss prsection
+xsn4 n3 n4 pa nb nc rst rstb vdd vss prsection
+xsn5 n5 n4 pa nb nc rst rstb vdd vss prsection
+xsn6 n6 n5 pa nb nc rst rstb vdd vss prsection
+xsn7 n7 n6 pa nb nc rst rstb vdd vss prsection
+xsn8 out n7 pa nb nc rst rstb vdd vss prsection
 
-* XP TO VREF, FOUR SECTIONS
+* XP TO VREF, EIGHT SECTIONS
 xsp1 xp p1 pa nb nc rst rstb vdd vss prsection
 xsp2 p1 p2 pa nb nc rst rstb vdd vss prsection
 xsp3 p2 p3 pa nb nc rst rstb vdd vss prsection
-xsp4 p3 vref pa nb nc rst rstb vdd vss prsection
+xsp4 p3 p4 pa nb nc rst rstb vdd vss prsection
+xsp5 p5 p4 pa nb nc rst rstb vdd vss prsection
+xsp6 p6 p5 pa nb nc rst rstb vdd vss prsection
+xsp7 p7 p6 pa nb nc rst rstb vdd vss prsection
+xsp8 vref p7 pa nb nc rst rstb vdd vss prsection
 
 * RESET GATES
-xrnn xn rst out vss sg13_lv_nmos w=0.3u l=0.3u $ small for low release charge
-xrnp xn rstb out vdd sg13_lv_pmos w=0.6u l=0.3u $ small for low release charge
-xrpn xp rst vref vss sg13_lv_nmos w=0.3u l=0.3u $ small for low release charge
-xrpp xp rstb vref vdd sg13_lv_pmos w=0.6u l=0.3u $ small for low release charge
+* The NMOS carries the reset; the PMOS is kept small because its junction to vdd and its
+* gate edge leak into xn at fast, against the opposite gate-edge current of the NMOS.
+xrnn xn rst out vss sg13_lv_nmos w=1.5u l=0.13u $ 60 kOhm at slow
+xrnp xn rstb out vdd sg13_lv_pmos w=0.45u l=0.13u $ balances the NMOS gate-edge current at fast
+xrpn xp rst vref vss sg13_lv_nmos w=1.5u l=0.13u $ matches xrnn
+xrpp xp rstb vref vdd sg13_lv_pmos w=0.45u l=0.13u $ matches xrnp
+
+* HOLD GATES
+* The PMOS well sits on vref, so neither junction is biased while xn rests at vref.
+* The xp pair only matches the load and leakage of the xn pair, since the reset gate holds xp.
+xhnn xn sleep vref vss sg13_lv_nmos w=0.3u l=0.13u $ small, holds xn while en is low
+xhnp xn sleepb vref vref sg13_lv_pmos w=0.15u l=0.13u $ balances the NMOS gate-edge current
+xhpn xp sleep vref vss sg13_lv_nmos w=0.3u l=0.13u $ matches xhnn
+xhpp xp sleepb vref vref sg13_lv_pmos w=0.15u l=0.13u $ matches xhnp
 .ends

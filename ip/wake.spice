@@ -1,8 +1,16 @@
-.subckt wake en ibwk rst rstb vdd vss
+.subckt wake en ibwk rst rstb sleep sleepb vdd vss
 
 * ENABLE INVERTER
 xenp enb en vdd vdd sg13_lv_pmos w=0.15u l=0.13u $ minimum, drives two gates
 xenn enb en vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum, drives two gates
+
+* SLEEP LINES
+xslp1 sleep1 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xsln1 sleep1 en vss vss sg13_lv_nmos w=0.15u l=0.13u
+xslp2 sleepb sleep1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ drives the hold and clamp gates
+xsln2 sleepb sleep1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xslp3 sleep sleepb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xsln3 sleep sleepb vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * TIMER
 * The clear switch is a stack of two minimum-length devices. Longer NMOS leak
@@ -36,11 +44,13 @@ xrgp grst sb vdd vdd sg13_lv_pmos w=0.15u l=65u $ about 60 nA into the Miller ca
 xrgn grst sb vss vss sg13_lv_nmos w=0.15u l=2u $ slow enough for xrsn to hold rst
 
 * RSTB DRIVER
-xrbp rstb sb vdd vdd sg13_lv_pmos w=0.15u l=8u $ 1 pF in about 2.5 us
-xrbn rstb grstb vss vss sg13_lv_nmos w=0.3u l=0.13u $ small gate area for leakage
-xrbc grstb rstb cap_cmim w=11.5u l=11.5u $ 0.2 pF Miller capacitor
-xrbgp grstb s vdd vdd sg13_lv_pmos w=0.15u l=65u $ about 60 nA into the Miller capacitor
-xrbgn grstb s vss vss sg13_lv_nmos w=0.15u l=2u $ slow enough for xrbn to hold rstb
+* The mirror image of the rst driver, so that both gates of each reset switch ramp at the
+* same rate and from the same instant.
+xrbn rstb sb vss vss sg13_lv_nmos w=0.15u l=8u $ holds rstb low during the pulse
+xrbp rstb grstb vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ small gate area for leakage
+xrbc grstb rstb cap_cmim w=11.5u l=11.5u $ 0.2 pF Miller capacitor, bottom plate on the driven side
+xrbgn grstb s vss vss sg13_lv_nmos w=0.15u l=230u $ sinks about the xrgp current, so rst and rstb ramp together
+xrbgp grstb s vdd vdd sg13_lv_pmos w=0.15u l=2u $ slow enough for xrbp to hold rstb
 
 * WIRE LOADS
 xwen enb vss cparasitic c=2f

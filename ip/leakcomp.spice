@@ -1,0 +1,67 @@
+.subckt leakcomp xn xp gr vref ib sleep vdd vss
+
+* BIAS MIRROR
+xpref ib ib vdd vdd sg13_lv_pmos w=4u l=4u ; 100 nA
+xptail tail ib vdd vdd sg13_lv_pmos w=4u l=4u
+xpload sg ib vdd vdd sg13_lv_pmos w=4u l=4u
+xpfeed nb ib vdd vdd sg13_lv_pmos w=1u l=4u ; 25 nA
+xnbias nb nb vss vss sg13_lv_nmos w=1u l=4u
+
+* RAISED SINK SOURCE
+* The sink sources follow vref one NMOS gate-source voltage down, so every sink keeps
+* its drain-source voltage, and the sink gates can still be driven well below their source.
+xnfol vdd vref rs vss sg13_lv_nmos w=1u l=1u
+xnfolb rs nb vss vss sg13_lv_nmos w=1u l=4u
+
+* GR AMPLIFIER
+* The gr input device is small because its own gate current adds to the replica's.
+* Stage one integrates on cfb, so the charge that a sink step takes from gr comes through
+* cfb and gr stays near vref while the sink gates settle.
+xpgr y gr tail vdd sg13_lv_pmos w=2u l=1u
+xpvr d vref tail vdd sg13_lv_pmos w=2u l=1u
+xnmd d d vss vss sg13_lv_nmos w=0.5u l=8u ; narrow and long, so d stays well above the knee at fast
+xnmy y d vss vss sg13_lv_nmos w=0.5u l=8u
+xcfb y gr cap_cmim w=5.2u l=5.2u ; about 40 fF, sets the loop bandwidth
+xncs sg y vss vss sg13_lv_nmos w=1.1u l=8u ; a little over twice the load, so the sinks start just off
+
+* SENSE SINK
+xsense gr sg rs vss sg13_lv_nmos w=1u l=2u
+
+* COPY SINKS, FOUR UNITS EACH
+xsn1 xn sg rs vss sg13_lv_nmos w=1u l=2u
+xsn2 xn sg rs vss sg13_lv_nmos w=1u l=2u
+xsn3 xn sg rs vss sg13_lv_nmos w=1u l=2u
+xsn4 xn sg rs vss sg13_lv_nmos w=1u l=2u
+xsp1 xp sg rs vss sg13_lv_nmos w=1u l=2u
+xsp2 xp sg rs vss sg13_lv_nmos w=1u l=2u
+xsp3 xp sg rs vss sg13_lv_nmos w=1u l=2u
+xsp4 xp sg rs vss sg13_lv_nmos w=1u l=2u
+
+* HOLD TIMER
+* hold stays high while sleep is high and for about 15 us after it falls. gr is released
+* by hold, not by the reset gates, so the loop settles inside the wake pulse while xn and xp
+* are still held. The delay lets the amplifier tail start first, since the replica's gate
+* capacitance would otherwise kick gr by a few hundred mV after release.
+xptm tm ib vdd vdd sg13_lv_pmos w=0.2u l=4u ; 5 nA
+xctm tm vss cap_cmim w=11.5u l=11.5u ; 0.2 pF
+xntm tm sleep vss vss sg13_lv_nmos w=0.3u l=0.13u
+xphd hold tm vdd vdd sg13_lv_pmos w=0.3u l=1u ; long against the crowbar current of the slow input
+xnhd hold tm vss vss sg13_lv_nmos w=0.3u l=1u
+xphb holdb hold vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xnhb holdb hold vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* SINK CLAMP AND GR RESET
+* The sinks start slightly weak when the clamp opens. A shortfall is made up by the replica
+* gate current, while an excess would pull gr far below vref and take milliseconds to recover.
+xclamp sg hold vss vss sg13_lv_nmos w=0.3u l=0.5u
+xbal y hold d vss sg13_lv_nmos w=0.3u l=0.13u ; stage one leaves the hold balanced instead of slewing on cfb
+xgrn gr hold vref vss sg13_lv_nmos w=0.15u l=0.13u ; on hold, not on rst, see the timer
+xgrp gr holdb vref vdd sg13_lv_pmos w=0.15u l=0.13u
+
+* WIRE LOADS
+xwsg sg vss cparasitic c=4f
+xwy y vss cparasitic c=1f
+xwrs rs vss cparasitic c=3f
+xwhd hold vss cparasitic c=2f
+xwhb holdb vss cparasitic c=2f
+.ends

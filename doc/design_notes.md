@@ -1,50 +1,86 @@
 # Design notes
 
-Each entry is a failure we met on the way, with its cause and the fix or the reason it is still open. All figures are from the schematic. Figures of a single block come from block testbenches run outside CI at tt, slow and fast; figures of the channel and of the `pair` bench come from the sign-off run named in the README.
+Each entry is a failure we met on the way, with its cause and the fix or the reason it is still open. Figures of a single block come from block testbenches run outside CI (scratch runs, schematic unless marked extracted). Figures of the channel come from the sign-off run named in the README. The attempts at rows that are still missed are listed at the end.
 
 ## Input pair and gate current
 
-**A 100 um single-finger PMOS gave a nonsense operating point.** VSG rose with W at fixed current (0.56 V for 100/0.5 at 3 uA, 0.30 V with 10 fingers). The kit's PSP card is not meant for fingers much wider than 10 um. Every wide device now has fingers of 5 um or less.
+**A 100 um single-finger PMOS gave a nonsense operating point.** VSG rose with W at fixed current (0.56 V for 100/0.5 at 3 uA, 0.30 V with 10 fingers). The kit's PSP card is not meant for fingers much wider than 10 um. Every wide device has fingers of 5 um or less.
 
-**The gate shot noise is not 2q times the DC gate current.** PSP splits the gate current into a gate-source and a gate-drain part (its `igs` and `igd` noise generators). With the drain below the gate the two DC parts have opposite signs and partly cancel, while their shot noise adds. On a 100/2 device at 2 uA and tt the net current is 15 pA and the noise-equivalent current is 29 pA; at fast they are 23 pA and 106 pA (`pair` bench). The noise bench therefore takes the shot share from the `igs` and `igd` contributions of `.noise`, never from the DC current.
+**The gate shot noise is not 2q times the DC gate current.** PSP splits the gate current into a gate-source and a gate-drain part (`igs` and `igd`). With the drain below the gate the two DC parts have opposite signs and partly cancel, while their shot noise adds. The noise bench therefore takes the shot share from the `igs` and `igd` generators of `.noise`, never from the DC current.
 
-**No input pair meets the noise row.** Input-referred flicker of one device is about 4.2 uVrms at 200 um2 from 10 Hz to 5 kHz and scales as 1/sqrt(area), while the gate noise grows with area. The `pair` bench estimates the pair's flicker and gate shot noise on C1 = 30 pF at 9.4 uVrms for 100/2 at tt, against 6 uVrms for the whole channel. At fast the best of the three sizes is 50/2 at 13.8 uVrms. We kept 100/2, the best at tt, and carry the noise row as open with its figure.
+**The first channel's gate current set its low cutoff near 2 kHz.** A 100/2 um pair drew -10 to 44 pA into teraohm nodes. The channel now has C1 = 200 pF and C2 = 2 pF, eight sections in each pseudo-resistor, and net-current cancellation (`leakcomp`).
+
+**A 240/2 um pair changes the sign of its net gate current at a 0.3 V drain drop at fast**, because the drain-overlap part grows with W. The pair is 200/3 um in 40 fingers (600 um2 a device), which keeps the sink direction up to about 0.39 V of drop and gave the least flicker plus shot noise at fast among 120/4, 160/3, 200/3, 240/2 and 240/3.
+
+## Gate-current cancellation
+
+**The replica could match only one input.** With a plain diode load the pair's drains sat 0.28 to 0.49 V below the gates and the output-side drain (gn) 0.14 V higher still. The output cascode was removed and a slow loop (xpe1, xpe2, xnls) lifts the load sources until dc equals gn, so both inputs and the replica agree within 1 mV. Still open: the drain drop follows the gate voltage of xnout (0.14 V at slow, 0.24 V at tt, 0.35 V at fast), not the plan's 0.25 to 0.3 V.
+
+**The lift loop had a second state with every node near vdd.** The diode side had risen above the error amplifier's input range. A 36 kOhm rppd from the lifted source node to vss removes it.
+
+**A gr shortfall recovered only at the replica's own current**, 1 to 3 V/s on 2.2 pF, which took 0.4 to 3 ms. The gr amplifier's first stage now integrates on a 40 fF capacitor, and a switch keeps it balanced while gr is held.
+
+**Releasing gr with sleep kicked it by -280 and +60 mV at tt.** The OTA tail starts after en and couples through the replica's gate capacitance. A small hold timer inside leakcomp (5 nA into 0.2 pF) releases gr and the sink clamp about 16 us after en. The loop then settles 86, 121 and 200 us after en at tt, slow and fast, inside the shortest wake pulse.
+
+**The gr amplifier's second stage could not turn off at fast.** A 4/4 um NMOS carried 100 nA at VGS = 84 mV. It is 1.1/8 um now.
+
+With cancellation the net current into xn and xp is -1.15/-0.85 pA at tt, -0.45/-0.35 pA at slow and -1.19/-0.36 pA at fast, against 29, 15 and 10 pA of gate current (OTA and leakcomp block runs, schematic). The rst, rstb and sleepb pins of the first cut were never used and are gone from the port list.
 
 ## Amplifier
 
-- **Output current 6.9 uA instead of 3.** The two loops that set the class-AB current did not track, because of body effect and moderate inversion. The stacks were resized, and `xpst` now sets the current.
-- **DC gain 69.6 dB at tt.** The kit's NMOS has an Early voltage of 1 to 4 V even at L = 10 to 20 um. The output devices went to L = 2 um and the mirror output got a cascode.
-- **The cascode bias did not hold over corners.** A resistor-biased cascode on both sides had a 40 mV window, and a gate taken from the NMOS stack moved from 0.35 to 0.64 V. Only the output side is cascoded now, from its own long diode `xncb`.
-- **Phase margin 30 to 45 deg with 10 kOhm nulling resistors.** About 100 kOhm (`rppd` 0.5/190) places a lead zero and gives 61 to 67 deg with 10 pF. At 500 um the third pole came in and the margin fell to 42 deg.
-- **Output gates floated with ib at zero.** gp sat at 0.52 to 0.64 V. A detector on the NMOS bias line (a long NMOS against a short, wide PMOS leaker) now clamps both output gates to their off rails.
-- **PSRR -54 dB at slow, then noise 11.3 uVrms.** The class-AB return current came from a 1.25:1 mirror while the tail sat near triode. A separate sink `xnsnk` fixed the PSRR, and making the small bias devices long (L = 4 um PMOS, 16 um NMOS) removed their flicker from the output gates.
+- **Output current 6.9 uA instead of 3, DC gain 69.6 dB, cascode bias that did not hold over corners.** Fixed in the first channel by resizing the class-AB stacks and shortening the output devices. The output cascode is now gone, replaced by the lift loop above.
+- **The 15/1 reference was copied into 30/4 and 15/4 devices.** Every bias-mirror PMOS now has L = 4 um, or 16 um where its flicker matters.
+- **The class-AB bias put 3.56 uVrms on the input at fast**, as much as the pair's flicker. xnsnk copied the feed current into gn at 2:1, and the 4 um feeds were flicker-dominated. The feeds are 16 um long, the sink copies 1:1, and every class-AB bias current is halved. The share is 1.16 uVrms, and the OTA with leakcomp in an ideal network measures 5.88 uVrms at fast and 4.74 at tt (block run, schematic).
+- **The follower had 39 to 41 deg of phase margin.** The 100 kOhm nulling resistors put the lead zero too high. 3 pF and 150 kOhm give 64.5 to 69.7 deg on the extracted OTA. 200 kOhm read higher but overshot 24 % at slow.
+- **Extraction first cost 9.7 deg of follower margin**, from Metal2 tracks on gn and gp. A 1.2 um track pitch, an empty track beside gn and gp, and the nulling resistors next to the routing columns brought most of it back.
 
 ## Pseudo-resistors
 
-- **A PMOS follower on the NMOS gate could not reach 1 Hz at fast.** At ff and 70 C the NMOS gate must sit about 0.18 V below its node. A PMOS follower that lifts the node and a long NMOS follower that drops it again give either sign of offset.
-- **An NMOS transconductor on vtune_n gave a 1000x corner spread.** It added a second threshold. The drop-follower current now comes from a PMOS referenced to vdd, so it falls as vt rises, and the lift current rises with vt.
-- **At fast, off NMOS mirrors and switches leaked 0.7 to 1.9 nA each**, so R at vt = 0 was only 40 to 240 GOhm. Mirror outputs, pull-downs and the transconductor are stacked.
-- **Supply current 630 nA at fast.** The tune current caps went down to 5, 15 and 5 nA, for 413 nA.
-- **Open: 49 pA departure at slow when the xn or xp end is swept over +-0.4 V.** The out end, which is what swings in the channel, gives 2.8 pA and meets the 7.5 pA budget. Doubling K to 8 is the fix.
-- **The sections were first typed out eight times.** They are now one hand-written `prsection` subcircuit, instanced four times per half. The `pr_iv` figures did not change.
+- **Doubling K to 8 did not fix the departure with the xn end swept.** It was 31 to 53 pA, because each section's common-mode level shifted the conductance 50-fold over +-0.4 V. Sections 5 to 8 are turned round so both ends look alike, and the PMOS sits in its own well on its b node. The departure is 2.3 to 3.3 pA at slow with either end swept.
+- **The follower gates leaked 2.3 pA into every inner node at fast**, by gate-drain edge tunnelling in the 3 um and 1 um followers. They are 0.15/1 um now, and the summed inner-node current per chain at the 1 Hz tune is -0.08, -0.04 and -0.54 pA at tt, slow and fast (extracted).
+- **Cascoding the followers broke vt = 0**: the cascode gate fell below b and the PMOS turned hard on. The cascodes were dropped.
+- **R at vt = 0 was only 58 GOhm at fast.** The long NMOS pull-downs leaked 1.2 nA. They are 0.13 um stacks now, with a 1 nA bleed on nc and a 16 um pass PMOS, for 126 GOhm (extracted).
+- **The reset-gate PMOS put 5 pA into xn at fast.** The reset gates are NMOS 1.5/0.13 and PMOS 0.45/0.13 um, and the hold PMOS sits in a well on vref. R_wake is 5.9, 58 and 2.0 kOhm at tt, slow and fast.
+- **The first layout left 3.6 fC between the release charges of the two halves**, because the xn track ran beside the swinging gn track. The tracks are ordered alike in every row with vss as a screen, for 0.8 to 1.1 fC.
+- **Open: the departure at fast is 15.4 pA (38.3 pA at ff, 1.08 V, 70 C)**, where the 1 Hz tune sits within 23 to 61 mV of its rail. No row holds it, since THD is specified at slow only (see the crossings note).
+
+## Capacitor array
+
+- **Open: the array breaks the kit's recommended total MIM area per chip (MIM.gR, 174,800 um2).** C1 = 200 pF on each input needs 269,000 um2 before dummies and 367,701 um2 with them. The scale is what the noise and the cutoff floor need, so the rule is listed as open.
+- **Via arrays larger than 3 by 3 failed V3.b1 and V4.b1.** They use a 0.3 um space now.
+- **The p-half bottom plates came out open in the first extraction**, because a mirrored box had its x coordinates reversed and got no vias. The via-fill function sorts the corners.
 
 ## Bias and wake
 
-- **The timer stalled at fast.** A 1/1 um clear switch leaked 5 nA at ff and 70 C, as much as the timer current; longer NMOS leak more here (halo implants). The clear switch is a stack of two 0.15/0.13 um devices (about 80 pA).
-- **Long NMOS drivers leaked through their gates** (16 nA at fast for 0.15/15 um with the gate at vdd). The rst and rstb pull-downs are Miller integrators: a small NMOS, a 0.2 pF MIM capacitor and a 0.15/65 um PMOS charging the gate.
-- **The Miller drivers kicked rst and rstb 0.25 to 0.31 V past the rails.** The capacitor went to 0.2 pF and the gate discharge device to 0.15/2 um. About 0.1 V is left, always in the direction that holds the gates harder.
-- **A plain long NMOS mirror moved 8 to 20 % over its output range.** Every NMOS branch is a self-cascode (0.5/20 under 5/1 um), within -0.3 to +0.9 %.
-- **The first pulse was 408 us at tt and 508 us at ss, 1.32 V, 70 C.** The trip point follows about 0.6 vdd. The timer capacitor went to 2.3 pF, for 273 to 417 us over the five corners and 319 to 376 us over 30 mismatch samples.
-- **Open:** rstb crosses vdd/2 0.8 to 2.5 us before rst at release.
+- **The timer stalled at fast and the long NMOS drivers leaked through their gates.** Fixed in the first channel (stacked 0.13 um clear switch, Miller-integrator drivers).
+- **rstb released 0.8 to 2.5 us before rst**, because rstb was pulled up directly while rst ramped on a Miller capacitor. The rstb driver is now the mirror image of the rst driver (Miller PMOS pull-up, 0.15/230 um NMOS sink), and the skew is -0.36 to +0.46 us at the three corners and -0.32 to +0.54 us at the crossings (block run, schematic).
+- **Open: the disabled mirrors pass 4.5 nA on ibota at ff and 70 C** (0.45 nA on ibpr and iblc). The long NMOS mirror devices conduct at VGS = 0.
 
-## Channel and benches
+## Operating point and benches
 
-- **The default current tolerance hid the gate currents.** With abstol = 1 pA, ngspice accepts a KCL error as large as the currents that matter on xn and xp. All runs use abstol = 1e-14 and gmin = 1e-15.
-- **The enabled operating point of the whole channel does not converge in DC.** Gmin and source stepping fail, and ngspice falls back to a transient operating point in most AC and noise runs (the run logs say "Transient op started"). That point is the power-up state with the fast nodes settled and xn and xp near their reset values, not their DC equilibrium. Nodesets on the wake one-shot's latch let a reduced circuit converge, but not the whole channel. Open: the AC figures (gain, upper cutoff, PSRR, phase margins, noise) rest on that state, and the low cutoff at the DC equilibrium is what the leakage and tune benches show.
-- **The gate current sets a floor on the low cutoff far above 1 Hz.** The pseudo-resistors must carry 5 to 15 pA from each input. Near their highest resistance they cannot, and the channel has no linear operating point, so every tune search first looks for a band that peaks within 1 dB of 40 dB. This is the fatal finding of the review, still open.
-- **A copy of the blocks held in the reset state, added to the wake bench for the noise sampled at release, broke the transient.** Powered up, its loop rang through the shared vref and ngspice stopped with "timestep too small" at release. Powered down, it still made one wake run take more than 20 minutes on an idle machine. The estimate moved to the stability bench, which already holds the reset state (`sampled_sigma_mv`), and the wake residue does not include it yet.
-- **The 33 wake runs of a sign-off run would have taken about 40 minutes on 8 cores.** The record went from 20 ms, 2 ms off and 10 ms to 6 ms, 1 ms off and 4 ms, and one run now takes about 2.5 minutes on an idle machine.
-- **The wake residue is measured against a railed reference.** The operating point with en high comes from the transient fallback above and puts the output near 0.07 V at tt, while the transient itself settles near vref. The residue row stays open until the DC solve converges.
-- **Search loops lost their variables.** Vectors made with `let` belong to the plot that is current, and each `ac` makes a new one, so counters and bounds vanished after the first step. Loop state lives in `set` variables. An early `setplot noise2` also voided the noise runs, since ngspice names noise plots by count; the integrated plot is simply the current one after `.noise`.
-- **The leakage bench's spare chain, fed from current sources, made the operating point fail outright.** The bench now prints the current into each input, the drop across each pseudo-resistor and the floor I / (2 pi C2 K n UT) with K = 4 and n = 1.3.
-- **The spare pseudo-resistor search converged to vt = 0.** The AC current of a source that drives the spare flows out of its positive node, so the resistance is -1/i. Fixed.
+**The enabled channel does not converge in DC from ngspice's own start.** Direct Newton, gmin stepping and source stepping all fail, and ngspice falls back to a 10 us transient that leaves xn and xp at their reset values. Full nodesets taken from the circuit's own converged state did not help as long as the device-internal nodes were left out, and the built-in pseudo-transient (`optran`) stopped with "timestep too small" from any start we gave it. What works: a one-second transient with a 10 ms largest step (`benches/lib/settle`), node voltages written at its end (`wrnodev`), the deck reloaded with them as nodesets and with a 1e18 Ohm shunt on every node (0.6 fA at mid-supply). Newton then converges directly, without gmin or source stepping. Every AC, noise and operating-point bench goes through this script, and the ones that need it print `op_drift_mv`.
+
+**Transients through the release stopped with "timestep too small" at node vref.** A 100 pF decoupling capacitor on the reference pin and reltol = 1e-3 got the first transients through. The settle transient trips the wake timer at once with a bench-only current source (`iboost`, open in every measurement), so that the release, which needs microsecond steps, falls inside ngspice's start-up transient.
+
+**Open: at slow every settle transient stopped with "timestep too small" at vref, 1.2 to 3.4 ms in**, and the reload then failed on the nan values that `wrnodev` wrote, so no figure at the enabled equilibrium exists at slow yet (clean-clone run named in the README). The cause is the wake-state loop below; the settle transient starts just after the release.
+
+**Every transient timepoint needed about 38 Newton iterations.** With abstol = 1e-14 the solver chased currents far below any that matter. abstol = 1e-13 (0.1 pA, against the 1.5 pA budget of the input currents) takes 2 to 3 iterations a point.
+
+**The noise and headroom benches voided every run on the extracted amplifier.** They read devices by their schematic names (`@n.xdut.xota.xpinn...`, and the per-device noise vectors for the group shares), and the extraction keeps none of them. The noise bench now prints only the total, and the group shares come from the amplifier's block run in an ideal C1/C2 network (schematic): at fast pair flicker 3.45, gate shot 3.54, class-AB bias 1.16, mirror load 1.87, pair thermal 1.77 and leakcomp 0.79 uVrms, 5.88 in all; at tt 3.32, 1.58, 1.04, 1.71, 1.55 and 1.16, 4.74 in all. The headroom bench is listed with a `tool:` reason, and the start-up bench prints the replica's gate against the inputs at release in place of the tail share.
+
+**Two shared measurements could print a figure from a failed step.** `op_drift` started its maximum from zero, so a transient that stopped still printed 0 mV, and `channel_fl` preset fL to zero, which could have passed for a low cutoff if the measure failed below a valid band. `op_drift` now starts from the first node's move, so a stopped transient gives an error and no figure, and a band counts only with a measured fL above zero. The ac bench no longer presets its gain.
+
+**Open: at fast the spare pseudo-resistor search bottoms out at vt = 0.** Measured from its driven end the spare reads about 0.6 times the out-to-xn resistance of the chain at fast, so the 1 Hz target is never reached, and the fast runs of ac, noise and tune sit at the wrong cutoff (5.7 and 103 Hz in the clean-clone run). The target should be the chain's out-to-xn resistance.
+
+**The tune searches were copied into ten decks.** They are one control script each now, called by name (`benches/lib/tune_spare`, `settle`, `channel_fl`, `op_drift`, `noise_groups`). The spare pseudo-resistor is bisected against 1/(2 pi fL C2) with C2 read from a spare unit at the corner, and the channel's own fL is printed at the settled point.
+
+**Open: the loop with the reset gates on is unstable at tt and fast.** With the reset gates closed, the feedback path from out to xn is R_wake into C1 + Cin (about 203 pF), a pole at 1/(2 pi R_wake C1): 133 kHz at tt, 13.6 kHz at slow and 390 kHz at fast, near or below the OTA's crossover. C2 across the gate gives a zero at 1/(2 pi R_wake C2), which helps only when R_wake exceeds about 4 MOhm, and then the reset is far too slow for the pulse. Block runs gave -26 deg at 10 kOhm and +25.5 deg at 58 kOhm after the OTA rework. No size of the OTA or the reset gates closes this. The choices are a reset resistance below about 0.4 kOhm at every corner (a much larger gate and release charge), a compensation that switches in with the reset, or a reset that does not close the amplifier loop through C1. The transient benches that run through the pulse are held open until one of these is built.
+
+## Layout
+
+- **The OTA's first build had 117 pSD.b errors**, PMOS fingers 0.5 um apart. The finger gap is 0.7 um.
+- **Open: the OTA is 0.146 mm2 after the noise rework**, whose 16 um feed fingers share the matched mirror rows. The plan budgets 0.02 mm2 for the OTA, leakcomp and the pseudo-resistors together.
+
+## Attempts at missed rows
+
+The first attempt at every row was the first channel (C1 = 30 pF, four sections, no cancellation), recorded in the README of that run. The second attempt is this channel: C1 = 200 pF, eight sections, cancellation, the reworked OTA and the equilibrium operating point. The figures of the second attempt are in the README's results table and in `signoff/pending`.
