@@ -2,9 +2,8 @@ headroom: saturation margin VDS - VDSAT of each amplifier device that must stay 
 .include ip/channel.spice
 .include benches/electrode.spice
 .include benches/fixture.spice
-.include benches/spare.spice
 
-.param vt=0 boost=0 en0=1
+.param vt=0 start=0 en0=1
 ven ens 0 dc {en0*vdd}
 vsig sig bath dc 0 ac 1
 vbath bath 0 0
@@ -14,9 +13,10 @@ xdut in inref out vref ibias en vtune_n vtune_p vdd 0 channel
 cload out 0 10p
 
 
-* WAKE TIMER BOOST
-* Only while the bench settles (boost = 1): trips the timer at once. Open circuit otherwise.
-iboost 0 xdut.ibwk dc {boost*1u}
+* WAKE TIMER HOLD AT THE START
+* Only while the bench settles (start = 1): holds the timer, so that the operating point at
+* t = 0 is the reset state, and lets it run after 1 us. Open circuit otherwise.
+istart xdut.ibwk 0 pwl(0 {start*50n} 1u 0)
 .control
 set num_threads=1
 
@@ -25,9 +25,7 @@ set target = 1
 benches/lib/tune_spare
 set settle_time = 1
 set settle_step = 10m
-set settle_boost
 benches/lib/settle
-alter vspare acmag=0
 
 * MARGINS AT THE OPERATING POINT
 op

@@ -112,11 +112,16 @@ set idd_1hz = "$&idd"
 destroy all
 
 * RESET RESISTANCE
+* xp resets to vref through its gate. xn resets through its chain alone, with the gates
+* driven hard, which is megohms.
 alterparam reset = 1
 reset
+alter vxp acmag=1
 ac lin 1 1m 1m
-let rwake = 1/real(i(vxn))/1e3
+let rwake = -1/real(i(vxp))/1e3
 set r_wake = "$&rwake"
+let rchain = 1/real(i(vxn))/1e6
+set r_chain = "$&rchain"
 destroy all
 
 echo "r_vt0_gohm = $r_vt0"
@@ -128,5 +133,6 @@ echo "end_xn_pa = $end_n"
 echo "end_xp_pa = $end_p"
 echo "idd_na = $idd_1hz"
 echo "r_wake_kohm = $r_wake"
+echo "r_reset_xn_mohm = $r_chain"
 .endc
 .end

@@ -33,8 +33,6 @@ cip xp 0 3p
 vrst rst 0 pwl(0 {vdd} 100u {vdd} 102u 0)
 vrstb rstb 0 pwl(0 0 100u 0 102u {vdd})
 
-.ic v(xn)={vdd/2} v(xp)={vdd/2}
-
 .control
 set num_threads=1
 
@@ -75,7 +73,9 @@ unlet middle
 * RELEASE
 alterparam vt = $vt100
 reset
-tran 0.1u 140u uic
+* The transient starts from the reset state's operating point, where xn sits off out by the
+* chain's own current times its resistance.
+tran 0.1u 140u
 meas tran vn0 find v(xn) at=99u
 meas tran vn1 find v(xn) at=140u
 meas tran vp0 find v(xp) at=99u

@@ -1,12 +1,15 @@
 stability: loop gain at the amplifier output by Tian's method, released and in wake, fL at 100 Hz
 .include benches/electrode.spice
 .include benches/fixture.spice
-.include benches/spare.spice
 
-.param vt=0 en0=1 rston=0
+.param vt=0 en0=1 rston=0 start=0
 ven ens 0 dc {en0*vdd}
-vrst rst 0 dc {rston*vdd}
-vrstb rstb 0 dc {vdd - rston*vdd}
+
+* RESET LINES
+* rston holds either state for AC. start = 1 starts a transient in the reset state and
+* releases it with 2 us edges at 10 us.
+vrst rst 0 pwl(0 {max(rston, start)*vdd} 10u {max(rston, start)*vdd} 12u {rston*vdd})
+vrstb rstb 0 pwl(0 {vdd - max(rston, start)*vdd} 10u {vdd - max(rston, start)*vdd} 12u {vdd - rston*vdd})
 vsleep sleep 0 dc 0
 vsleepb sleepb 0 dc {vdd}
 vsig sig bath dc 0 ac 1
@@ -37,23 +40,23 @@ set num_threads=1
 
 set target = 100
 benches/lib/tune_spare
-alter vspare acmag=0
 
 * TIAN'S TWO RUNS IN EACH STATE
 alter vsig acmag=0
-set label = ( pm_deg pm_wake_deg )
-set state = ( released wake )
-set flag = ( 0 1 )
+* The wake state runs first, so that the released state's settled point also serves the drift check.
+set label = ( pm_wake_deg pm_deg )
+set state = ( wake released )
+set flag = ( 1 0 )
 set idx = 1
 while $idx le 2
   alterparam rston=$flag[$idx]
+  set settle_params = ( rston=$flag[$idx] )
   reset
   set settle_time = 1
   set settle_step = 10m
   benches/lib/settle
   alterparam rston=$flag[$idx]
   reset
-  alter vspare acmag=0
   alter vsig acmag=0
   alter vprobe acmag=1
   alter iprobe acmag=0
@@ -82,11 +85,8 @@ while $idx le 2
 end
 
 * OPERATING POINT CHECK, RELEASED
-alterparam rston=0
-reset
-set settle_time = 1
-set settle_step = 10m
-benches/lib/settle
+alter vprobe acmag=0
+alter iprobe acmag=0
 set driftnodes = ( out xn xp gr )
 benches/lib/op_drift
 .endc

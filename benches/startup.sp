@@ -4,9 +4,8 @@ startup: supply ramped from zero, then enable; the replica's gate at release and
 * against the enabled operating point. fL is at 100 Hz.
 .include ip/channel.spice
 .include benches/electrode.spice
-.include benches/spare.spice
 
-.param vt=0 boost=0 en0=1 ramp=1
+.param vt=0 start=0 en0=1 ramp=1
 vsupply vdd 0 pwl(0 {(1 - ramp)*vdd} 100u {vdd})
 vrefsrc vrefs 0 pwl(0 {(1 - ramp)*vdd/2} 100u {vdd/2})
 rref vrefs vref 1k
@@ -27,36 +26,38 @@ xdut in inref out vref ibias en vtune_n vtune_p vdd 0 channel
 cload out 0 10p
 
 
-* WAKE TIMER BOOST
-* Only while the bench settles (boost = 1): trips the timer at once. Open circuit otherwise.
-iboost 0 xdut.ibwk dc {boost*1u}
+* WAKE TIMER HOLD AT THE START
+* Only while the bench settles (start = 1): holds the timer, so that the operating point at
+* t = 0 is the reset state, and lets it run after 1 us. Open circuit otherwise.
+istart xdut.ibwk 0 pwl(0 {start*50n} 1u 0)
 .control
 set num_threads=1
 
 * TUNE AND STEADY ENABLED VALUE, SUPPLY AND ENABLE AT THEIR FINAL LEVELS
-alterparam ramp=0
-reset
 set target = 100
 benches/lib/tune_spare
-set settle_time = 1
-set settle_step = 10m
-set settle_boost
-benches/lib/settle
 alterparam ramp=0
 reset
-alter vspare acmag=0
+set settle_params = ( ramp=0 )
+set settle_time = 1
+set settle_step = 10m
+benches/lib/settle
+unset settle_params
 op
 let vsteady = v(out)
 set vsteady = "$&vsteady"
 echo "out_steady_v = $vsteady"
 
 * RAMP, WAKE, SLEEP AND WAKE AGAIN
-alterparam ramp=1
+* A fresh copy of the bench, without the settled circuit's nodesets and shunt.
+shell sh -c "sed -n -e /^[.]control/q -e p run.sp > ramp.sp && echo .end >> ramp.sp"
+source ramp.sp
+alterparam vt=$vtune
 reset
-let vhalf = v(vdd)/2
-set vhalf = "$&vhalf"
-save v(out) v(xdut.rst) v(xdut.gr) v(xdut.xn) v(xdut.xp)
+save v(out) v(xdut.rst) v(xdut.gr) v(xdut.xn) v(xdut.xp) v(vdd)
 tran 10u 112m 0 20u
+let vhalf = v(vdd)[length(v(vdd)) - 1]/2
+set vhalf = "$&vhalf"
 let trel = 0
 meas tran trel when v(xdut.rst)=$vhalf fall=1
 let tq = trel - 1u

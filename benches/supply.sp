@@ -2,7 +2,6 @@ supply: mean vdd current over 1 ms, 10 ms after enable, fL at 100 Hz
 .include ip/channel.spice
 .include benches/electrode.spice
 .include benches/fixture.spice
-.include benches/spare.spice
 
 .param vt=0 en0=1
 ven ens 0 pwl(0 {en0*vdd} 100u {en0*vdd} 101u {vdd})
@@ -18,7 +17,6 @@ set num_threads=1
 
 set target = 100
 benches/lib/tune_spare
-alter vspare acmag=0
 
 * TRANSIENT FROM EN LOW
 alterparam en0=0

@@ -4,10 +4,10 @@ wake: output departure from its steady enabled value from 1 ms after each enable
 .include ip/channel.spice
 .include benches/electrode.spice
 .include benches/fixture.spice
-.include benches/spare.spice
 
-.param vt=0 boost=0 en0=1 hold=0 gfac=101
-ven ens 0 pwl(0 {en0*vdd} 100u {en0*vdd} 101u {vdd} 6.1m {vdd} 6.101m 0 7.1m 0 7.101m {vdd})
+.param vt=0 start=0 en0=1 hold=0 gfac=0
+* With en0 = 1 en stays high throughout, as the settling transient needs.
+ven ens 0 pwl(0 {en0*vdd} 100u {en0*vdd} 101u {vdd} 6.1m {vdd} 6.101m {en0*vdd} 7.1m {en0*vdd} 7.101m {vdd})
 vsig sig bath dc 0 ac 1
 vbath bath 0 0
 xein in sig electrode off=50m
@@ -22,60 +22,30 @@ ihold xdut.ibwk 0 dc {hold*50n}
 
 * NOISE FROZEN AT RELEASE
 * Charge frozen on both inputs when the reset gates open reaches the output as
-* (C1 + C2 + Cin)/C2 times v(xn) - v(xp), less v(out).
-esampled sampled 0 vol='gfac*(v(xdut.xn) - v(xdut.xp)) - v(out)'
+* (C1 + C2 + Cin)/C2 times v(xn) - v(xp), less v(out). The gain is zero outside the noise
+* analysis: as a behavioural source this output stopped the transient at the release.
+esampledin sampledin 0 xdut.xn xdut.xp {gfac}
+esampled sampled sampledin out 0 -1
 
-
-* WAKE TIMER BOOST
-* Only while the bench settles (boost = 1): trips the timer at once. Open circuit otherwise.
-iboost 0 xdut.ibwk dc {boost*1u}
+* WAKE TIMER HOLD AT THE START
+* Only while the bench settles (start = 1): holds the timer, so that the operating point at
+* t = 0 is the reset state, and lets it run after 1 us. Open circuit otherwise.
+istart xdut.ibwk 0 pwl(0 {start*50n} 1u 0)
 .control
 set num_threads=1
 
-* TUNE, SETTLE AND STEADY ENABLED VALUE
+* TUNE
 set target = 100
 benches/lib/tune_spare
-set settle_time = 1
-set settle_step = 10m
-set settle_boost
-benches/lib/settle
-alter vspare acmag=0
-benches/lib/channel_fl
-let gain = 1 + 10^(gpk/20)
-set gain = "$&gain"
-op
-let vsteady = v(out)
-set vsteady = "$&vsteady"
-echo "out_steady_v = $vsteady"
-set driftnodes = ( out xdut.xn xdut.xp xdut.gr )
-benches/lib/op_drift
-
-* NOISE SAMPLED AT RELEASE
-alterparam hold=1
-reset
-unset settle_boost
-set settle_time = 2m
-set settle_step = 20u
-benches/lib/settle
-alterparam hold=1
-alterparam gfac=$gain
-reset
-alter vspare acmag=0
-alter vsig acmag=0
-noise v(sampled) vsig dec 10 10 100meg 1
-let sampled_sigma_mv = 1000*onoise_total
-echo "sampled_sigma_mv = $&sampled_sigma_mv"
-let three_sigma = 3*sampled_sigma_mv
-set three_sigma = "$&three_sigma"
 
 * TWO WAKES FROM EN LOW
-alterparam hold=0
+* On the bench as loaded, before any settled circuit with its nodesets and shunt.
 alterparam en0=0
 reset
-let vhalf = v(vdd)/2
-set vhalf = "$&vhalf"
-save v(out) v(xdut.xn) v(xdut.xp) v(xdut.rst) v(xdut.rstb) v(vref)
+save v(out) v(xdut.xn) v(xdut.xp) v(xdut.rst) v(xdut.rstb) v(vref) v(vdd)
 tran 5u 11.1m 0 5u
+let vhalf = v(vdd)[0]/2
+set vhalf = "$&vhalf"
 let trel = 0
 meas tran trel when v(xdut.rst)=$vhalf fall=1
 let trelb = 0
@@ -97,17 +67,53 @@ meas tran hi1 max v(out) from=1.1m to=6.1m
 meas tran lo1 min v(out) from=1.1m to=6.1m
 meas tran hi2 max v(out) from=8.1m to=11.1m
 meas tran lo2 min v(out) from=8.1m to=11.1m
-let a1 = abs(hi1 - $vsteady)
-let b1 = abs(lo1 - $vsteady)
+set hi1 = "$&hi1"
+set lo1 = "$&lo1"
+set hi2 = "$&hi2"
+set lo2 = "$&lo2"
+
+* SETTLE AND STEADY ENABLED VALUE
+alterparam en0=1
+reset
+set settle_time = 1
+set settle_step = 10m
+benches/lib/settle
+benches/lib/channel_fl
+let gain = 1 + 10^(gpk/20)
+set gain = "$&gain"
+op
+let vsteady = v(out)
+set vsteady = "$&vsteady"
+echo "out_steady_v = $vsteady"
+set driftnodes = ( out xdut.xn xdut.xp xdut.gr )
+benches/lib/op_drift
+
+* NOISE SAMPLED AT RELEASE
+alterparam hold=1
+reset
+set settle_params = ( hold=1 )
+set settle_time = 2m
+set settle_step = 20u
+benches/lib/settle
+unset settle_params
+alterparam gfac=$gain
+reset
+noise v(sampled) vsig dec 10 10 100meg 1
+let sampled_sigma_mv = 1000*onoise_total
+echo "sampled_sigma_mv = $&sampled_sigma_mv"
+
+* RESIDUE
+let a1 = abs($hi1 - $vsteady)
+let b1 = abs($lo1 - $vsteady)
 let d1 = 500*(a1 + b1 + abs(a1 - b1))
-let a2 = abs(hi2 - $vsteady)
-let b2 = abs(lo2 - $vsteady)
+let a2 = abs($hi2 - $vsteady)
+let b2 = abs($lo2 - $vsteady)
 let d2 = 500*(a2 + b2 + abs(a2 - b2))
 echo "residue_first_mv = $&d1"
 echo "residue_second_mv = $&d2"
 let worst = 0.5*(d1 + d2 + abs(d1 - d2))
 echo "departure_mv = $&worst"
-let residue_mv = worst + $three_sigma
+let residue_mv = worst + 3*sampled_sigma_mv
 echo "residue_mv = $&residue_mv"
 .endc
 .end

@@ -70,18 +70,21 @@ xsp7 p7 p6 pa nb nc rst rstb vdd vss prsection
 xsp8 vref p7 pa nb nc rst rstb vdd vss prsection
 
 * RESET GATES
-* The NMOS carries the reset; the PMOS is kept small because its junction to vdd and its
-* gate edge leak into xn at fast, against the opposite gate-edge current of the NMOS.
-xrnn xn rst out vss sg13_lv_nmos w=1.5u l=0.13u $ 60 kOhm at slow
-xrnp xn rstb out vdd sg13_lv_pmos w=0.45u l=0.13u $ balances the NMOS gate-edge current at fast
-xrpn xp rst vref vss sg13_lv_nmos w=1.5u l=0.13u $ matches xrnn
-xrpp xp rstb vref vdd sg13_lv_pmos w=0.45u l=0.13u $ matches xrnp
+* xn resets through its own chain, driven hard (4 to 6 MOhm). A low-resistance gate from out
+* to xn would put a pole at 1/(2 pi R C1) inside the loop's crossover, so the xn pair is tied
+* off and only matches the load and off leakage of the xp pair. xp has no loop around it and
+* resets to vref through the gate.
+xrnn xn vss out vss sg13_lv_nmos w=1.5u l=0.13u $ dummy of xrpn
+xrnp xn vdd out vdd sg13_lv_pmos w=0.45u l=0.13u $ dummy of xrpp
+xrpn xp rst vref vss sg13_lv_nmos w=1.5u l=0.13u $ 58 kOhm at slow
+xrpp xp rstb vref vdd sg13_lv_pmos w=0.45u l=0.13u $ balances the NMOS gate-edge current at fast
 
 * HOLD GATES
-* The PMOS well sits on vref, so neither junction is biased while xn rests at vref.
 * The xp pair only matches the load and leakage of the xn pair, since the reset gate holds xp.
+* The PMOS wells are on vdd. With the wells on vref ngspice stopped at every release with
+* "timestep too small" at vref. The drain junctions of these small devices then face vdd.
 xhnn xn sleep vref vss sg13_lv_nmos w=0.3u l=0.13u $ small, holds xn while en is low
-xhnp xn sleepb vref vref sg13_lv_pmos w=0.15u l=0.13u $ balances the NMOS gate-edge current
+xhnp xn sleepb vref vdd sg13_lv_pmos w=0.15u l=0.13u $ balances the NMOS gate-edge current
 xhpn xp sleep vref vss sg13_lv_nmos w=0.3u l=0.13u $ matches xhnn
-xhpp xp sleepb vref vref sg13_lv_pmos w=0.15u l=0.13u $ matches xhnp
+xhpp xp sleepb vref vdd sg13_lv_pmos w=0.15u l=0.13u $ matches xhnp
 .ends

@@ -122,16 +122,16 @@ def bias_pmos():
 def gates():
     # The two halves alternate, so that both see the same surroundings.
     nmos = [
-        transistor("nmos", 1.5, 0.13, "xn", "rst", "out"),
+        transistor("nmos", 1.5, 0.13, "xn", "vss", "out"),
         transistor("nmos", 1.5, 0.13, "xp", "rst", "vref"),
         transistor("nmos", 0.3, 0.13, "xn", "sleep", "vref"),
         transistor("nmos", 0.3, 0.13, "xp", "sleep", "vref"),
     ]
     wells = [
-        ("vdd", [transistor("pmos", 0.45, 0.13, "xn", "rstb", "out", "vdd"),
-                 transistor("pmos", 0.45, 0.13, "xp", "rstb", "vref", "vdd")]),
-        ("vref", [transistor("pmos", 0.15, 0.13, "xn", "sleepb", "vref", "vref"),
-                  transistor("pmos", 0.15, 0.13, "xp", "sleepb", "vref", "vref")]),
+        ("vdd", [transistor("pmos", 0.45, 0.13, "xn", "vdd", "out", "vdd"),
+                 transistor("pmos", 0.45, 0.13, "xp", "rstb", "vref", "vdd"),
+                 transistor("pmos", 0.15, 0.13, "xn", "sleepb", "vref", "vdd"),
+                 transistor("pmos", 0.15, 0.13, "xp", "sleepb", "vref", "vdd")]),
     ]
     return nmos, wells, ()
 

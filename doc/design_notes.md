@@ -58,11 +58,11 @@ With cancellation the net current into xn and xp is -1.15/-0.85 pA at tt, -0.45/
 
 ## Operating point and benches
 
-**The enabled channel does not converge in DC from ngspice's own start.** Direct Newton, gmin stepping and source stepping all fail, and ngspice falls back to a 10 us transient that leaves xn and xp at their reset values. Full nodesets taken from the circuit's own converged state did not help as long as the device-internal nodes were left out, and the built-in pseudo-transient (`optran`) stopped with "timestep too small" from any start we gave it. What works: a one-second transient with a 10 ms largest step (`benches/lib/settle`), node voltages written at its end (`wrnodev`), the deck reloaded with them as nodesets and with a 1e18 Ohm shunt on every node (0.6 fA at mid-supply). Newton then converges directly, without gmin or source stepping. Every AC, noise and operating-point bench goes through this script, and the ones that need it print `op_drift_mv`.
+**The enabled channel does not converge in DC from ngspice's own start.** Direct Newton, gmin stepping and source stepping all fail, and ngspice falls back to a 10 us transient that leaves xn and xp far from their equilibrium. The built-in pseudo-transient (`optran`) stopped with "timestep too small" from any start we gave it. What works (`benches/lib/settle`): the reset state does converge, since the sections are hard on, so a first transient starts there (a bench-only sink holds the wake timer at t = 0) and runs through the release with 5 us steps. A second transient starts from its end state, given as `.ic` and held for its own operating point, and runs for one second with 10 ms steps. The deck is then reloaded with the final node values as nodesets and reltol = 1e-3, and Newton converges directly. Each stage is a fresh copy of the bench, so the script works the same whatever circuit the deck holds.
 
-**Transients through the release stopped with "timestep too small" at node vref.** A 100 pF decoupling capacitor on the reference pin and reltol = 1e-3 got the first transients through. The settle transient trips the wake timer at once with a bench-only current source (`iboost`, open in every measurement), so that the release, which needs microsecond steps, falls inside ngspice's start-up transient.
+**Transients through the release stopped with "timestep too small" at node vref.** A 100 pF decoupling capacitor on the reference pin got the first transients through. With the revised reset the stop came back at every corner, at the instant the wake Schmitt trigger regenerates, and it moved with any small change of the circuit. reltol = 1e-4 and a shunt of 1e15 Ohm on every node (`rshunt`, 0.6 fA at mid-supply, well below every current budget) get the supply transient through at tt, slow and fast in block trials (schematic). A larger gmin, a larger itl4, trap integration or breakpoints every 5 us did not help on their own. Steps above 5 us through the release still stop, so every transient through a release keeps 5 us steps.
 
-**Open: at slow every settle transient stopped with "timestep too small" at vref, 1.2 to 3.4 ms in**, and the reload then failed on the nan values that `wrnodev` wrote, so no figure at the enabled equilibrium exists at slow yet (clean-clone run named in the README). The cause is the wake-state loop below; the settle transient starts just after the release.
+**At slow every settle transient used to stop at vref, 1.2 to 3.4 ms in.** The old settle tripped the wake timer at t = 0, so its operating point at t = 0 was the released channel, which does not converge, and the transient started from the fallback's nodes with out at the rail. Settling from the reset state (above) removed it.
 
 **Every transient timepoint needed about 38 Newton iterations.** With abstol = 1e-14 the solver chased currents far below any that matter. abstol = 1e-13 (0.1 pA, against the 1.5 pA budget of the input currents) takes 2 to 3 iterations a point.
 
@@ -70,11 +70,11 @@ With cancellation the net current into xn and xp is -1.15/-0.85 pA at tt, -0.45/
 
 **Two shared measurements could print a figure from a failed step.** `op_drift` started its maximum from zero, so a transient that stopped still printed 0 mV, and `channel_fl` preset fL to zero, which could have passed for a low cutoff if the measure failed below a valid band. `op_drift` now starts from the first node's move, so a stopped transient gives an error and no figure, and a band counts only with a measured fL above zero. The ac bench no longer presets its gain.
 
-**Open: at fast the spare pseudo-resistor search bottoms out at vt = 0.** Measured from its driven end the spare reads about 0.6 times the out-to-xn resistance of the chain at fast, so the 1 Hz target is never reached, and the fast runs of ac, noise and tune sit at the wrong cutoff (5.7 and 103 Hz in the clean-clone run). The target should be the chain's out-to-xn resistance.
+**At fast the spare pseudo-resistor search bottomed out at vt = 0.** Measured from its driven end the spare read about 0.6 times the out-to-xn resistance of the chain, because its inner nodes leak. The search now reads the current at the far end (`vsparefar`), as xn sees it. It also runs in a deck of its own behind the corner's header, since solving the whole channel at each step was slow and, disabled at slow, fell back to the transient operating point. In block trials the spare then gives fL of 0.98 Hz at the 1 Hz tune at tt and 0.99 Hz at fast on the channel (schematic).
 
 **The tune searches were copied into ten decks.** They are one control script each now, called by name (`benches/lib/tune_spare`, `settle`, `channel_fl`, `op_drift`, `noise_groups`). The spare pseudo-resistor is bisected against 1/(2 pi fL C2) with C2 read from a spare unit at the corner, and the channel's own fL is printed at the settled point.
 
-**Open: the loop with the reset gates on is unstable at tt and fast.** With the reset gates closed, the feedback path from out to xn is R_wake into C1 + Cin (about 203 pF), a pole at 1/(2 pi R_wake C1): 133 kHz at tt, 13.6 kHz at slow and 390 kHz at fast, near or below the OTA's crossover. C2 across the gate gives a zero at 1/(2 pi R_wake C2), which helps only when R_wake exceeds about 4 MOhm, and then the reset is far too slow for the pulse. Block runs gave -26 deg at 10 kOhm and +25.5 deg at 58 kOhm after the OTA rework. No size of the OTA or the reset gates closes this. The choices are a reset resistance below about 0.4 kOhm at every corner (a much larger gate and release charge), a compensation that switches in with the reset, or a reset that does not close the amplifier loop through C1. The transient benches that run through the pulse are held open until one of these is built.
+**The loop with the reset gates on was unstable at tt and fast.** With a gate from out to xn, the feedback path is R_wake into C1 + Cin (about 203 pF), a pole at 1/(2 pi R_wake C1) between 13 and 400 kHz, inside the OTA's crossover. C2 across the gate gives a zero at 1/(2 pi R_wake C2), which helps only above about 4 MOhm. No size of the gate closes this: below 0.3 kOhm the gate's off leakage and release charge would swamp the teraohm node. xn now resets through its own chain alone, with the section gates driven hard (3.7, 6.0 and 3.1 MOhm at tt, slow and fast, extracted `pr_range`). The loop then crosses near 20 kHz, where the feedback factor has fallen to C2/(C1 + C2 + Cin). The xn gate pair stays as a dummy with its gates tied off. xp keeps its gate to vref, since no loop closes around it. pm_wake is 59.6, 69.6 and 54.0 deg at tt, slow and fast in the channel's `stability` bench (scratch runs, schematic). The release charges of the two halves still match within 0.9 fC (extracted `pr_release`). The cost: the chains' own gate current in reset (0.15, 0.02 and 1.25 nA an end at tt, slow and fast) drops across the chain and leaves up to about 6 mV on C2 at release at fast, where the xp gate leaves nothing. The plan's "R_wake at most 100 kOhm at slow" now holds for the xp gate only (58 kOhm).
 
 ## Layout
 
