@@ -29,12 +29,20 @@ benches/lib/settle
 benches/lib/channel_fl
 
 * GAIN AND UPPER CUTOFF
+* Only below a valid band: a point that is not the enabled equilibrium gives no figure.
+set valid = "$&band_valid"
 ac dec 20 0.1 10meg
 let g = db(v(out)/(v(in) - v(inref)))
 * No preset values: a failed measure must stop the run, not leave a figure behind.
-meas ac gain_db find g at=1k
-let edge = gain_db - 3
-meas ac fh_hz when g=$&edge fall=last
+meas ac gain_any_band_db find g at=1k
+let edge = gain_any_band_db - 3
+meas ac fh_any_band_hz when g=$&edge fall=last
+if $valid eq 1
+  echo "gain_db = $&gain_any_band_db"
+  echo "fh_hz = $&fh_any_band_hz"
+else
+  echo "ac: no valid band, no figure"
+end
 
 * OPERATING POINT CHECK
 set driftnodes = ( out xdut.xn xdut.xp xdut.gr )

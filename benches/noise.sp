@@ -24,13 +24,22 @@ set settle_time = 1
 set settle_step = 10m
 benches/lib/settle
 benches/lib/channel_fl
+let at_cutoff = band_valid*(fl ge 0.5)*(fl le 2)
+set at_cutoff = "$&at_cutoff"
 
 * NOISE
 * The group shares need the schematic's device names, which the extracted blocks do not
 * keep; they come from block runs and are given in the design notes.
+* The figure counts only at the cutoff that the row names: a valid band with fL within a
+* factor of two of 1 Hz.
 noise v(out) vsig dec 20 10 5k 1
-let vn_uvrms = inoise_total*1e6
-echo "vn_uvrms = $&vn_uvrms"
+let vn = inoise_total*1e6
+echo "vn_any_cutoff_uvrms = $&vn"
+if $at_cutoff eq 1
+  echo "vn_uvrms = $&vn"
+else
+  echo "noise: fL is not at 1 Hz, no figure"
+end
 
 * OPERATING POINT CHECK
 set driftnodes = ( out xdut.xn xdut.xp xdut.gr )

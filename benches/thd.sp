@@ -27,6 +27,8 @@ set settle_time = 1
 set settle_step = 10m
 benches/lib/settle
 benches/lib/channel_fl
+let at_cutoff = band_valid*(fl ge 0.5)*(fl le 2)
+set at_cutoff = "$&at_cutoff"
 
 * TONE FOR 0.8 VPP AT THE OUTPUT
 ac lin 1 1k 1k
@@ -60,6 +62,12 @@ end
 let vpp = 2*h1
 let thd_pct = 100*sqrt(hsum)/h1
 echo "out_vpp = $&vpp"
-echo "thd_pct = $&thd_pct"
+echo "thd_any_cutoff_pct = $&thd_pct"
+* The figure counts only at the 1 Hz cutoff that the row names, as in the noise bench.
+if $at_cutoff eq 1
+  echo "thd_pct = $&thd_pct"
+else
+  echo "thd: fL is not at 1 Hz, no figure"
+end
 .endc
 .end

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the specification and the plan. A second review added four cases (R1 to R4), and the revised plan (C1 = 200 pF, eight sections, gate-current cancellation, figures at the enabled equilibrium) was read once more, which gave findings 10 to 14. Each finding has a bench or run that covers it. The last column says what that bench shows now, in the clean-clone run named in the README unless a block run is named. Findings that are still open are rows of ``signoff/pending``.
+The plan was reviewed before design work by readers who had only the specification and the plan. A second review added four cases (R1 to R4), and the revised plan (C1 = 200 pF, eight sections, gate-current cancellation, figures at the enabled equilibrium) was read once more, which gave findings 10 to 14. The reset of xn was then changed (finding 3), and that change was reviewed in the same way by a reader who had only the specification, the plan and the change, which gave R5 to R8. Each finding has a bench or run that covers it. The last column says what that bench shows now, in the clean-clone run named in the README unless a block run or a scratch run is named. Findings that are still open are rows of ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -18,31 +18,31 @@ The plan was reviewed before design work by readers who had only the specificati
      - fatal
      - C1 = 200 pF and C2 = 2 pF, eight sections, net-current cancellation, pair 200/3 um with its drains below the gates.
      - ``leakage``, ``noise`` (group shares)
-     - At fast the net currents into xn and xp are 0.48 and 0.42 pA against 22 pA of pair gate current, and the cutoff floor falls from 5.6 Hz to 0.04 and 0.10 Hz (``leakage``). At tt and slow the leakage run stopped in its settle transient. Noise, see finding 7.
+     - The net currents into xn and xp are 0.25 and 0.11 pA at tt and 0.15 and 0.24 pA at fast against 26 and 22 pA of pair gate current, and the cutoff floor falls from 5.5 to 8.0 Hz to 0.02 to 0.27 Hz (``leakage``). At slow the settled point was not the equilibrium. Noise, see finding 7.
    * - 2
      - Pseudo-resistor sections that share their gates act as one device and clamp the output near 0.25 V.
      - fatal
      - Each section's gates follow its own node, eight sections a side, sections 5 to 8 turned round.
      - ``pr_iv`` at slow (rows ``pr_nonlinear`` and ``pr_nonlinear_extracted``), ``thd``
-     - 3.3 pA at slow on the schematic channel and on the extracted block (rows ``pr_nonlinear`` and ``pr_nonlinear_extracted`` met). ``thd`` has no figure: its settle transient stopped at slow.
+     - 3.3 pA at slow on the schematic channel and on the extracted block (rows ``pr_nonlinear`` and ``pr_nonlinear_extracted`` met). ``thd`` figures in the README.
    * - 3
      - With the reset gates on, the loop sits within a few degrees of oscillation.
      - serious
-     - Nulling resistors in the Miller path and a phase margin printed for the wake state (own row ``pm_wake``).
+     - xn resets through its own chain alone, driven hard (3.1 to 6.0 MOhm), so the loop crosses where the feedback factor is C2/(C1 + C2 + Cin); the xn gate pair is a dummy with its gates tied off. Own row ``pm_wake``.
      - ``stability``
-     - Still open, and worse than the case: with the reset gates on the loop is unstable at tt and fast (block runs: -26 deg at 10 kOhm, +25.5 deg at 58 kOhm). See the design notes for the cause and the three ways out.
+     - pm_wake 59.6, 69.6 and 54.0 deg at tt, slow and fast in scratch runs of the ``stability`` bench on the schematic channel; the clean-clone figures are in the README. A gate from out to xn of 2 to 58 kOhm gave 10 to 40 deg, since the pole 1/(2 pi R_wake C1) fell inside the crossover.
    * - 4
      - At slow the sections alone give megohms of reset resistance, too slow for the pulse.
      - serious
-     - A reset transmission gate beside each pseudo-resistor.
+     - A reset transmission gate from xp to vref. xn keeps its chain alone (finding 3), and the loop settles it.
      - ``pr_range`` (row ``reset_resistance``), ``wake`` (``xn_err_mv``)
-     - R_wake is 5.9, 58 and 2.0 kOhm at tt, slow and fast on the extracted block, within the 100 kOhm limit.
+     - The xp gate is 5.9, 58 and 2.0 kOhm and the xn chain in reset 3.7, 6.0 and 3.1 MOhm at tt, slow and fast (extracted ``pr_range``). xn is within 0.04 mV of out before release at slow; at fast the chains' own gate current leaves 4.0 mV on C2 (``wake``, ``xn_err_mv``).
    * - 5
      - The balanced network cancels the release step only at the moment of release, since xp settles about 100 times slower than xn.
      - serious
      - Each half budgeted alone, and the steady value taken from the settled operating point with en high.
      - ``wake``, ``pr_release`` (row ``release_charge_match``)
-     - The release charges of the two halves differ by 0.8 to 1.1 fC on the extracted block (0.4 to 0.6 mV on C2). The wake transient itself is open, see finding 3.
+     - The release charges of the two halves differ by 0.78 to 0.88 fC on the extracted block (0.4 mV on C2). Wake figures in the README.
    * - 6
      - With the tune at the on rail no band exists, so a tune bench that looks for fL there cannot run.
      - serious
@@ -54,7 +54,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - serious
      - Pair at 600 um2 a device, class-AB bias devices long and at half current, noise budgeted at fast with passives at bcs.
      - ``noise`` at every corner
-     - 4.70 uVrms at tt (fL 0.88 Hz) and 5.67 uVrms at fast (fL 5.7 Hz) were printed, then voided by a group-share step that has since been removed. The OTA and leakcomp alone give 5.88 uVrms at fast in a block run.
+     - 5.66 uVrms at fast with fL 0.99 Hz (met). At tt and slow the settled point put fL at 7.2 and 4.5 kHz, so those figures (4.70 and 4.31 uVrms) are not the row's, and the bench now withholds them. The OTA and leakcomp alone give 5.88 uVrms at fast in a block run.
    * - 8
      - The slow-corner headroom misses its own 50 mV margin.
      - minor
@@ -72,31 +72,31 @@ The plan was reviewed before design work by readers who had only the specificati
      - fatal
      - The sinks' common source follows vref one NMOS gate-source voltage down, about 0.3 V above vss, so the amplifier drives their gates below it; sinks of 1/2 um units.
      - ``leakage`` (rows ``gate_current_xn`` and ``_xp``), leakcomp block run
-     - The sense sink spans 23 pA to 15.6 uA at tt, 1.7 pA to 18 uA at slow and 352 pA to 10 uA at fast (block run), and the net input currents are At fast the net currents into xn and xp are 0.48 and 0.42 pA against 22 pA of pair gate current, and the cutoff floor falls from 5.6 Hz to 0.04 and 0.10 Hz (``leakage``). At tt and slow the leakage run stopped in its settle transient. Noise, see finding 7.0.
+     - The sense sink spans 23 pA to 15.6 uA at tt, 1.7 pA to 18 uA at slow and 352 pA to 10 uA at fast (block run). The channel's net input currents are in the README.
    * - 11
      - The first wake pushes charge through the electrode, because xn follows the floating output while en is low.
      - serious
      - Hold gates tie xn and xp to vref while en is low.
      - ``wake``, ``startup`` (own row ``startup_residue``)
-     - Built (228 kOhm hold at slow). Both transients are open, see finding 3.
+     - Built (228 kOhm hold at slow). Wake and start-up figures in the README.
    * - 12
      - The replica's gate can be pulled down but not up, so the pair is starved after power-up.
      - serious
      - gr is reset to vref by a gate that a hold timer inside leakcomp releases 16 us after en, so the loop settles during the pulse.
      - ``startup`` (``tail_share_pct``)
-     - gr settles 86, 121 and 200 us after en at tt, slow and fast (block run). The start-up transient is open, see finding 3.
+     - gr settles 86, 121 and 200 us after en at tt, slow and fast (block run). Start-up figures in the README.
    * - 13
      - The noise budget at fast was over the limit and assumed the wrong bias.
      - serious
      - Every term budgeted at fast with passives at bcs, drains below the gates.
      - ``noise`` (group shares, igs and igd of each input)
-     - At fast the net currents into xn and xp are 0.48 and 0.42 pA against 22 pA of pair gate current, and the cutoff floor falls from 5.6 Hz to 0.04 and 0.10 Hz (``leakage``). At tt and slow the leakage run stopped in its settle transient. Noise, see finding 7.3
+     - The noise bench prints the total only, because the extracted blocks keep no device names; the group shares come from the OTA's block run (design notes). Totals in the README.
    * - 14
      - The reset gates are too weak for C1 = 200 pF.
      - serious
-     - R_wake at most 100 kOhm at slow, with the hold gates of finding 11.
+     - R_wake at most 100 kOhm at slow for the xp gate, with the hold gates of finding 11. xn, see finding 3.
      - ``pr_range`` (row ``reset_resistance``), ``wake`` (``xn_err_mv``)
-     - 58 kOhm at slow on the extracted block. The gate is now so strong that it moves the wake-state pole onto the amplifier's crossover, which is finding 3.
+     - 58 kOhm at slow on the extracted block (row ``reset_resistance`` of ``signoff/pseudores.toml``, met).
    * - R1
      - At fast, 2 pA of gate current already puts the cutoff floor near 10 Hz.
      - fatal
@@ -108,7 +108,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - serious
      - Own row ``pm_wake`` at every corner.
      - ``stability``
-     - Held, and open, see finding 3.
+     - Held at every corner; figures in the README.
    * - R3
      - Gain, upper cutoff and noise would be signed off on schematics.
      - serious
@@ -120,4 +120,28 @@ The plan was reviewed before design work by readers who had only the specificati
      - serious
      - ``.noise`` of the channel held in the reset state, referred to the output through (C1 + C2 + Cin)/C2, three sigma added to ``residue_mv``.
      - ``wake`` (``sampled_sigma_mv``)
-     - Built into the wake bench. Its transient is open, see finding 3.
+     - Built into the wake bench (``sampled_sigma_mv``); figures in the README.
+   * - R5
+     - With xn reset through its chain, out relaxes with the closed loop's envelope (27 to 35 us), not with R C2, and a slow start-up leaves only 7 to 9 time constants in a 250 us pulse.
+     - serious
+     - None needed at the pulse lengths built (324 to 354 us), as long as the xn error at release stays small.
+     - ``wake`` (``pulse_us``, ``xn_err_mv``)
+     - Pulse 354 and 324 us at slow and fast with xn within 0.04 mV and 4.0 mV of out before release (clean-clone run); at fast the error is the chains' own gate current, not settling.
+   * - R6
+     - While the xp gate is still on, it drains part of the chain's release charge on xp but not on xn, so the halves no longer cancel.
+     - serious
+     - Release the xp gate ahead of the chains if the match is lost.
+     - ``pr_release`` (row ``release_charge_match``)
+     - The halves differ by -0.78, 0.88 and -0.86 fC at tt, slow and fast on the extracted block, because the xp gate turns off early in the edge while the chain gates fall slowly. No change was made.
+   * - R7
+     - The xp gate's own release charge has no counterpart on xn.
+     - minor
+     - A half-width dummy shorted on xn, driven with the xp gate.
+     - ``pr_release``
+     - Included in the figures of R6, which stay inside 2 fC (1 mV at out). Not built.
+   * - R8
+     - pm_wake depends on the electrode's 10 kOhm; from a 0 Ohm source it would be 43 to 49 deg.
+     - minor
+     - Drive the chains less hard in reset, or show the margin from a low-impedance source.
+     - ``stability``
+     - The bench uses the electrode model of the specification. A 0 Ohm source was not run.

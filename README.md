@@ -1,6 +1,6 @@
 # Neural recording channel
 
-One recording channel of a duty-cycled in-vitro microelectrode array chip, on IHP SG13G2 `sg13_lv` devices, for one supply of 1.08 to 1.32 V and 0 to 70 C. It is a capacitively coupled amplifier with capacitive feedback (gain -100, 40 dB), built on both inputs: the recording electrode and the reference electrode each drive their own C1 of 200 pF, and each amplifier input has its own C2 of 2 pF and an eight-section subthreshold pseudo-resistor. A wake one-shot holds the pseudo-resistors and two reset gates hard on for about 345 us after enable (block run of the wake schematic at tt, doc/crossings.md), then releases them to their tune values. Because both halves are alike, the release charge lands on both inputs and cancels at the output to the matching of the halves.
+One recording channel of a duty-cycled in-vitro microelectrode array chip, on IHP SG13G2 `sg13_lv` devices, for one supply of 1.08 to 1.32 V and 0 to 70 C. It is a capacitively coupled amplifier with capacitive feedback (gain -100, 40 dB), built on both inputs: the recording electrode and the reference electrode each drive their own C1 of 200 pF, and each amplifier input has its own C2 of 2 pF and an eight-section subthreshold pseudo-resistor. A wake one-shot holds both pseudo-resistors hard on, and xp at vref through a reset gate, for about 345 us after enable (block run of the wake schematic at tt, doc/crossings.md), then releases them to their tune values. xn has no reset gate of its own: a low-resistance gate from out to xn would put a pole at 1/(2 pi R C1) inside the amplifier's crossover, so xn resets through its own chain (a few megohms) with the loop closed, and the loop holds it at xp. Because both chains are alike, their release charge lands on both inputs and cancels at the output to the matching of the halves.
 
 The thin-oxide input pair leaks tens of pA of gate current into the teraohm input nodes. A quarter-width replica of one input device shares the pair's tail and drain voltage, a small amplifier holds its gate at vref by sinking its gate current through one NMOS unit, and matched four-unit sinks take the same current, scaled up, from both inputs (`leakcomp`). The net DC current into each input is then about 1 pA instead of 10 to 30 pA (block runs of the OTA with leakcomp, schematic; 0.48 and 0.42 pA at fast in the channel's `leakage` bench of the clean-clone run).
 
@@ -10,7 +10,6 @@ The architecture is that of "Planar Microelectrode Array with CMOS Standard Proc
             C1 200 pF                  C2 2 pF
  in    o----||----+-----------+---------||---------+
                   |           +---[ PR, 8 sections ]+
-                  |           +---[ reset gate ]----+
                   |  xn   [sink]<--+                |
                   +-------------( - )               |
                                  OTA >--------------+----o out   (10 pF load)
@@ -20,7 +19,7 @@ The architecture is that of "Planar Microelectrode Array with CMOS Standard Proc
             C1                +---[ PR, 8 sections ]+----o vref
                               +---[ reset gate ]----+
  ibias o--[ bias ]--> OTA 1 uA, pseudo-resistor 100 nA, leakcomp 100 nA, wake timer 5 nA
- en    o--[ wake ]--> rst, rstb: gates hard on while en is low and for the pulse; sleep, sleepb: en low
+ en    o--[ wake ]--> rst, rstb: PR gates and xp reset gate hard on while en is low and for the pulse; sleep, sleepb: en low
  vtune_n, vtune_p o--> pseudo-resistor gate offsets
 ```
 
@@ -42,18 +41,18 @@ The benches drive the two tune pins together, vtune_n = vt and vtune_p = vdd - v
 
 ## Results
 
-The table is the specification table of `.ci/run` on a clean clone of commit fc83a25 on 2026-12-25, which ended in SIGNOFF OPEN in 3208 s on 8 cores. The channel's rows simulate the extraction of ota, pseudores and caparray and the schematics of leakcomp, bias and wake; signoff calls such a figure "on the schematic" while any block is undrawn. After that run the noise and start-up benches lost two steps that read schematic device names and voided their runs, and the pending list was written from it; `.ci/run` was not run again after those changes.
+The table is the specification table of `.ci/run` on a clean clone of commit 1875c43 on 2026-12-25. The channel configuration took 5138 s on 8 cores and ended in SIGNOFF FAIL, because the pending list of the previous release still held the noise row, which this run counted as met. The pending list was then written from this run. After the run the noise, THD and AC benches were changed to withhold a figure taken off the cutoff that their row names (noise met at tt and slow only at fL of 7.2 and 4.5 kHz); `.ci/run` was not run again after that change or after the documents. The channel's rows simulate the extraction of ota, pseudores and caparray and the schematics of leakcomp, bias and wake; signoff calls such a figure "on the schematic" while any block is undrawn.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 1 kHz tone gain in a transient from enable, whole channel on transistors, typical corner | at least 39, at most 41 | 40.117 | dB | tt | 40.117 | 40.117 | met on the schematic |
-| 1 kHz tone gain in a transient from enable, whole channel on transistors | at least 39, at most 41 | 40.128 | dB | fast | 39.971 | 40.128 | met on the schematic |
+| 1 kHz tone gain in a transient from enable, whole channel on transistors, typical corner | at least 39, at most 41 |  | dB |  |  |  | not measured |
+| 1 kHz tone gain in a transient from enable, whole channel on transistors | at least 39, at most 41 |  | dB |  |  |  | not measured |
 | midband gain at 1 kHz, 10 pF load | at least 39, at most 41 |  | dB |  |  |  | not measured |
 | upper -3 dB cutoff, 10 pF load | at least 7500 |  | Hz |  |  |  | not measured |
 | lowest low cutoff that the tune pins reach within the supply | at most 1 |  | Hz |  |  |  | not measured |
 | highest low cutoff that the tune pins reach within the supply | at least 300 |  | Hz |  |  |  | not measured |
-| input-referred noise 10 Hz to 5 kHz, input AC-grounded, low cutoff at 1 Hz | at most 6 |  | uVrms |  |  |  | not measured |
-| input-referred noise 10 Hz to 5 kHz, stretch | at most 4 |  | uVrms |  |  |  | not measured (stretch) |
+| input-referred noise 10 Hz to 5 kHz, input AC-grounded, low cutoff at 1 Hz | at most 6 | 5.6578 | uVrms | fast | 4.3084 | 5.6578 | met on the schematic as run; tt and slow were at fL of 7.2 and 4.5 kHz, which the bench now refuses |
+| input-referred noise 10 Hz to 5 kHz, stretch | at most 4 | 5.6578 | uVrms | fast | 4.3084 | 5.6578 | missed on the schematic (stretch) |
 | largest output departure from the steady enabled value from 1 ms after enable, low cutoff at 100 Hz | at most 10 |  | mV |  |  |  | not measured |
 | wake residue under mismatch, every sample | at most 10 |  | mV |  |  |  | not measured |
 | THD at 0.8 Vpp output and 1 kHz, low cutoff at 1 Hz | at most 1 |  | % |  |  |  | not measured |
@@ -62,26 +61,31 @@ The table is the specification table of `.ci/run` on a clean clone of commit fc8
 | phase margin of the channel's feedback loop, 10 pF load, enabled after wake | at least 60 |  | deg |  |  |  | not measured |
 | model's integrated input noise against the transistors, absolute difference | at most 1.5 |  | dB |  |  |  | not measured |
 | phase margin of the feedback loop with the reset gates on, as during the wake pulse | at least 45 |  | deg |  |  |  | not measured |
-| pseudo-resistor current departure from its small-signal line over +-0.4 V at the 1 Hz tune | at most 7.5 | 3.3277 | pA | slow | 3.3277 | 3.3277 | met |
+| pseudo-resistor current departure from its small-signal line over +-0.4 V at the 1 Hz tune | at most 7.5 | 3.3219 | pA | slow | 3.3219 | 3.3219 | met |
 | tail current source VDS - VDSAT with the input common mode at vref | at least 0.05 |  | V |  |  |  | not measured |
 | net DC current into the inverting input from the amplifier and the cancellation at the 1 Hz tune, against the plan's 1.5 pA budget | at least -1.5, at most 1.5 |  | pA |  |  |  | not measured |
 | net DC current into the non-inverting input from the amplifier and the cancellation at the 1 Hz tune, against the plan's 1.5 pA budget | at least -1.5, at most 1.5 |  | pA |  |  |  | not measured |
 | largest move of out, xn, xp and gr in 10 s from the AC bench's operating point, which must be the enabled equilibrium | at most 1 |  | mV |  |  |  | not measured |
 | output departure from 1 ms after enable, after a supply ramp from zero and after 100 ms with enable low, low cutoff at 100 Hz | at most 10 |  | mV |  |  |  | not measured |
 
-Figures that the same run printed in runs that it counted or voided, per corner (tt, slow, fast; "voided" where a later step of the same run failed):
+Most rows have no value in this run. The benches now settle from the reset state with reltol = 1e-4 and trtol = 1, which got every release through in block trials but made the extracted runs two to three times slower, so many were cut off at their time-outs. Others stopped at a release with "timestep too small" at vref, and the tune bench's second spare search stopped with "No internal deck available". The figures that the run printed before a stop or a time-out (extracted ota, pseudores and caparray):
 
 | figure | tt | slow | fast | source |
 |---|---|---|---|---|
-| function gain (dB) | 40.12 | 39.97 | 40.13 | `function`, counted |
-| PSRR at 1 kHz (dB) | 68.4 | no figure | 68.0 | `psrr`, counted |
-| phase margin, released (deg) | 101 | no figure | 99.3, voided | `stability` |
-| phase margin, reset gates on (deg) | 25.5 | no figure | 35.5, voided | `stability` |
-| highest low cutoff (Hz) | 394.8 | no figure | 393.8 | `tune`, counted |
-| input noise (uVrms) | 4.70 at fL 0.88 Hz, voided | no figure | 5.67 at fL 5.7 Hz, voided | `noise` |
-| net current into xn, xp (pA) | no figure | no figure | 0.48, 0.42 | `leakage` |
+| function gain (dB) | cut off | 40.07 | 40.13 | `function` |
+| PSRR at 1 kHz (dB) | 68.3 | 68.2 | cut off | `psrr` |
+| phase margin, reset state (deg) | 58.9 | 68.9 | 52.8 | `stability`, voided by a later time-out |
+| highest low cutoff (Hz) | 395.5 | cut off | cut off | `tune`, voided by a later stop |
+| lowest low cutoff at the 0.7 Hz tune (Hz) | no valid band | cut off | 0.78 | `tune`, voided |
+| input noise (uVrms) | 4.70 at fL 7.2 kHz | 4.31 at fL 4.5 kHz | 5.66 at fL 0.99 Hz | `noise` |
+| net current into xn, xp (pA) | 0.25, 0.11 | not at equilibrium | 0.15, 0.24 | `leakage` |
+| start-up residue (mV) | 0.53 | cut off | cut off | `startup` |
+| wake pulse (us), xn minus out before release (mV) | stopped at release | 354, -0.04 | 324, 4.0 | `wake` |
+| wake residue under mismatch (mV) | 13.1 to 16.1 in 14 of 30 samples, 16 stopped | | | `wake` |
 
-The blocks' own configurations (extracted layout) all ran in the same CI run: `ota` and `pseudores` ended in SIGNOFF PASS, `caparray` in SIGNOFF OPEN on the kit's recommended MIM area rule only.
+In the wake samples that finished, the output stayed within 0.3 to 2.3 mV of its steady value from 1 ms on, and three sigma of the noise sampled at release (4.1 to 4.8 mV rms) makes up the rest of the residue. That sampled noise is about six times the estimate of the design review (finding R4) and is not explained yet.
+
+The blocks' own configurations (extracted layout) ran in the same CI run: `ota` and `pseudores` ended in SIGNOFF PASS, and `caparray` is listed open on the kit's recommended MIM area rule only (its verdict is that of the run's log).
 
 | block row | tt | slow | fast | run |
 |---|---|---|---|---|
@@ -89,8 +93,9 @@ The blocks' own configurations (extracted layout) all ran in the same CI run: `o
 | OTA follower phase margin (deg) | 69.7 | 64.5 | 68.4 | `signoff/ota.toml` |
 | pseudo-resistor departure, 1 Hz tune (pA) | | 3.33 | | `signoff/pseudores.toml` |
 | inner-node current, xn chain (pA) | -0.08 | -0.04 | -0.54 | `signoff/pseudores.toml` |
-| R_wake (kOhm) | 5.9 | 58 | 2.0 | `signoff/pseudores.toml` |
-| release charge difference (fC) | 0.9 | 0.78 | 1.1 | `signoff/pseudores.toml` |
+| xp reset gate (kOhm) | 5.86 | 58.0 | 2.01 | `signoff/pseudores.toml` |
+| xn chain in reset (MOhm) | 3.75 | 5.96 | 3.11 | `signoff/pseudores.toml` |
+| release charge difference, xn minus xp (fC) | -0.78 | 0.88 | -0.88 | `signoff/pseudores.toml` |
 | C1/C2 ratio error (%) | 0.070 | 0.064 | 0.078 | `signoff/caparray.toml` |
 
 ## Area
@@ -153,18 +158,18 @@ These tools and the kit are part of the machine image. `.ci/run` installs make, 
 | pr_nonlinear | `pr_iv` | pseudo-resistor at its 1 Hz tune, current departure over +-0.4 V with either end swept |
 | (block rows) | `ota_follower`, `pr_range`, `pr_release`, `cap_ratio` | the drawn blocks alone, on their extraction |
 
-Every figure at the enabled equilibrium comes from `benches/lib/settle`: a one-second transient, then the deck reloaded with the node voltages as nodesets, so that Newton converges at the equilibrium instead of ngspice's 10 us fallback. The design notes explain why.
+Every figure at the enabled equilibrium comes from `benches/lib/settle`: a transient from the reset state through the release, a one-second transient from its end, then the deck reloaded with the node voltages as nodesets, so that Newton converges near the equilibrium instead of at ngspice's 10 us fallback. The design notes explain why, and where it still fails.
 
 ## Changes from the published design
 
 - Feedback network on both inputs, for cancellation of the release charge and rejection of the electrode common mode.
 - Pseudo-resistor sections whose gate-source voltages follow their own nodes, eight to a side, for THD at 0.8 Vpp on 1.08 V.
 - A two-stage class-AB amplifier on one 1.2 V supply in place of the published one on +-1.5 V.
-- An enable one-shot and reset gates that clear the feedback capacitors at each wake, and hold gates that keep both inputs at vref while en is low.
+- An enable one-shot that drives both pseudo-resistors hard and closes a reset gate from xp to vref at each wake, and hold gates that keep both inputs at vref while en is low. xn resets through its own chain with the loop closed, since a gate across C2 made the loop unstable.
 - C1 and C2 scaled from 10 pF and 100 fF to 200 pF and 2 pF at the same ratio, and net gate-current cancellation, because the thin-oxide gate current sets the cutoff floor, the shot noise and the wake drop.
 
 ## Status
 
-This is the revised channel: C1 = 200 pF, eight-section pseudo-resistors, gate-current cancellation, and the amplifier, pseudo-resistors and capacitor array drawn, DRC-clean (but for MIM.gR) and LVS-matched, with every channel row simulating their extraction. The function row is met at every corner. The open rows and the parts not built yet are in `signoff/pending`, which CI prints.
+This is the revised channel: C1 = 200 pF, eight-section pseudo-resistors, gate-current cancellation, and the amplifier, pseudo-resistors and capacitor array drawn, DRC-clean (but for MIM.gR) and LVS-matched, with every channel row simulating their extraction. The open rows and the parts not built yet are in `signoff/pending`, which CI prints.
 
-The main open problem is the loop with the reset gates on. Its feedback path from out to xn is R_wake into C1, a pole near the amplifier's crossover, which leaves 25 to 35 deg of phase margin and unstable cases in block runs. ngspice then stops with "timestep too small" at vref or runs out of time in most transients that pass through the wake pulse, and in some settle transients. The second is the enabled operating point, which converges only after the settle transient and a reload with nodesets, and not at every corner. Both are written up in the design notes, with the ways out.
+The loop in the reset state is now stable: with xn reset through its own chain, pm_wake is 58.9, 68.9 and 52.8 deg at tt, slow and fast (clean-clone run, extracted, printed before a later time-out). The main open problems are now numerical and in the benches: the runs with reltol = 1e-4 are too slow for their time-outs, some releases still stop with "timestep too small" at vref, and the reloaded point at tt is not always the equilibrium. The noise sampled at release, which the wake row adds as three sigma, reads about six times its estimate. All are written up in the design notes.

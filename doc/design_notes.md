@@ -54,6 +54,7 @@ With cancellation the net current into xn and xp is -1.15/-0.85 pA at tt, -0.45/
 
 - **The timer stalled at fast and the long NMOS drivers leaked through their gates.** Fixed in the first channel (stacked 0.13 um clear switch, Miller-integrator drivers).
 - **rstb released 0.8 to 2.5 us before rst**, because rstb was pulled up directly while rst ramped on a Miller capacitor. The rstb driver is now the mirror image of the rst driver (Miller PMOS pull-up, 0.15/230 um NMOS sink), and the skew is -0.36 to +0.46 us at the three corners and -0.32 to +0.54 us at the crossings (block run, schematic).
+- **Open: the reset drivers kick their lines past the rails when the timer trips.** The long current devices that set the ramps (xrgp 0.15/65 um, xrbgn 0.15/230 um) switch with the Schmitt outputs, and their channel charge lands on the Miller nodes: grst goes to -0.35 V and grstb to 2.08 V within 10 ns, rst first drops 0.28 V and then overshoots to 1.5 V, and rstb dips to -0.19 V (block trial of the channel at tt, schematic). Drain junctions forward-bias on both lines. Splitting each long device into a long device with a static gate and a short switch did not remove the kick, and a trial with four times the Miller capacitance and twice the current stopped at the trip without a figure. The fix is a driver whose current comes from a mirror of the bias, with a short switch; it needs a bias port on the wake block.
 - **Open: the disabled mirrors pass 4.5 nA on ibota at ff and 70 C** (0.45 nA on ibpr and iblc). The long NMOS mirror devices conduct at VGS = 0.
 
 ## Operating point and benches
@@ -74,7 +75,16 @@ With cancellation the net current into xn and xp is -1.15/-0.85 pA at tt, -0.45/
 
 **The tune searches were copied into ten decks.** They are one control script each now, called by name (`benches/lib/tune_spare`, `settle`, `channel_fl`, `op_drift`, `noise_groups`). The spare pseudo-resistor is bisected against 1/(2 pi fL C2) with C2 read from a spare unit at the corner, and the channel's own fL is printed at the settled point.
 
-**The loop with the reset gates on was unstable at tt and fast.** With a gate from out to xn, the feedback path is R_wake into C1 + Cin (about 203 pF), a pole at 1/(2 pi R_wake C1) between 13 and 400 kHz, inside the OTA's crossover. C2 across the gate gives a zero at 1/(2 pi R_wake C2), which helps only above about 4 MOhm. No size of the gate closes this: below 0.3 kOhm the gate's off leakage and release charge would swamp the teraohm node. xn now resets through its own chain alone, with the section gates driven hard (3.7, 6.0 and 3.1 MOhm at tt, slow and fast, extracted `pr_range`). The loop then crosses near 20 kHz, where the feedback factor has fallen to C2/(C1 + C2 + Cin). The xn gate pair stays as a dummy with its gates tied off. xp keeps its gate to vref, since no loop closes around it. pm_wake is 59.6, 69.6 and 54.0 deg at tt, slow and fast in the channel's `stability` bench (scratch runs, schematic). The release charges of the two halves still match within 0.9 fC (extracted `pr_release`). The cost: the chains' own gate current in reset (0.15, 0.02 and 1.25 nA an end at tt, slow and fast) drops across the chain and leaves up to about 6 mV on C2 at release at fast, where the xp gate leaves nothing. The plan's "R_wake at most 100 kOhm at slow" now holds for the xp gate only (58 kOhm).
+**The loop with the reset gates on was unstable at tt and fast.** With a gate from out to xn, the feedback path is R_wake into C1 + Cin (about 203 pF), a pole at 1/(2 pi R_wake C1) between 13 and 400 kHz, inside the OTA's crossover. C2 across the gate gives a zero at 1/(2 pi R_wake C2), which helps only above about 4 MOhm. No size of the gate closes this: below 0.3 kOhm the gate's off leakage and release charge would swamp the teraohm node. xn now resets through its own chain alone, with the section gates driven hard (3.7, 6.0 and 3.1 MOhm at tt, slow and fast, extracted `pr_range`). The loop then crosses near 20 kHz, where the feedback factor has fallen to C2/(C1 + C2 + Cin). The xn gate pair stays as a dummy with its gates tied off. xp keeps its gate to vref, since no loop closes around it. pm_wake is 59.6, 69.6 and 54.0 deg at tt, slow and fast in the channel's `stability` bench (scratch runs, schematic), and 58.9, 68.9 and 52.8 deg on the extracted blocks in the clean-clone run, where each run was later cut off at its time-out. The release charges of the two halves still match within 0.9 fC (extracted `pr_release`). The cost: the chains' own gate current in reset (0.15, 0.02 and 1.25 nA an end at tt, slow and fast) drops across the chain and leaves up to about 6 mV on C2 at release at fast, where the xp gate leaves nothing. The plan's "R_wake at most 100 kOhm at slow" now holds for the xp gate only (58 kOhm).
+
+**Open: the clean-clone run after the reset change gave few figures.** Its causes, each still open:
+- reltol = 1e-4 and trtol = 1 made the extracted runs two to three times slower than the block trials, and function at tt, ac, psrr and startup at slow and fast, thd, supply and every stability run were cut off at their time-outs.
+- Four of the releases in the wake bench (tt and 16 of 30 mismatch samples) still stopped with "timestep too small" at vref, so the numerical fix of the block trials does not hold everywhere.
+- At tt the ac and noise benches reloaded a point that was not the equilibrium (no valid band, or fL at 7.2 kHz), and op_drift was 25.7 mV. The reload converges at reltol = 1e-3, whose voltage tolerance of 0.6 mV on a teraohm node, with abstol = 0.1 pA, leaves room for such points.
+- The tune bench's second spare search returns to a circuit that has been reset once, and ngspice then stops with "No internal deck available".
+- The noise sampled at release reads 4.1 to 4.8 mV rms, about six times the review's estimate, and three sigma of it alone exceeds the 10 mV wake limit. The transient departure where the wake transient finished was 0.3 to 2.3 mV.
+
+**The noise, THD and AC benches printed figures from a point off the named cutoff.** At tt and slow the noise run counted 4.70 and 4.31 uVrms at fL of 7.2 and 4.5 kHz. The benches now print the row's figure only when the band is valid, and for noise and THD only when fL is within a factor of two of 1 Hz, and give the other value under its own name.
 
 ## Layout
 
@@ -83,4 +93,6 @@ With cancellation the net current into xn and xp is -1.15/-0.85 pA at tt, -0.45/
 
 ## Attempts at missed rows
 
-The first attempt at every row was the first channel (C1 = 30 pF, four sections, no cancellation), recorded in the README of that run. The second attempt is this channel: C1 = 200 pF, eight sections, cancellation, the reworked OTA and the equilibrium operating point. The figures of the second attempt are in the README's results table and in `signoff/pending`.
+The first attempt at every row was the first channel (C1 = 30 pF, four sections, no cancellation), recorded in the README of that run. The second attempt is this channel: C1 = 200 pF, eight sections, cancellation, the reworked OTA and the equilibrium operating point. The figures of the second attempt are in the README of the previous release and in the design review.
+
+The third attempt is the revised reset: xn resets through its own chain, the benches settle from the reset state in two transients, the spare search reads the far end of a spare in a deck of its own, and the transients run with reltol = 1e-4, trtol = 1 and a 1e15 Ohm shunt on every node, with the hold PMOS wells on vdd. Its figures are those of the clean-clone run named in the README and in `signoff/pending`. Rows still missed after it stay pending with their best figure. For the own rows `op_drift` and `startup_residue` it is the second attempt.
