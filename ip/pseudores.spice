@@ -70,7 +70,7 @@ xsp7 p7 p6 pa nb nc rst rstb vdd vss prsection
 xsp8 vref p7 pa nb nc rst rstb vdd vss prsection
 
 * RESET GATES
-* xn resets through its own chain, driven hard (4 to 6 MOhm). A low-resistance gate from out
+* xn resets through its own chain, driven hard (3 to 6 MOhm). A low-resistance gate from out
 * to xn would put a pole at 1/(2 pi R C1) inside the loop's crossover, so the xn pair is tied
 * off and only matches the load and off leakage of the xp pair. xp has no loop around it and
 * resets to vref through the gate.
