@@ -2,6 +2,8 @@
 
 CI runs three corners, and in each the transistors, supply, temperature and passives move together: tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs). The ranges of the specification also allow the combinations below. Before the corners count as closed, we ran each block's shortest bench once at each of them, outside CI, with tt beside them as a reference.
 
+The runs below predate the change of the xn reset (xn now resets through its own chain, design review finding 3) and the move of the hold PMOS wells to vdd. They were not repeated after those changes, so the pseudo-resistor and wake figures here describe the previous reset.
+
 | crossing | process | vdd (V) | temp (C) | res, cap |
 |---|---|---|---|---|
 | ss_cold | ss | 1.08 | 0 | typ |
