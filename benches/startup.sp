@@ -56,31 +56,37 @@ alterparam vt=$vtune
 reset
 save v(out) v(xdut.rst) v(xdut.gr) v(xdut.xn) v(xdut.xp) v(vdd)
 tran 10u 112m 0 20u
-let vhalf = v(vdd)[length(v(vdd)) - 1]/2
-set vhalf = "$&vhalf"
-let trel = 0
-meas tran trel when v(xdut.rst)=$vhalf fall=1
-let tq = trel - 1u
-* The replica takes the tail from the pair when gr lies below the inputs. The extracted OTA
-* keeps no device names, so its gate against the mean input stands in for the tail share.
-meas tran grq find v(xdut.gr) at=$&tq
-meas tran xnq find v(xdut.xn) at=$&tq
-meas tran xpq find v(xdut.xp) at=$&tq
-let gr_offset_mv = 1000*(grq - (xnq + xpq)/2)
-echo "gr_offset_mv = $&gr_offset_mv"
-meas tran hi1 max v(out) from=2m to=7m
-meas tran lo1 min v(out) from=2m to=7m
-meas tran hi2 max v(out) from=108m to=112m
-meas tran lo2 min v(out) from=108m to=112m
-let a1 = abs(hi1 - $vsteady)
-let b1 = abs(lo1 - $vsteady)
-let d1 = 500*(a1 + b1 + abs(a1 - b1))
-let a2 = abs(hi2 - $vsteady)
-let b2 = abs(lo2 - $vsteady)
-let d2 = 500*(a2 + b2 + abs(a2 - b2))
-echo "residue_ramp_mv = $&d1"
-echo "residue_late_mv = $&d2"
-let residue_mv = 0.5*(d1 + d2 + abs(d1 - d2))
-echo "residue_mv = $&residue_mv"
+* A transient that stopped gives no figure: the measures would read their presets.
+let tend = time[length(time) - 1]
+if tend ge 111.9e-3
+  let vhalf = v(vdd)[length(v(vdd)) - 1]/2
+  set vhalf = "$&vhalf"
+  let trel = 0
+  meas tran trel when v(xdut.rst)=$vhalf fall=1
+  let tq = trel - 1u
+  * The replica takes the tail from the pair when gr lies below the inputs. The extracted OTA
+  * keeps no device names, so its gate against the mean input stands in for the tail share.
+  meas tran grq find v(xdut.gr) at=$&tq
+  meas tran xnq find v(xdut.xn) at=$&tq
+  meas tran xpq find v(xdut.xp) at=$&tq
+  let gr_offset_mv = 1000*(grq - (xnq + xpq)/2)
+  echo "gr_offset_mv = $&gr_offset_mv"
+  meas tran hi1 max v(out) from=2m to=7m
+  meas tran lo1 min v(out) from=2m to=7m
+  meas tran hi2 max v(out) from=108m to=112m
+  meas tran lo2 min v(out) from=108m to=112m
+  let a1 = abs(hi1 - $vsteady)
+  let b1 = abs(lo1 - $vsteady)
+  let d1 = 500*(a1 + b1 + abs(a1 - b1))
+  let a2 = abs(hi2 - $vsteady)
+  let b2 = abs(lo2 - $vsteady)
+  let d2 = 500*(a2 + b2 + abs(a2 - b2))
+  echo "residue_ramp_mv = $&d1"
+  echo "residue_late_mv = $&d2"
+  let residue_mv = 0.5*(d1 + d2 + abs(d1 - d2))
+  echo "residue_mv = $&residue_mv"
+else
+  echo "startup: the transient stopped at $&tend s, no figure"
+end
 .endc
 .end

@@ -44,76 +44,82 @@ alterparam en0=0
 reset
 save v(out) v(xdut.xn) v(xdut.xp) v(xdut.rst) v(xdut.rstb) v(vref) v(vdd)
 tran 5u 11.1m 0 5u
-let vhalf = v(vdd)[0]/2
-set vhalf = "$&vhalf"
-let trel = 0
-meas tran trel when v(xdut.rst)=$vhalf fall=1
-let trelb = 0
-meas tran trelb when v(xdut.rstb)=$vhalf rise=1
-let skew = (trelb - trel)*1e6
-echo "release_skew_us = $&skew"
-let tq = trel - 1u
-meas tran xnq find v(xdut.xn) at=$&tq
-meas tran oq find v(out) at=$&tq
-meas tran xpq find v(xdut.xp) at=$&tq
-meas tran rq find v(vref) at=$&tq
-let xn_err_mv = 1000*(xnq - oq)
-let xp_err_mv = 1000*(xpq - rq)
-let pulse_us = (trel - 100u)*1e6
-echo "pulse_us = $&pulse_us"
-echo "xn_err_mv = $&xn_err_mv"
-echo "xp_err_mv = $&xp_err_mv"
-meas tran hi1 max v(out) from=1.1m to=6.1m
-meas tran lo1 min v(out) from=1.1m to=6.1m
-meas tran hi2 max v(out) from=8.1m to=11.1m
-meas tran lo2 min v(out) from=8.1m to=11.1m
-set hi1 = "$&hi1"
-set lo1 = "$&lo1"
-set hi2 = "$&hi2"
-set lo2 = "$&lo2"
+* A transient that stopped gives no figure: the measures would read their presets.
+let tend = time[length(time) - 1]
+if tend ge 11.09e-3
+  let vhalf = v(vdd)[0]/2
+  set vhalf = "$&vhalf"
+  let trel = 0
+  meas tran trel when v(xdut.rst)=$vhalf fall=1
+  let trelb = 0
+  meas tran trelb when v(xdut.rstb)=$vhalf rise=1
+  let skew = (trelb - trel)*1e6
+  echo "release_skew_us = $&skew"
+  let tq = trel - 1u
+  meas tran xnq find v(xdut.xn) at=$&tq
+  meas tran oq find v(out) at=$&tq
+  meas tran xpq find v(xdut.xp) at=$&tq
+  meas tran rq find v(vref) at=$&tq
+  let xn_err_mv = 1000*(xnq - oq)
+  let xp_err_mv = 1000*(xpq - rq)
+  let pulse_us = (trel - 100u)*1e6
+  echo "pulse_us = $&pulse_us"
+  echo "xn_err_mv = $&xn_err_mv"
+  echo "xp_err_mv = $&xp_err_mv"
+  meas tran hi1 max v(out) from=1.1m to=6.1m
+  meas tran lo1 min v(out) from=1.1m to=6.1m
+  meas tran hi2 max v(out) from=8.1m to=11.1m
+  meas tran lo2 min v(out) from=8.1m to=11.1m
+  set hi1 = "$&hi1"
+  set lo1 = "$&lo1"
+  set hi2 = "$&hi2"
+  set lo2 = "$&lo2"
 
-* SETTLE AND STEADY ENABLED VALUE
-alterparam en0=1
-reset
-set settle_time = 1
-set settle_step = 10m
-benches/lib/settle
-benches/lib/channel_fl
-let gain = 1 + 10^(gpk/20)
-set gain = "$&gain"
-op
-let vsteady = v(out)
-set vsteady = "$&vsteady"
-echo "out_steady_v = $vsteady"
-set driftnodes = ( out xdut.xn xdut.xp xdut.gr )
-benches/lib/op_drift
+  * SETTLE AND STEADY ENABLED VALUE
+  alterparam en0=1
+  reset
+  set settle_time = 1
+  set settle_step = 10m
+  benches/lib/settle
+  benches/lib/channel_fl
+  let gain = 1 + 10^(gpk/20)
+  set gain = "$&gain"
+  op
+  let vsteady = v(out)
+  set vsteady = "$&vsteady"
+  echo "out_steady_v = $vsteady"
+  set driftnodes = ( out xdut.xn xdut.xp xdut.gr )
+  benches/lib/op_drift
 
-* NOISE SAMPLED AT RELEASE
-alterparam hold=1
-reset
-set settle_params = ( hold=1 )
-set settle_time = 2m
-set settle_step = 20u
-benches/lib/settle
-unset settle_params
-alterparam gfac=$gain
-reset
-noise v(sampled) vsig dec 10 10 100meg 1
-let sampled_sigma_mv = 1000*onoise_total
-echo "sampled_sigma_mv = $&sampled_sigma_mv"
+  * NOISE SAMPLED AT RELEASE
+  alterparam hold=1
+  reset
+  set settle_params = ( hold=1 )
+  set settle_time = 2m
+  set settle_step = 20u
+  benches/lib/settle
+  unset settle_params
+  alterparam gfac=$gain
+  reset
+  noise v(sampled) vsig dec 10 10 100meg 1
+  let sampled_sigma_mv = 1000*onoise_total
+  echo "sampled_sigma_mv = $&sampled_sigma_mv"
 
-* RESIDUE
-let a1 = abs($hi1 - $vsteady)
-let b1 = abs($lo1 - $vsteady)
-let d1 = 500*(a1 + b1 + abs(a1 - b1))
-let a2 = abs($hi2 - $vsteady)
-let b2 = abs($lo2 - $vsteady)
-let d2 = 500*(a2 + b2 + abs(a2 - b2))
-echo "residue_first_mv = $&d1"
-echo "residue_second_mv = $&d2"
-let worst = 0.5*(d1 + d2 + abs(d1 - d2))
-echo "departure_mv = $&worst"
-let residue_mv = worst + 3*sampled_sigma_mv
-echo "residue_mv = $&residue_mv"
+  * RESIDUE
+  let a1 = abs($hi1 - $vsteady)
+  let b1 = abs($lo1 - $vsteady)
+  let d1 = 500*(a1 + b1 + abs(a1 - b1))
+  let a2 = abs($hi2 - $vsteady)
+  let b2 = abs($lo2 - $vsteady)
+  let d2 = 500*(a2 + b2 + abs(a2 - b2))
+  echo "residue_first_mv = $&d1"
+  echo "residue_second_mv = $&d2"
+  let worst = 0.5*(d1 + d2 + abs(d1 - d2))
+  echo "departure_mv = $&worst"
+  let residue_mv = worst + 3*sampled_sigma_mv
+  echo "residue_mv = $&residue_mv"
+else
+  echo "wake: the transient stopped at $&tend s, no figure"
+end
 .endc
 .end

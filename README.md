@@ -41,7 +41,7 @@ The benches drive the two tune pins together, vtune_n = vt and vtune_p = vdd - v
 
 ## Results
 
-The table is the specification table of `.ci/run` on a clean clone of commit 1875c43 on 2026-12-25. The channel configuration took 5138 s on 8 cores and ended in SIGNOFF FAIL, because the pending list of the previous release still held the noise row, which this run counted as met. The pending list was then written from this run. After the run the noise, THD and AC benches were changed to withhold a figure taken off the cutoff that their row names (noise met at tt and slow only at fL of 7.2 and 4.5 kHz); `.ci/run` was not run again after that change or after the documents. The channel's rows simulate the extraction of ota, pseudores and caparray and the schematics of leakcomp, bias and wake; signoff calls such a figure "on the schematic" while any block is undrawn.
+The table is the specification table of `.ci/run` on a clean clone of commit 1875c43 on 2026-12-25. Its spec check of the channel took 5138 s and the whole `.ci/run` 5368 s on 8 cores; the channel configuration ended in SIGNOFF FAIL, because the function rows, cut off at tt, had no pending row and the pending list still held the noise row, which this run counted as met. The pending list was then written from this run. After the run the noise, THD and AC benches were changed to withhold a figure taken off the cutoff that their row names (noise met at tt and slow only at fL of 7.2 and 4.5 kHz); `.ci/run` was not run again after that change or after the documents. The channel's rows simulate the extraction of ota, pseudores and caparray and the schematics of leakcomp, bias and wake; signoff calls such a figure "on the schematic" while any block is undrawn.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -68,7 +68,7 @@ The table is the specification table of `.ci/run` on a clean clone of commit 187
 | largest move of out, xn, xp and gr in 10 s from the AC bench's operating point, which must be the enabled equilibrium | at most 1 |  | mV |  |  |  | not measured |
 | output departure from 1 ms after enable, after a supply ramp from zero and after 100 ms with enable low, low cutoff at 100 Hz | at most 10 |  | mV |  |  |  | not measured |
 
-Most rows have no value in this run. The benches now settle from the reset state with reltol = 1e-4 and trtol = 1, which got every release through in block trials but made the extracted runs two to three times slower, so many were cut off at their time-outs. Others stopped at a release with "timestep too small" at vref, and the tune bench's second spare search stopped with "No internal deck available". The figures that the run printed before a stop or a time-out (extracted ota, pseudores and caparray):
+Most rows have no value in this run. The benches now settle from the reset state with reltol = 1e-4 and trtol = 1, which got the releases through in scratch runs of the channel (schematic) but made the extracted runs two to three times slower, so many were cut off at their time-outs. Others stopped at a release with "timestep too small" at vref, and the tune bench's second spare search stopped with "No internal deck available". The figures that the run printed before a stop or a time-out (extracted ota, pseudores and caparray):
 
 | figure | tt | slow | fast | source |
 |---|---|---|---|---|
@@ -85,7 +85,7 @@ Most rows have no value in this run. The benches now settle from the reset state
 
 In the wake samples that finished, the output stayed within 0.3 to 2.3 mV of its steady value from 1 ms on, and three sigma of the noise sampled at release (4.1 to 4.8 mV rms) makes up the rest of the residue. That sampled noise is about six times the estimate of the design review (finding R4) and is not explained yet.
 
-The blocks' own configurations (extracted layout) ran in the same CI run: `ota` and `pseudores` ended in SIGNOFF PASS, and `caparray` is listed open on the kit's recommended MIM area rule only (its verdict is that of the run's log).
+The blocks' own configurations (extracted layout) ran in the same CI run: `ota` and `pseudores` ended in SIGNOFF PASS, and `caparray` in SIGNOFF OPEN on the kit's recommended MIM area rule only.
 
 | block row | tt | slow | fast | run |
 |---|---|---|---|---|

@@ -54,14 +54,14 @@ With cancellation the net current into xn and xp is -1.15/-0.85 pA at tt, -0.45/
 
 - **The timer stalled at fast and the long NMOS drivers leaked through their gates.** Fixed in the first channel (stacked 0.13 um clear switch, Miller-integrator drivers).
 - **rstb released 0.8 to 2.5 us before rst**, because rstb was pulled up directly while rst ramped on a Miller capacitor. The rstb driver is now the mirror image of the rst driver (Miller PMOS pull-up, 0.15/230 um NMOS sink), and the skew is -0.36 to +0.46 us at the three corners and -0.32 to +0.54 us at the crossings (block run, schematic).
-- **Open: the reset drivers kick their lines past the rails when the timer trips.** The long current devices that set the ramps (xrgp 0.15/65 um, xrbgn 0.15/230 um) switch with the Schmitt outputs, and their channel charge lands on the Miller nodes: grst goes to -0.35 V and grstb to 2.08 V within 10 ns, rst first drops 0.28 V and then overshoots to 1.5 V, and rstb dips to -0.19 V (block trial of the channel at tt, schematic). Drain junctions forward-bias on both lines. Splitting each long device into a long device with a static gate and a short switch did not remove the kick, and a trial with four times the Miller capacitance and twice the current stopped at the trip without a figure. The fix is a driver whose current comes from a mirror of the bias, with a short switch; it needs a bias port on the wake block.
+- **Open: the reset drivers kick their lines past the rails when the timer trips.** The long current devices that set the ramps (xrgp 0.15/65 um, xrbgn 0.15/230 um) switch with the Schmitt outputs, and their channel charge lands on the Miller nodes: grst goes to -0.35 V and grstb to 2.08 V within 10 ns, rst first drops 0.28 V and then overshoots to 1.5 V, and rstb dips to -0.19 V (scratch run of the channel at tt, schematic). Drain junctions forward-bias on both lines. Splitting each long device into a long device with a static gate and a short switch did not remove the kick, and a trial with four times the Miller capacitance and twice the current stopped at the trip without a figure. The fix is a driver whose current comes from a mirror of the bias, with a short switch; it needs a bias port on the wake block.
 - **Open: the disabled mirrors pass 4.5 nA on ibota at ff and 70 C** (0.45 nA on ibpr and iblc). The long NMOS mirror devices conduct at VGS = 0.
 
 ## Operating point and benches
 
 **The enabled channel does not converge in DC from ngspice's own start.** Direct Newton, gmin stepping and source stepping all fail, and ngspice falls back to a 10 us transient that leaves xn and xp far from their equilibrium. The built-in pseudo-transient (`optran`) stopped with "timestep too small" from any start we gave it. What works (`benches/lib/settle`): the reset state does converge, since the sections are hard on, so a first transient starts there (a bench-only sink holds the wake timer at t = 0) and runs through the release with 5 us steps. A second transient starts from its end state, given as `.ic` and held for its own operating point, and runs for one second with 10 ms steps. The deck is then reloaded with the final node values as nodesets and reltol = 1e-3, and Newton converges directly. Each stage is a fresh copy of the bench, so the script works the same whatever circuit the deck holds.
 
-**Transients through the release stopped with "timestep too small" at node vref.** A 100 pF decoupling capacitor on the reference pin got the first transients through. With the revised reset the stop came back at every corner, at the instant the wake Schmitt trigger regenerates, and it moved with any small change of the circuit. reltol = 1e-4 and a shunt of 1e15 Ohm on every node (`rshunt`, 0.6 fA at mid-supply, well below every current budget) get the supply transient through at tt, slow and fast in block trials (schematic). A larger gmin, a larger itl4, trap integration or breakpoints every 5 us did not help on their own. Steps above 5 us through the release still stop, so every transient through a release keeps 5 us steps.
+**Transients through the release stopped with "timestep too small" at node vref.** A 100 pF decoupling capacitor on the reference pin got the first transients through. With the revised reset the stop came back at every corner, at the instant the wake Schmitt trigger regenerates, and it moved with any small change of the circuit. reltol = 1e-4 and a shunt of 1e15 Ohm on every node (`rshunt`, 0.6 fA at mid-supply, well below every current budget) get the supply transient through at tt, slow and fast in scratch runs of the channel (schematic). A larger gmin, a larger itl4, trap integration or breakpoints every 5 us did not help on their own. Steps above 5 us through the release still stop, so every transient through a release keeps 5 us steps.
 
 **At slow every settle transient used to stop at vref, 1.2 to 3.4 ms in.** The old settle tripped the wake timer at t = 0, so its operating point at t = 0 was the released channel, which does not converge, and the transient started from the fallback's nodes with out at the rail. Settling from the reset state (above) removed it.
 
@@ -71,18 +71,20 @@ With cancellation the net current into xn and xp is -1.15/-0.85 pA at tt, -0.45/
 
 **Two shared measurements could print a figure from a failed step.** `op_drift` started its maximum from zero, so a transient that stopped still printed 0 mV, and `channel_fl` preset fL to zero, which could have passed for a low cutoff if the measure failed below a valid band. `op_drift` now starts from the first node's move, so a stopped transient gives an error and no figure, and a band counts only with a measured fL above zero. The ac bench no longer presets its gain.
 
-**At fast the spare pseudo-resistor search bottomed out at vt = 0.** Measured from its driven end the spare read about 0.6 times the out-to-xn resistance of the chain, because its inner nodes leak. The search now reads the current at the far end (`vsparefar`), as xn sees it. It also runs in a deck of its own behind the corner's header, since solving the whole channel at each step was slow and, disabled at slow, fell back to the transient operating point. In block trials the spare then gives fL of 0.98 Hz at the 1 Hz tune at tt and 0.99 Hz at fast on the channel (schematic).
+**At fast the spare pseudo-resistor search bottomed out at vt = 0.** Measured from its driven end the spare read about 0.6 times the out-to-xn resistance of the chain, because its inner nodes leak. The search now reads the current at the far end (`vsparefar`), as xn sees it. It also runs in a deck of its own behind the corner's header, since solving the whole channel at each step was slow and, disabled at slow, fell back to the transient operating point. In scratch runs of the channel (schematic) the spare then gives fL of 0.98 Hz at the 1 Hz tune at tt and 0.99 Hz at fast on the channel (schematic).
 
 **The tune searches were copied into ten decks.** They are one control script each now, called by name (`benches/lib/tune_spare`, `settle`, `channel_fl`, `op_drift`, `noise_groups`). The spare pseudo-resistor is bisected against 1/(2 pi fL C2) with C2 read from a spare unit at the corner, and the channel's own fL is printed at the settled point.
 
 **The loop with the reset gates on was unstable at tt and fast.** With a gate from out to xn, the feedback path is R_wake into C1 + Cin (about 203 pF), a pole at 1/(2 pi R_wake C1) between 13 and 400 kHz, inside the OTA's crossover. C2 across the gate gives a zero at 1/(2 pi R_wake C2), which helps only above about 4 MOhm. No size of the gate closes this: below 0.3 kOhm the gate's off leakage and release charge would swamp the teraohm node. xn now resets through its own chain alone, with the section gates driven hard (3.7, 6.0 and 3.1 MOhm at tt, slow and fast, extracted `pr_range`). The loop then crosses near 20 kHz, where the feedback factor has fallen to C2/(C1 + C2 + Cin). The xn gate pair stays as a dummy with its gates tied off. xp keeps its gate to vref, since no loop closes around it. pm_wake is 59.6, 69.6 and 54.0 deg at tt, slow and fast in the channel's `stability` bench (scratch runs, schematic), and 58.9, 68.9 and 52.8 deg on the extracted blocks in the clean-clone run, where each run was later cut off at its time-out. The release charges of the two halves still match within 0.9 fC (extracted `pr_release`). The cost: the chains' own gate current in reset (0.15, 0.02 and 1.25 nA an end at tt, slow and fast) drops across the chain and leaves up to about 6 mV on C2 at release at fast, where the xp gate leaves nothing. The plan's "R_wake at most 100 kOhm at slow" now holds for the xp gate only (58 kOhm).
 
 **Open: the clean-clone run after the reset change gave few figures.** Its causes, each still open:
-- reltol = 1e-4 and trtol = 1 made the extracted runs two to three times slower than the block trials, and function at tt, ac, psrr and startup at slow and fast, thd, supply and every stability run were cut off at their time-outs.
-- Four of the releases in the wake bench (tt and 16 of 30 mismatch samples) still stopped with "timestep too small" at vref, so the numerical fix of the block trials does not hold everywhere.
+- reltol = 1e-4 and trtol = 1 made the extracted runs two to three times slower than the scratch runs of the channel (schematic), and function at tt, ac, psrr and startup at slow and fast, thd, supply and every stability run were cut off at their time-outs.
+- Four of the releases in the wake bench (tt and 16 of 30 mismatch samples) still stopped with "timestep too small" at vref, so the numerical fix of the scratch runs does not hold everywhere.
 - At tt the ac and noise benches reloaded a point that was not the equilibrium (no valid band, or fL at 7.2 kHz), and op_drift was 25.7 mV. The reload converges at reltol = 1e-3, whose voltage tolerance of 0.6 mV on a teraohm node, with abstol = 0.1 pA, leaves room for such points.
 - The tune bench's second spare search returns to a circuit that has been reset once, and ngspice then stops with "No internal deck available".
 - The noise sampled at release reads 4.1 to 4.8 mV rms, about six times the review's estimate, and three sigma of it alone exceeds the 10 mV wake limit. The transient departure where the wake transient finished was 0.3 to 2.3 mV.
+
+**Three ngspice traps stopped benches after the reset change.** A behavioural source (`vol=`) for the sampled-noise output of the wake bench stopped its transient at the release; it is two linear sources now, with zero gain outside the noise analysis. `remcirc` back to a circuit that had been reset once, followed by another reset, stopped with "No internal deck available"; the start-up bench therefore loads a fresh copy of the bench for its ramp, and the settle script loads fresh copies for each stage (the tune bench's second search still meets it, see above). The wake and start-up benches measured with preset values after a transient that had stopped, and printed a pulse of -100 us and a residue of 600 mV; they now give no figure unless the transient reached its end.
 
 **The noise, THD and AC benches printed figures from a point off the named cutoff.** At tt and slow the noise run counted 4.70 and 4.31 uVrms at fL of 7.2 and 4.5 kHz. The benches now print the row's figure only when the band is valid, and for noise and THD only when fL is within a factor of two of 1 Hz, and give the other value under its own name.
 
