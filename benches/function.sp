@@ -17,6 +17,7 @@ set num_threads=1
 
 set target = 100
 benches/lib/tune_spare
+alterparam vt=$vtune
 
 * TRANSIENT FROM EN LOW, TONE FROM 2 MS
 alterparam en0=0

@@ -40,6 +40,7 @@ set num_threads=1
 
 set target = 100
 benches/lib/tune_spare
+alterparam vt=$vtune
 
 * TIAN'S TWO RUNS IN EACH STATE
 alter vsig acmag=0

@@ -36,6 +36,7 @@ set num_threads=1
 * TUNE AND STEADY ENABLED VALUE, SUPPLY AND ENABLE AT THEIR FINAL LEVELS
 set target = 100
 benches/lib/tune_spare
+alterparam vt=$vtune
 alterparam ramp=0
 reset
 set settle_params = ( ramp=0 )

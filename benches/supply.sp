@@ -17,6 +17,7 @@ set num_threads=1
 
 set target = 100
 benches/lib/tune_spare
+alterparam vt=$vtune
 
 * TRANSIENT FROM EN LOW
 alterparam en0=0

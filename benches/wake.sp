@@ -5,7 +5,7 @@ wake: output departure from its steady enabled value from 1 ms after each enable
 .include benches/electrode.spice
 .include benches/fixture.spice
 
-.param vt=0 start=0 en0=1 hold=0 gfac=0
+.param vt=0 start=0 en0=1 hold=0 gfac=0 afac=0
 * With en0 = 1 en stays high throughout, as the settling transient needs.
 ven ens 0 pwl(0 {en0*vdd} 100u {en0*vdd} 101u {vdd} 6.1m {vdd} 6.101m {en0*vdd} 7.1m {en0*vdd} 7.101m {vdd})
 vsig sig bath dc 0 ac 1
@@ -21,11 +21,17 @@ cload out 0 10p
 ihold xdut.ibwk 0 dc {hold*50n}
 
 * NOISE FROZEN AT RELEASE
-* Charge frozen on both inputs when the reset gates open reaches the output as
-* (C1 + C2 + Cin)/C2 times v(xn) - v(xp), less v(out). The gain is zero outside the noise
-* analysis: as a behavioural source this output stopped the transient at the release.
+* When the reset gates open, each input keeps its charge, (C1 + C2 + Cin) v(x) - C1 v(pin)
+* - C2 v(top of C2), and the output settles to vref plus the difference of the two charges over
+* C2. The noise frozen is that of the charges: with G = (C1 + C2 + Cin)/C2 and A = C1/C2, it
+* is G (v(xn) - v(xp)) - A (v(in) - v(inref)) - (v(out) - v(vref)). The input pins' own noise
+* is not frozen: it goes on after the release as the channel's input noise, which the noise
+* row holds. A is the band peak at 100 Hz and G is taken as 1 + A. The gains are zero outside
+* the noise analysis: as a behavioural source this
+* output stopped the transient at the release.
 esampledin sampledin 0 xdut.xn xdut.xp {gfac}
-esampled sampled sampledin out 0 -1
+esampledpin sampledpin sampledin in inref {-afac}
+esampled sampled sampledpin out vref -1
 
 * WAKE TIMER HOLD AT THE START
 * Only while the bench settles (start = 1): holds the timer, so that the operating point at
@@ -37,6 +43,7 @@ set num_threads=1
 * TUNE
 set target = 100
 benches/lib/tune_spare
+alterparam vt=$vtune
 
 * TWO WAKES FROM EN LOW
 * On the bench as loaded, before any settled circuit with its nodesets and shunt.
@@ -84,6 +91,8 @@ if tend ge 11.09e-3
   benches/lib/channel_fl
   let gain = 1 + 10^(gpk/20)
   set gain = "$&gain"
+  let pingain = 10^(gpk/20)
+  set pingain = "$&pingain"
   op
   let vsteady = v(out)
   set vsteady = "$&vsteady"
@@ -95,11 +104,14 @@ if tend ge 11.09e-3
   alterparam hold=1
   reset
   set settle_params = ( hold=1 )
+  set settle_start_step = 50u
   set settle_time = 2m
   set settle_step = 20u
   benches/lib/settle
   unset settle_params
+  unset settle_start_step
   alterparam gfac=$gain
+  alterparam afac=$pingain
   reset
   noise v(sampled) vsig dec 10 10 100meg 1
   let sampled_sigma_mv = 1000*onoise_total
