@@ -1,13 +1,15 @@
 wake: output departure from its steady enabled value from 1 ms after each enable, fL at 100 Hz
-* Two wakes: 6 ms enabled, 1 ms disabled, 4 ms enabled. The record is shorter than 20 ms so
-* that 30 mismatch samples fit in CI.
+* Two wakes: 1 ms disabled, 6 ms enabled, 1 ms disabled, 4 ms enabled. The record is shorter
+* than 20 ms so that 30 mismatch samples fit in CI. The disabled channel does not converge in
+* DC either, so the transient starts from ngspice's 10 us fallback; the first millisecond with
+* en low lets the hold gates settle the inputs (about 46 us at slow) before the first wake.
 .include ip/channel.spice
 .include benches/electrode.spice
 .include benches/fixture.spice
 
 .param vt=0 start=0 en0=1 hold=0 gfac=0 afac=0
 * With en0 = 1 en stays high throughout, as the settling transient needs.
-ven ens 0 pwl(0 {en0*vdd} 100u {en0*vdd} 101u {vdd} 6.1m {vdd} 6.101m {en0*vdd} 7.1m {en0*vdd} 7.101m {vdd})
+ven ens 0 pwl(0 {en0*vdd} 1m {en0*vdd} 1.001m {vdd} 7m {vdd} 7.001m {en0*vdd} 8m {en0*vdd} 8.001m {vdd})
 vsig sig bath dc 0 ac 1
 vbath bath 0 0
 xein in sig electrode off=50m
@@ -26,12 +28,19 @@ ihold xdut.ibwk 0 dc {hold*50n}
 * C2. The noise frozen is that of the charges: with G = (C1 + C2 + Cin)/C2 and A = C1/C2, it
 * is G (v(xn) - v(xp)) - A (v(in) - v(inref)) - (v(out) - v(vref)). The input pins' own noise
 * is not frozen: it goes on after the release as the channel's input noise, which the noise
-* row holds. A is the band peak at 100 Hz and G is taken as 1 + A. The gains are zero outside
-* the noise analysis: as a behavioural source this
-* output stopped the transient at the release.
+* row holds. A is the band peak at 100 Hz and G is taken as 1 + A. The sources exist only for
+* the noise analysis (gfac > 0): in the transients a chain of ideal sources on nodes with only
+* the 1e15 Ohm shunts was near singular, read currents of kA, and slowed the settling to a crawl;
+* as a behavioural source the output had stopped the transient at the release. The loads give
+* the sources' currents a value and add no noise at the outputs, which the sources hold.
+.if (gfac > 0)
 esampledin sampledin 0 xdut.xn xdut.xp {gfac}
 esampledpin sampledpin sampledin in inref {-afac}
 esampled sampled sampledpin out vref -1
+rsampledin sampledin 0 1meg
+rsampledpin sampledpin 0 1meg
+rsampled sampled 0 1meg
+.endif
 
 * WAKE TIMER HOLD AT THE START
 * Only while the bench settles (start = 1): holds the timer, so that the operating point at
@@ -50,10 +59,10 @@ alterparam vt=$vtune
 alterparam en0=0
 reset
 save v(out) v(xdut.xn) v(xdut.xp) v(xdut.rst) v(xdut.rstb) v(vref) v(vdd)
-tran 5u 11.1m 0 5u
+tran 5u 12m 0 5u
 * A transient that stopped gives no figure: the measures would read their presets.
 let tend = time[length(time) - 1]
-if tend ge 11.09e-3
+if tend ge 11.99e-3
   let vhalf = v(vdd)[0]/2
   set vhalf = "$&vhalf"
   let trel = 0
@@ -69,14 +78,14 @@ if tend ge 11.09e-3
   meas tran rq find v(vref) at=$&tq
   let xn_err_mv = 1000*(xnq - oq)
   let xp_err_mv = 1000*(xpq - rq)
-  let pulse_us = (trel - 100u)*1e6
+  let pulse_us = (trel - 1m)*1e6
   echo "pulse_us = $&pulse_us"
   echo "xn_err_mv = $&xn_err_mv"
   echo "xp_err_mv = $&xp_err_mv"
-  meas tran hi1 max v(out) from=1.1m to=6.1m
-  meas tran lo1 min v(out) from=1.1m to=6.1m
-  meas tran hi2 max v(out) from=8.1m to=11.1m
-  meas tran lo2 min v(out) from=8.1m to=11.1m
+  meas tran hi1 max v(out) from=2m to=7m
+  meas tran lo1 min v(out) from=2m to=7m
+  meas tran hi2 max v(out) from=9m to=12m
+  meas tran lo2 min v(out) from=9m to=12m
   set hi1 = "$&hi1"
   set lo1 = "$&lo1"
   set hi2 = "$&hi2"

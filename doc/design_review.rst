@@ -18,7 +18,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - fatal
      - C1 = 200 pF and C2 = 2 pF, eight sections, net-current cancellation, pair 200/3 um with its drains below the gates.
      - ``leakage``, ``noise`` (group shares)
-     - The net currents into xn and xp are 0.25 and 0.11 pA at tt and 0.15 and 0.24 pA at fast against 26 and 22 pA of pair gate current, and the cutoff floor falls from 5.5 to 8.0 Hz to 0.02 to 0.27 Hz (``leakage``). At slow the settled point was not the equilibrium. Noise, see finding 7.
+     - The net currents into xn and xp are 0.10 and 0.10 pA at tt and 0.15 and 0.24 pA at fast against 26 and 22 pA of pair gate current, and the cutoff floor falls from 5.5 to 7.8 Hz without cancellation to 0.02 to 1.3 Hz with it (``leakage``). At slow the run stopped with a NaN solution in its settling transient (design notes). Noise, see finding 7.
    * - 2
      - Pseudo-resistor sections that share their gates act as one device and clamp the output near 0.25 V.
      - fatal
@@ -30,13 +30,13 @@ The plan was reviewed before design work by readers who had only the specificati
      - serious
      - xn resets through its own chain alone, driven hard (3.1 to 6.0 MOhm), so the loop crosses where the feedback factor is C2/(C1 + C2 + Cin); the xn gate pair is a dummy with its gates tied off. Own row ``pm_wake``.
      - ``stability``
-     - pm_wake 59.6, 69.6 and 54.0 deg at tt, slow and fast in scratch runs of the ``stability`` bench on the schematic channel; the clean-clone figures are in the README. A gate from out to xn of 2 to 58 kOhm gave 10 to 40 deg, since the pole 1/(2 pi R_wake C1) fell inside the crossover.
+     - pm_wake 58.9 and 52.8 deg at tt and fast on the extracted blocks (``stability``); at slow the run stopped with a NaN solution, and 69.6 deg is the figure of a scratch run on the schematic channel. A gate from out to xn of 2 to 58 kOhm gave 10 to 40 deg, since the pole 1/(2 pi R_wake C1) fell inside the crossover.
    * - 4
      - At slow the sections alone give megohms of reset resistance, too slow for the pulse.
      - serious
      - A reset transmission gate from xp to vref. xn keeps its chain alone (finding 3), and the loop settles it.
      - ``pr_range`` (row ``reset_resistance``), ``wake`` (``xn_err_mv``)
-     - The xp gate is 5.9, 58 and 2.0 kOhm and the xn chain in reset 3.7, 6.0 and 3.1 MOhm at tt, slow and fast (extracted ``pr_range``). xn is within 0.04 mV of out before release at slow; at fast the chains' own gate current leaves 4.0 mV on C2 (``wake``, ``xn_err_mv``).
+     - The xp gate is 5.9, 58 and 2.0 kOhm and the xn chain in reset 3.7, 6.0 and 3.1 MOhm at tt, slow and fast (extracted ``pr_range``). xn is within 0.54 and 0.04 mV of out before release at tt and slow; at fast the chains' own gate current leaves 4.0 mV on C2 (``wake``, ``xn_err_mv``).
    * - 5
      - The balanced network cancels the release step only at the moment of release, since xp settles about 100 times slower than xn.
      - serious
@@ -48,13 +48,13 @@ The plan was reviewed before design work by readers who had only the specificati
      - serious
      - Each end of the tune range is taken where the spare pseudo-resistor puts fL a margin beyond the limit (0.7 Hz and 400 Hz), and a cutoff counts only below a band that peaks within 1 dB of 40 dB.
      - ``tune``
-     - 394.8 and 393.8 Hz at the 400 Hz tune at tt and fast (met). No valid band at the 0.7 Hz tune, so ``tune_low`` is open.
+     - 0.695 and 0.712 Hz at the 0.7 Hz tune and 395.4 and 395.6 Hz at the 400 Hz tune at tt and fast (met). At slow the run stopped with a NaN solution, so both rows are open.
    * - 7
      - Flicker and the input capacitance do not fit the noise line at fast.
      - serious
      - Pair at 600 um2 a device, class-AB bias devices long and at half current, noise budgeted at fast with passives at bcs.
      - ``noise`` at every corner
-     - 5.66 uVrms at fast with fL 0.99 Hz (met). At tt and slow the settled point put fL at 7.2 and 4.5 kHz, so those figures (4.70 and 4.31 uVrms) are not the row's, and the bench now withholds them. The OTA and leakcomp alone give 5.88 uVrms at fast in a block run.
+     - 4.70, 4.31 and 5.66 uVrms at tt, slow and fast with fL at 0.99, 0.88 and 1.01 Hz (met). The OTA and leakcomp alone give 5.88 uVrms at fast in a block run.
    * - 8
      - The slow-corner headroom misses its own 50 mV margin.
      - minor
@@ -120,7 +120,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - serious
      - ``.noise`` of the channel held in the reset state, referred to the output through (C1 + C2 + Cin)/C2, three sigma added to ``residue_mv``.
      - ``wake`` (``sampled_sigma_mv``)
-     - Built into the wake bench (``sampled_sigma_mv``); figures in the README.
+     - Built into the wake bench (``sampled_sigma_mv``). The bench first took the voltages of the input pins at the release, and so counted the electrode's noise, which is not frozen: 4.2 mV rms at tt. The charges that the release freezes give 0.82 mV rms at tt (scratch run, extracted blocks; design notes). Wake figures in the README.
    * - R5
      - With xn reset through its chain, out relaxes with the closed loop's envelope (27 to 35 us), not with R C2, and a slow start-up leaves only 7 to 9 time constants in a 250 us pulse.
      - serious
