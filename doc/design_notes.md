@@ -73,6 +73,12 @@ With cancellation the net current into xn and xp is -1.15/-0.85 pA at tt, -0.45/
 
 **Open: the stops with "timestep too small" at vref are NaN solutions.** At the stop of a mismatch sample (tt sample 4, first release) every node but the sources reads NaN, so some device evaluation returns NaN and the solve spreads it; vref is only the first node in ngspice's list. The stop comes at the same accepted timepoint (421.657 us) with itl4 = 100, so it is not a matter of Newton iterations, and no step size from there converges. Any small change moves it: gmin = 1e-14 or 1e-12, vntol = 1e-5, pivrel = 1, 1 nF on vref, the MIM units without their 55 mOhm series resistor, or ideal resistors for the OTA's three rppd devices each got sample 4 through its first release, but under every one of these changes that we ran on other samples (gmin = 1e-12, the MIM change, vntol, pivrel and the rppd change), sample 3, 6 or 16 still stopped at its first or second release (scratch runs of the wake bench, extracted blocks). Which device returns NaN is not found yet. About half of the 30 samples stop this way, and single runs at slow (tune, psrr, wake settle) stop in their settling transients.
 
+**The wake bench's settling crawled, because of its own noise sources.** The sampled-noise output was a chain of ideal controlled sources whose nodes had nothing but the 1e15 Ohm shunts, so the chain was near singular: the initial transient solution read 2 kA in it, and at fast the second settling transient ran for over 11 minutes instead of about 30 s. The sources now exist only when their gain is set (`.if (gfac > 0)`), that is in the noise analysis, with 1 MOhm loads that give their currents a value and add no noise at the outputs that they hold. The wake bench at fast then takes 236 s and gives a residue of 4.89 mV: 1.89 mV of departure and three sigma of 1.00 mV rms (scratch run, extracted blocks).
+
+**The first wake started from ngspice's fallback point.** The disabled channel does not converge in DC either, and the bench's transient began with only 100 us of en low, so the inputs need not have reached vref at the first enable. The transient now starts with 1 ms of en low, many times the hold gates' time constant (about 46 us at slow).
+
+**Open: in five of the thirty mismatch samples xn is far below out at the first release.** xn_err_mv reads -79 to -349 mV (samples 7, 8, 16, 19 and 25, run of 19c4ad8), against 0.4 to 0.8 mV in the others, and sample 16 reads -193 mV again with the longer en-low start (scratch run), so the start is not the cause. A drop of 0.2 V across the reset chain (about 3.7 MOhm) would take some 50 nA, so in these samples the chain is likely not fully on in reset; not yet traced.
+
 **The tune bench's second spare search stopped with "No internal deck available".** Both `alterparam` and `reset` fail on a circuit that has been reset before and is returned to by `remcirc`. The search now alters the spare's two tune sources in place (`alter`, no reload), gives only vtune, and leaves the caller's circuit alone; the benches that need vt on their own circuit set it and reset. The searches give the same vtune as before (0.705286 V at 100 Hz and 0.328674 V at 1 Hz at tt) in about half the time.
 
 **The reset state does not converge in DC either.** With the wake timer held low the direct solve, gmin and source stepping fail and ngspice falls back to its 10 us transient, with out at the rail and xn at 0.16 V (scratch run at tt with abstol 1e-12 and 1e-13). The settle script's first transient therefore starts from the fallback's nodes; the wake pulse (about 0.34 ms) is shorter than the reset time constant of xn (3.7 MOhm on about 203 pF, 0.75 ms), so the release leaves xn off its equilibrium and the second transient does the settling.
