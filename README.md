@@ -2,7 +2,7 @@
 
 One recording channel of a duty-cycled in-vitro microelectrode array chip, on IHP SG13G2 `sg13_lv` devices, for one supply of 1.08 to 1.32 V and 0 to 70 C. It is a capacitively coupled amplifier with capacitive feedback (gain -100, 40 dB), built on both inputs: the recording electrode and the reference electrode each drive their own C1 of 200 pF, and each amplifier input has its own C2 of 2 pF and an eight-section subthreshold pseudo-resistor. A wake one-shot holds both pseudo-resistors hard on, and xp at vref through a reset gate, for about 345 us after enable (block run of the wake schematic at tt, doc/crossings.md), then releases them to their tune values. xn has no reset gate of its own: a low-resistance gate from out to xn would put a pole at 1/(2 pi R C1) inside the amplifier's crossover, so xn resets through its own chain (a few megohms) with the loop closed, and the loop holds it at xp. Because both chains are alike, their release charge lands on both inputs and cancels at the output to the matching of the halves.
 
-The thin-oxide input pair leaks tens of pA of gate current into the teraohm input nodes. A quarter-width replica of one input device shares the pair's tail and drain voltage, a small amplifier holds its gate at vref by sinking its gate current through one NMOS unit, and matched four-unit sinks take the same current, scaled up, from both inputs (`leakcomp`). The net DC current into each input is then about 1 pA instead of 10 to 30 pA (block runs of the OTA with leakcomp, schematic; 0.48 and 0.42 pA at fast in the channel's `leakage` bench of the clean-clone run).
+The thin-oxide input pair leaks tens of pA of gate current into the teraohm input nodes. A quarter-width replica of one input device shares the pair's tail and drain voltage, a small amplifier holds its gate at vref by sinking its gate current through one NMOS unit, and matched four-unit sinks take the same current, scaled up, from both inputs (`leakcomp`). The net DC current into each input is then about 1 pA or less instead of 10 to 30 pA (block runs of the OTA with leakcomp, schematic; 0.10 and 0.10 pA at tt and 0.15 and 0.24 pA at fast into xn and xp in the channel's `leakage` bench of the clean-clone run named under Results).
 
 The architecture is that of "Planar Microelectrode Array with CMOS Standard Process" (Materials and Method, Figs. 2, 3 and 5). The changes from it are listed under Changes below.
 
@@ -41,23 +41,23 @@ The benches drive the two tune pins together, vtune_n = vt and vtune_p = vdd - v
 
 ## Results
 
-The table is the specification table of `.ci/run` on a clean clone of commit 1875c43 on 2026-12-25. Its spec check of the channel took 5138 s and the whole `.ci/run` 5368 s on 8 cores; the channel configuration ended in SIGNOFF FAIL, because the function rows, cut off at tt, had no pending row and the pending list still held the noise row, which this run counted as met. The pending list was then written from this run. After the run the noise, THD and AC benches were changed to withhold a figure taken off the cutoff that their row names (noise met at tt and slow only at fL of 7.2 and 4.5 kHz); `.ci/run` was not run again after that change or after the documents. The channel's rows simulate the extraction of ota, pseudores and caparray and the schematics of leakcomp, bias and wake; signoff calls such a figure "on the schematic" while any block is undrawn.
+The table is the specification table of `.ci/run` on a clean clone of commit 14690b6 on 2026-12-25. Its spec check of the channel took 2066 s and the whole `.ci/run` 2239 s on 8 cores, longer than the 30 minutes that CI should take; the channel configuration ended in SIGNOFF OPEN, with every failing row on the pending list. The channel's rows simulate the extraction of ota, pseudores and caparray and the schematics of leakcomp, bias and wake; signoff calls such a figure "on the schematic" while any block is undrawn. After the run only the pending reasons and the documents changed.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 1 kHz tone gain in a transient from enable, whole channel on transistors, typical corner | at least 39, at most 41 |  | dB |  |  |  | not measured |
-| 1 kHz tone gain in a transient from enable, whole channel on transistors | at least 39, at most 41 |  | dB |  |  |  | not measured |
+| 1 kHz tone gain in a transient from enable, whole channel on transistors, typical corner | at least 39, at most 41 | 40.115 | dB | tt | 40.115 | 40.115 | met on the schematic |
+| 1 kHz tone gain in a transient from enable, whole channel on transistors | at least 39, at most 41 | 40.13 | dB | fast | 40.075 | 40.13 | met on the schematic |
 | midband gain at 1 kHz, 10 pF load | at least 39, at most 41 |  | dB |  |  |  | not measured |
 | upper -3 dB cutoff, 10 pF load | at least 7500 |  | Hz |  |  |  | not measured |
 | lowest low cutoff that the tune pins reach within the supply | at most 1 |  | Hz |  |  |  | not measured |
 | highest low cutoff that the tune pins reach within the supply | at least 300 |  | Hz |  |  |  | not measured |
-| input-referred noise 10 Hz to 5 kHz, input AC-grounded, low cutoff at 1 Hz | at most 6 | 5.6578 | uVrms | fast | 4.3084 | 5.6578 | met on the schematic as run; tt and slow were at fL of 7.2 and 4.5 kHz, which the bench now refuses |
-| input-referred noise 10 Hz to 5 kHz, stretch | at most 4 | 5.6578 | uVrms | fast | 4.3084 | 5.6578 | missed on the schematic (stretch) |
+| input-referred noise 10 Hz to 5 kHz, input AC-grounded, low cutoff at 1 Hz | at most 6 | 5.6583 | uVrms | fast | 4.3083 | 5.6583 | met on the schematic |
+| input-referred noise 10 Hz to 5 kHz, stretch | at most 4 | 5.6583 | uVrms | fast | 4.3083 | 5.6583 | missed on the schematic (stretch) |
 | largest output departure from the steady enabled value from 1 ms after enable, low cutoff at 100 Hz | at most 10 |  | mV |  |  |  | not measured |
 | wake residue under mismatch, every sample | at most 10 |  | mV |  |  |  | not measured |
 | THD at 0.8 Vpp output and 1 kHz, low cutoff at 1 Hz | at most 1 |  | % |  |  |  | not measured |
 | supply rejection at 1 kHz | at least 50 |  | dB |  |  |  | not measured |
-| supply current, enabled and settled, bench bias current excluded | at most 18 |  | uA |  |  |  | not measured |
+| supply current, enabled and settled, bench bias current excluded | at most 18 | 10.467 | uA | tt | 10.467 | 10.467 | met on the schematic |
 | phase margin of the channel's feedback loop, 10 pF load, enabled after wake | at least 60 |  | deg |  |  |  | not measured |
 | model's integrated input noise against the transistors, absolute difference | at most 1.5 |  | dB |  |  |  | not measured |
 | phase margin of the feedback loop with the reset gates on, as during the wake pulse | at least 45 |  | deg |  |  |  | not measured |
@@ -65,25 +65,31 @@ The table is the specification table of `.ci/run` on a clean clone of commit 187
 | tail current source VDS - VDSAT with the input common mode at vref | at least 0.05 |  | V |  |  |  | not measured |
 | net DC current into the inverting input from the amplifier and the cancellation at the 1 Hz tune, against the plan's 1.5 pA budget | at least -1.5, at most 1.5 |  | pA |  |  |  | not measured |
 | net DC current into the non-inverting input from the amplifier and the cancellation at the 1 Hz tune, against the plan's 1.5 pA budget | at least -1.5, at most 1.5 |  | pA |  |  |  | not measured |
-| largest move of out, xn, xp and gr in 10 s from the AC bench's operating point, which must be the enabled equilibrium | at most 1 |  | mV |  |  |  | not measured |
+| largest move of out, xn, xp and gr in 10 s from the AC bench's operating point, which must be the enabled equilibrium | at most 1 | 68.807 | mV | fast | 30.691 | 68.807 | missed on the schematic |
 | output departure from 1 ms after enable, after a supply ramp from zero and after 100 ms with enable low, low cutoff at 100 Hz | at most 10 |  | mV |  |  |  | not measured |
 
-Most rows have no value in this run. The benches now settle from the reset state with reltol = 1e-4 and trtol = 1, which got the releases through in scratch runs of the channel (schematic) but made the extracted runs two to three times slower, so many were cut off at their time-outs. Others stopped at a release with "timestep too small" at vref, and the tune bench's second spare search stopped with "No internal deck available". The figures that the run printed before a stop or a time-out (extracted ota, pseudores and caparray):
+A row has a value in this table only when every corner gave one. The figures that the run printed at each corner (extracted ota, pseudores and caparray; "NaN stop" is a run that stopped with "timestep too small" at vref, a NaN solution, see the design notes):
 
-| figure | tt | slow | fast | source |
+| figure | tt | slow | fast | bench |
 |---|---|---|---|---|
-| function gain (dB) | cut off | 40.07 | 40.13 | `function` |
-| PSRR at 1 kHz (dB) | 68.3 | 68.2 | cut off | `psrr` |
-| phase margin, reset state (deg) | 58.9 | 68.9 | 52.8 | `stability`, voided by a later time-out |
-| highest low cutoff (Hz) | 395.5 | cut off | cut off | `tune`, voided by a later stop |
-| lowest low cutoff at the 0.7 Hz tune (Hz) | no valid band | cut off | 0.78 | `tune`, voided |
-| input noise (uVrms) | 4.70 at fL 7.2 kHz | 4.31 at fL 4.5 kHz | 5.66 at fL 0.99 Hz | `noise` |
-| net current into xn, xp (pA) | 0.25, 0.11 | not at equilibrium | 0.15, 0.24 | `leakage` |
-| start-up residue (mV) | 0.53 | cut off | cut off | `startup` |
-| wake pulse (us), xn minus out before release (mV) | stopped at release | 354, -0.04 | 324, 4.0 | `wake` |
-| wake residue under mismatch (mV) | 13.1 to 16.1 in 14 of 30 samples, 16 stopped | | | `wake` |
+| function gain (dB) | 40.11 | 40.08 | 40.13 | `function` |
+| midband gain (dB) | 39.96 | no valid band: the reload fell back to the 10 us transient | 39.96 | `ac` |
+| upper cutoff (kHz) | 13.07 | as gain | 12.76 | `ac` |
+| fL at the 0.7 Hz tune (Hz) | 0.695 | NaN stop at 131 us | 0.712 | `tune` |
+| fL at the 400 Hz tune (Hz) | 395.4 | NaN stop | 395.6 | `tune` |
+| input noise (uVrms), at fL | 4.70, at 0.99 Hz | 4.31, at 0.88 Hz | 5.66, at 1.01 Hz | `noise` |
+| wake residue (mV) | NaN stop in the sampled-noise step; pulse 342 us, xn 0.57 mV from out before release | NaN stop 22 ms into the settle; pulse 354 us | 4.89: departure 1.89, three sigma of 1.00 mV rms | `wake` |
+| THD (%) | | NaN stop at 0.70 s | | `thd` |
+| PSRR at 1 kHz (dB) | 68.4 | NaN stop | 68.1 | `psrr` |
+| supply current (uA) | 10.47 | | | `supply` |
+| phase margin, released (deg) | 101.0 | NaN stop | NaN stop | `stability` |
+| phase margin, reset state (deg) | 58.9 | NaN stop | 52.8 | `stability` |
+| net current into xn, xp (pA) | 0.10, 0.10 | NaN stop | 0.15, 0.24 | `leakage` |
+| cutoff floor of xn, xp with and without cancellation (Hz) | 1.32, 0.016; 6.46, 7.76 | | 0.10, 0.022; 5.50, 5.58 | `leakage` |
+| drift in 10 s from the settled point (mV) | 30.7 | 44.1, from the fallback point | 68.8 | `ac` |
+| start-up residue (mV) | 0.063 | NaN stop | NaN stop at the second release | `startup` |
 
-In the wake samples that finished, the output stayed within 0.3 to 2.3 mV of its steady value from 1 ms on, and three sigma of the noise sampled at release (4.1 to 4.8 mV rms) makes up the rest of the residue. That sampled noise is about six times the estimate of the design review (finding R4) and is not explained yet.
+Of the 30 mismatch samples of the wake bench, 17 stopped with a NaN solution. Of the 13 that finished, seven give 2.9 to 4.9 mV, sample 3 10.05 mV and sample 11 16.6 mV (the noise sampled at release reads 2.7 and 5.2 mV rms there, against 0.84 in most samples), and in samples 8, 16, 19 and 25 xn sits 79 to 349 mV below out at the first release and the residue is 56 to 390 mV.
 
 The blocks' own configurations (extracted layout) ran in the same CI run: `ota` and `pseudores` ended in SIGNOFF PASS, and `caparray` in SIGNOFF OPEN on the kit's recommended MIM area rule only.
 
@@ -147,7 +153,7 @@ These tools and the kit are part of the machine image. `.ci/run` installs make, 
 | gain, upper_cutoff, op_drift | `ac` | AC at the settled equilibrium with fL at 1 Hz; then 10 s of transient from that point |
 | tune_low, tune_high | `tune` | channel fL where the spare pseudo-resistor puts it at 0.7 Hz and at 400 Hz |
 | noise, noise_stretch | `noise` | `.noise` from 10 Hz to 5 kHz, inputs at vref, fL at 1 Hz; the share of each device group and each input's igs and igd |
-| wake, wake_mismatch | `wake` | two wakes with fL at 100 Hz against the settled enabled value, plus three sigma of the noise sampled at release |
+| wake, wake_mismatch | `wake` | 1 ms with en low, then two wakes with fL at 100 Hz against the settled enabled value, plus three sigma of the noise of the charges frozen at release |
 | thd | `thd` | 1 kHz tone for 0.8 Vpp at the output from the settled equilibrium, last two of five periods |
 | psrr | `psrr` | AC gain from the input and from vdd at 1 kHz |
 | supply_current | `supply` | mean vdd current over 1 ms, 10 ms after enable |
@@ -172,4 +178,9 @@ Every figure at the enabled equilibrium comes from `benches/lib/settle`: a trans
 
 This is the revised channel: C1 = 200 pF, eight-section pseudo-resistors, gate-current cancellation, and the amplifier, pseudo-resistors and capacitor array drawn, DRC-clean (but for MIM.gR) and LVS-matched, with every channel row simulating their extraction. The open rows and the parts not built yet are in `signoff/pending`, which CI prints.
 
-The loop in the reset state is now stable: with xn reset through its own chain, pm_wake is 58.9, 68.9 and 52.8 deg at tt, slow and fast (clean-clone run, extracted, printed before a later time-out). The main open problems are now numerical and in the benches: the runs with reltol = 1e-4 are too slow for their time-outs, some releases still stop with "timestep too small" at vref, and the reloaded point at tt is not always the equilibrium. The noise sampled at release, which the wake row adds as three sigma, reads about six times its estimate. All are written up in the design notes.
+In the clean-clone run named under Results the function and noise rows are met at every corner, and gain, upper cutoff, both tune ends, PSRR, the phase margins, the net input currents and the wake residue are met where their runs finished, mostly at tt and fast. What is still open, each written up in the design notes:
+- Most runs at slow, one at tt and 17 of the 30 mismatch samples stop with "timestep too small" at vref. These are NaN solutions; which device evaluation gives the NaN is not found yet.
+- At the 1 Hz tune the settled point drifts by 31 to 69 mV in 10 s (own row `op_drift`, limit 1 mV).
+- In four of the thirty mismatch samples xn sits 79 to 349 mV below out when the reset gates release, and the wake residue is 56 to 390 mV.
+- The run takes 37 minutes on 8 cores, against 30: signoff runs the benches one after another, and the wake bench's 33 runs of about four minutes each take a third of it.
+- Every bench starts from ngspice's transient fallback, as signoff notes: neither the disabled nor the reset state converges in DC. The figures at the enabled equilibrium come from the settled transients and the reload, and count only with a valid band; the function bench's tone gain is taken 4 to 6 ms after an enable that follows 100 us of en low from the fallback point.

@@ -95,14 +95,14 @@ With cancellation the net current into xn and xp is -1.15/-0.85 pA at tt, -0.45/
 
 **The loop with the reset gates on was unstable at tt and fast.** With a gate from out to xn, the feedback path is R_wake into C1 + Cin (about 203 pF), a pole at 1/(2 pi R_wake C1) between 13 and 400 kHz, inside the OTA's crossover. C2 across the gate gives a zero at 1/(2 pi R_wake C2), which helps only above about 4 MOhm. No size of the gate closes this: below 0.3 kOhm the gate's off leakage and release charge would swamp the teraohm node. xn now resets through its own chain alone, with the section gates driven hard (3.7, 6.0 and 3.1 MOhm at tt, slow and fast, extracted `pr_range`). The loop then crosses near 20 kHz, where the feedback factor has fallen to C2/(C1 + C2 + Cin). The xn gate pair stays as a dummy with its gates tied off. xp keeps its gate to vref, since no loop closes around it. pm_wake is 59.6, 69.6 and 54.0 deg at tt, slow and fast in the channel's `stability` bench (scratch runs, schematic), and 58.9, 68.9 and 52.8 deg on the extracted blocks in the clean-clone run, where each run was later cut off at its time-out. The release charges of the two halves still match within 0.9 fC (extracted `pr_release`). The cost: the chains' own gate current in reset (0.15, 0.02 and 1.25 nA an end at tt, slow and fast) drops across the chain and leaves up to about 6 mV on C2 at release at fast, where the xp gate leaves nothing. The plan's "R_wake at most 100 kOhm at slow" now holds for the xp gate only (58 kOhm).
 
-**Open: the clean-clone run after the reset change gave few figures.** Its causes, each still open:
-- reltol = 1e-4 and trtol = 1 made the extracted runs two to three times slower than the scratch runs of the channel (schematic), and function at tt, ac, psrr and startup at slow and fast, thd, supply and every stability run were cut off at their time-outs.
-- Four of the releases in the wake bench (tt and 16 of 30 mismatch samples) still stopped with "timestep too small" at vref, so the numerical fix of the scratch runs does not hold everywhere.
-- At tt the ac and noise benches reloaded a point that was not the equilibrium (no valid band, or fL at 7.2 kHz), and op_drift was 25.7 mV. The reload converges at reltol = 1e-3, whose voltage tolerance of 0.6 mV on a teraohm node, with abstol = 0.1 pA, leaves room for such points.
-- The tune bench's second spare search returns to a circuit that has been reset once, and ngspice then stops with "No internal deck available".
-- The noise sampled at release reads 4.1 to 4.8 mV rms, about six times the review's estimate, and three sigma of it alone exceeds the 10 mV wake limit. The transient departure where the wake transient finished was 0.3 to 2.3 mV.
+**The clean-clone run after the reset change gave few figures.** Its causes and what became of them:
+- The runs were too slow for their time-outs. abstol = 1e-12 made them four to five times faster (above).
+- Releases stopped with "timestep too small" at vref. These are NaN solutions and are still open (above).
+- At tt the ac and noise benches reloaded a point that was not the equilibrium. The reload fell back to the 10 us transient; it now converges with up to 1000 Newton iterations, except at slow in the ac bench (above). The drift from the reloaded point at the 1 Hz tune is still open (above).
+- The tune bench's second spare search stopped with "No internal deck available". Fixed (above).
+- The noise sampled at release read six times its estimate. The bench counted the electrode's noise, which is not frozen; fixed (above).
 
-**Three ngspice traps stopped benches after the reset change.** A behavioural source (`vol=`) for the sampled-noise output of the wake bench stopped its transient at the release; it is two linear sources now, with zero gain outside the noise analysis. `remcirc` back to a circuit that had been reset once, followed by another reset, stopped with "No internal deck available"; the start-up bench therefore loads a fresh copy of the bench for its ramp, and the settle script loads fresh copies for each stage (the tune bench's second search still meets it, see above). The wake and start-up benches measured with preset values after a transient that had stopped, and printed a pulse of -100 us and a residue of 600 mV; they now give no figure unless the transient reached its end.
+**Three ngspice traps stopped benches after the reset change.** A behavioural source (`vol=`) for the sampled-noise output of the wake bench stopped its transient at the release; it is three linear sources now, which exist only in the noise analysis (above). `remcirc` back to a circuit that had been reset once, followed by another reset, stopped with "No internal deck available"; the start-up bench therefore loads a fresh copy of the bench for its ramp, and the settle script loads fresh copies for each stage, and the spare search no longer resets the caller's circuit (above). The wake and start-up benches measured with preset values after a transient that had stopped, and printed a pulse of -100 us and a residue of 600 mV; they now give no figure unless the transient reached its end.
 
 **The noise, THD and AC benches printed figures from a point off the named cutoff.** At tt and slow the noise run counted 4.70 and 4.31 uVrms at fL of 7.2 and 4.5 kHz. The benches now print the row's figure only when the band is valid, and for noise and THD only when fL is within a factor of two of 1 Hz, and give the other value under its own name.
 
@@ -116,3 +116,6 @@ With cancellation the net current into xn and xp is -1.15/-0.85 pA at tt, -0.45/
 The first attempt at every row was the first channel (C1 = 30 pF, four sections, no cancellation), recorded in the README of that run. The second attempt is this channel: C1 = 200 pF, eight sections, cancellation, the reworked OTA and the equilibrium operating point. The figures of the second attempt are in the README of the previous release and in the design review.
 
 The third attempt is the revised reset: xn resets through its own chain, the benches settle from the reset state in two transients, the spare search reads the far end of a spare in a deck of its own, and the transients run with reltol = 1e-4, trtol = 1 and a 1e15 Ohm shunt on every node, with the hold PMOS wells on vdd. Its figures are those of the clean-clone run named in the README and in `signoff/pending`. Rows still missed after it stay pending with their best figure. For the own rows `op_drift` and `startup_residue` it is the second attempt.
+
+After the third attempt the rows stay pending with their best figures, but the benches were mended further, with no change to the circuit: abstol = 1e-12, the reload with up to 1000 Newton iterations, the spare search in place, the frozen-charge noise and the wake bench's noise sources only in the noise analysis. With them the function and noise rows are met at every corner, and gain, upper cutoff, both tune rows, PSRR, pm_wake, both gate-current rows and the wake row are met at tt or fast or both, while slow mostly stops with a NaN solution. For `op_drift` and `startup_residue` this was the third attempt: the drift at the 1 Hz tune stayed at 31 to 69 mV, and the start-up residue is 0.063 mV at tt while slow and fast stop with a NaN solution.
+
