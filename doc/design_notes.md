@@ -77,7 +77,7 @@ With cancellation the net current into xn and xp is -1.15/-0.85 pA at tt, -0.45/
 
 **The first wake started from ngspice's fallback point.** The disabled channel does not converge in DC either, and the bench's transient began with only 100 us of en low, so the inputs need not have reached vref at the first enable. The transient now starts with 1 ms of en low, many times the hold gates' time constant (about 46 us at slow).
 
-**Open: in some mismatch samples the cancellation loop latches with its sinks hard on.** xn_err_mv reads -79 to -349 mV in samples 8, 16, 19 and 25 of the clean-clone run (and sample 7 of an earlier run), against 0.4 to 0.8 mV in the others, and their residue is 56 to 390 mV. In sample 16 (scratch run at tt, extracted blocks) the chain is fully on through the pulse (its gates at the rails) and the hold gates are off, yet out climbs to 0.79 V while xn stays at 0.600 V: some 50 nA leave xn. They go into leakcomp's sinks. When the hold timer releases gr about 20 us after en, the gr amplifier's first stage swings low (y from 0.24 to 0.08 V), so sg goes to the rail (1.197 V) and every sink turns hard on. The sinks share the raised source rs, which a single follower bias holds about 0.2 V below vref; hard on, the copy sinks draw far more than that bias from the 200 pF inputs, and rs rises to 0.599 V, next to xn, xp and gr. The sense sink then cannot pull gr below rs, gr stays within 0.2 mV of vref, y does not come back, and sg stays at the rail. The circuit thus has a second, latched state, which these samples reach at the release of gr; why y swings low there in these samples and not in the others is not traced yet. The fix still to be made: keep the sinks from outrunning rs, for example by a sense sink with a source of its own, or by a limit on sg, with the copies' match to the sense sink kept. A scratch trial of the first (its own follower for the sense sink) on sample 16 did not latch, but it proves nothing: the added devices change every later mismatch draw, so it was another sample. The nominal channel at tt reproduces the latch with a forced offset instead: with a source of -5 or -10 mV in series with the gate of the gr amplifier's vref input (so that the loop wants gr that far below vref), sg goes to the rail and rs to 0.5998 V at the release of gr, and out climbs to 0.72 V by the end of the pulse; with +5 or +10 mV gr settles 4.5 and 8.6 mV above vref with the sinks nearly off (scratch runs of the wake transient, extracted blocks). The latch holds only while the reset holds xn and xp, which can then feed the copy sinks without limit; it breaks after the release, but by then the error is on C2. A -5 mV offset is within the spread of the 2/1 um input pair, which fits four of thirty samples. One fix that keeps the sinks' match: clamp sg against rs with a wide NMOS diode, so that a sink unit cannot take more than about 2 nA and the nine units together stay inside the follower's 25 nA; it would take from the second stage's output resistance, so the loop's gain has to be checked with it.
+**Open: in some mismatch samples the cancellation loop latches with its sinks hard on.** xn_err_mv reads -79 to -349 mV in samples 8, 16, 19 and 25 of the clean-clone run (and sample 7 of an earlier run), against 0.4 to 0.8 mV in the others, and their residue is 56 to 390 mV. In sample 16 (scratch run at tt, extracted blocks) the chain is fully on through the pulse (its gates at the rails) and the hold gates are off, yet out climbs to 0.79 V while xn stays at 0.600 V: some 50 nA leave xn. They go into leakcomp's sinks. When the hold timer releases gr about 20 us after en, the gr amplifier's first stage swings low (y from 0.24 to 0.08 V), so sg goes to the rail (1.197 V) and every sink turns hard on. The sinks share the raised source rs, which a single follower bias holds about 0.2 V below vref; hard on, the copy sinks draw far more than that bias from the 200 pF inputs, and rs rises to 0.599 V, next to xn, xp and gr. The sense sink then cannot pull gr below rs, gr stays within 0.2 mV of vref, y does not come back, and sg stays at the rail. The circuit thus has a second, latched state, which these samples reach at the release of gr; why y swings low there in these samples and not in the others is not traced yet. The fix still to be made: keep the sinks from outrunning rs, for example by a sense sink with a source of its own, or by a limit on sg, with the copies' match to the sense sink kept. A scratch trial of the first (its own follower for the sense sink) on sample 16 did not latch, but it proves nothing: the added devices change every later mismatch draw, so it was another sample. The nominal channel at tt reproduces the latch with a forced offset instead: with a source of -5 or -10 mV in series with the gate of the gr amplifier's vref input (so that the loop wants gr that far below vref), sg goes to the rail and rs to 0.5998 V at the release of gr, and out climbs to 0.72 V by the end of the pulse; with +5 or +10 mV gr settles 4.5 and 8.6 mV above vref with the sinks nearly off (scratch runs of the wake transient, extracted blocks). The latch holds only while the reset holds xn and xp, which can then feed the copy sinks without limit; it breaks after the release, but by then the error is on C2. A -5 mV offset is within the spread of the 2/1 um input pair, which fits four of thirty samples. A first try at a fix that keeps the sinks' match, a wide NMOS diode from sg to rs so that a sink unit could not take more than about 2 nA, made it worse: the diode pours the second stage's 100 nA pull-up into rs, which the follower bias of 25 nA cannot take, and rs and gr rose to 0.66 V (same scratch runs, -10 mV). The limit on sg has to return its current elsewhere than rs, or rs needs a path that can sink the copies' and the clamp's current.
 
 **The tune bench's second spare search stopped with "No internal deck available".** Both `alterparam` and `reset` fail on a circuit that has been reset before and is returned to by `remcirc`. The search now alters the spare's two tune sources in place (`alter`, no reload), gives only vtune, and leaves the caller's circuit alone; the benches that need vt on their own circuit set it and reset. The searches give the same vtune as before (0.705286 V at 100 Hz and 0.328674 V at 1 Hz at tt) in about half the time.
 
