@@ -41,7 +41,7 @@ The benches drive the two tune pins together, vtune_n = vt and vtune_p = vdd - v
 
 ## Results
 
-The table is the specification table of `.ci/run` on a clean clone of commit 14690b6 on 2026-12-25. Its spec check of the channel took 2066 s and the whole `.ci/run` 2239 s on 8 cores, longer than the 30 minutes that CI should take; the channel configuration ended in SIGNOFF OPEN, with every failing row on the pending list. The channel's rows simulate the extraction of ota, pseudores and caparray and the schematics of leakcomp, bias and wake; signoff calls such a figure "on the schematic" while any block is undrawn. After the run only the pending reasons and the documents changed.
+The table is the specification table of `.ci/run` on a clean clone of commit 14690b6 on 2026-12-25. Its spec check of the channel took 2066 s and the whole `.ci/run` 2239 s on 8 cores, longer than the 30 minutes that CI should take; the channel configuration ended in SIGNOFF OPEN, with every failing row on the pending list. The channel's rows simulate the extraction of ota, pseudores and caparray and the schematics of leakcomp, bias and wake; signoff calls such a figure "on the schematic" while any block is undrawn. After the run only the pending reasons and the documents changed; a second clean-clone run, of commit 5784998, gave the same table and verdict in 2203 s.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
