@@ -69,7 +69,7 @@ With cancellation the net current into xn and xp is -1.15/-0.85 pA at tt, -0.45/
 
 **The reload of the settled point fell back to the 10 us transient at the 1 Hz tune.** Direct Newton from the nodesets needed more than ngspice's 100 iterations (itl1), then gmin and source stepping lost the nodesets, and the fallback put out at the rail with rst high (ac bench at tt: no valid band). The reload now allows 1000 iterations, and Newton converges from the nodesets at reltol = 1e-3 (not at 1e-4). The wake transient with steps of up to 20 or 50 us instead of 5 us still stopped at a release at every corner (scratch runs, extracted blocks), so the 5 us steps stay.
 
-**The noise sampled at release read six times its estimate, because the bench counted the electrode's noise.** The sampled output was (C1 + C2 + Cin)/C2 (v(xn) - v(xp)) - v(out), which holds the voltages of the input pins at the instant of release. 85 % of its power came from the 10 kOhm spreading resistances of the two electrode models, whose noise reaches the pins through C1 in series with the few picofarads at xn, about 40 uVrms at each pin. That noise is not frozen: it goes on after the release as the channel's input noise, which the noise row holds. What the release freezes is the charge on each input, so the bench now takes G (v(xn) - v(xp)) - A (v(in) - v(inref)) - (v(out) - v(vref)) with A the band peak and G = 1 + A. The sampled noise at tt fell from 4.22 to 0.82 mV rms (scratch run of the wake bench's sampled-noise step, extracted blocks).
+**The noise sampled at release read six times its estimate, because the bench counted the electrode's noise.** The sampled output was (C1 + C2 + Cin)/C2 (v(xn) - v(xp)) - v(out), which holds the voltages of the input pins at the instant of release. 85 % of its power came from the 10 kOhm spreading resistances of the two electrode models, whose noise reaches the pins through C1 in series with the few picofarads at xn: their shares at the output, 2.5 and 1.4 mV rms, are about 25 and 14 uVrms at in and inref through the gain of 100. That noise is not frozen: it goes on after the release as the channel's input noise, which the noise row holds. What the release freezes is the charge on each input, so the bench now takes G (v(xn) - v(xp)) - A (v(in) - v(inref)) - (v(out) - v(vref)) with A the band peak and G = 1 + A. The sampled noise at tt fell from 4.22 to 0.82 mV rms (scratch run of the wake bench's sampled-noise step, extracted blocks).
 
 **Open: the stops with "timestep too small" at vref are NaN solutions.** At the stop of a mismatch sample (tt sample 4, first release) every node but the sources reads NaN, so some device evaluation returns NaN and the solve spreads it; vref is only the first node in ngspice's list. The stop comes at the same accepted timepoint (421.657 us) with itl4 = 100, so it is not a matter of Newton iterations, and no step size from there converges. Any small change moves it: gmin = 1e-14 or 1e-12, vntol = 1e-5, pivrel = 1, 1 nF on vref, the MIM units without their 55 mOhm series resistor, or ideal resistors for the OTA's three rppd devices each got sample 4 through its first release, but under every one of these changes that we ran on other samples (gmin = 1e-12, the MIM change, vntol, pivrel and the rppd change), sample 3, 6 or 16 still stopped at its first or second release (scratch runs of the wake bench, extracted blocks). Which device returns NaN is not found yet. About half of the 30 samples stop this way, and single runs at slow (tune, psrr, wake settle) stop in their settling transients.
 
@@ -83,7 +83,7 @@ With cancellation the net current into xn and xp is -1.15/-0.85 pA at tt, -0.45/
 
 **The reset state does not converge in DC either.** With the wake timer held low the direct solve, gmin and source stepping fail and ngspice falls back to its 10 us transient, with out at the rail and xn at 0.16 V (scratch run at tt with abstol 1e-12 and 1e-13). The settle script's first transient therefore starts from the fallback's nodes; the wake pulse (about 0.34 ms) is shorter than the reset time constant of xn (3.7 MOhm on about 203 pF, 0.75 ms), so the release leaves xn off its equilibrium and the second transient does the settling.
 
-**Open: at the 1 Hz tune the point drifts by tens of millivolts in 10 s.** In the leakage bench at tt the reloaded point moved out by -23 to +32 mV, while xn and xp moved together by -1.5 to +3 mV and gr held within 0.01 mV; the same transient with reltol = 1e-4 or 10 ms steps moved as much, and the reload at reltol = 1e-4 put out 6 mV from the reload at 1e-3 (scratch runs, extracted blocks). At this tune each input's DC level is its net current times about 80 GOhm, and the output's the sum of both, so 10 fA of net current is 0.8 mV on each input and 1.6 mV at out. A current tolerance of tens of femtoamperes in the solves then moves out by millivolts, and a slow common-mode settling of both inputs (seconds) follows the sinks. The op_drift row holds this point; at the 100 Hz tune the drift is 1.4 to 1.6 mV.
+**Open: at the 1 Hz tune the point drifts by tens of millivolts in 10 s.** In the leakage bench at tt the reloaded point moved out by -23 to +32 mV, while xn and xp moved together by -1.5 to +3 mV and gr held within 0.01 mV; the same transient with reltol = 1e-4 or 10 ms steps moved as much, and the reload at reltol = 1e-4 put out 6 mV from the reload at 1e-3 (scratch runs, extracted blocks). At this tune each input's DC level is its net current times about 80 GOhm, and the output's the sum of both, so 10 fA of net current is 0.8 mV on each input and 1.6 mV at out. A current tolerance of tens of femtoamperes in the solves then moves out by millivolts. Both inputs move together over seconds, as a source common to both, such as the shared sinks, would make them; this is not traced. With 5 s of settling instead of 1 s the ac bench at tt still drifted 22.7 mV (scratch run, extracted blocks). The op_drift row holds this point; at the 100 Hz tune the drift is 0.5 to 2.0 mV in the wake, psrr and stability benches (clean-clone run named in the README).
 
 **The noise and headroom benches voided every run on the extracted amplifier.** They read devices by their schematic names (`@n.xdut.xota.xpinn...`, and the per-device noise vectors for the group shares), and the extraction keeps none of them. The noise bench now prints only the total, and the group shares come from the amplifier's block run in an ideal C1/C2 network (schematic): at fast pair flicker 3.45, gate shot 3.54, class-AB bias 1.16, mirror load 1.87, pair thermal 1.77 and leakcomp 0.79 uVrms, 5.88 in all; at tt 3.32, 1.58, 1.04, 1.71, 1.55 and 1.16, 4.74 in all. The headroom bench is listed with a `tool:` reason, and the start-up bench prints the replica's gate against the inputs at release in place of the tail share.
 
