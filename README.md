@@ -181,6 +181,6 @@ This is the revised channel: C1 = 200 pF, eight-section pseudo-resistors, gate-c
 In the clean-clone run named under Results the function and noise rows are met at every corner, and gain, upper cutoff, both tune ends, PSRR, the phase margins, the net input currents and the wake residue are met where their runs finished, mostly at tt and fast. What is still open, each written up in the design notes:
 - Most runs at slow, one at tt and 17 of the 30 mismatch samples stop with "timestep too small" at vref. These are NaN solutions; which device evaluation gives the NaN is not found yet.
 - At the 1 Hz tune the settled point drifts by 31 to 69 mV in 10 s (own row `op_drift`, limit 1 mV).
-- In four of the thirty mismatch samples xn sits 79 to 349 mV below out when the reset gates release, and the wake residue is 56 to 390 mV. The cancellation loop latches there with its sinks hard on while the reset holds the inputs; the nominal channel does the same when the loop's amplifier is given 5 mV of offset in one direction. A fix is not built yet.
+- In four of the thirty mismatch samples xn sits 79 to 349 mV below out when the reset gates release, and the wake residue is 56 to 390 mV. The cancellation loop latches there with its sinks hard on while the reset holds the inputs; the nominal channel does the same when the loop's amplifier is given 5 mV of offset in one direction (scratch runs at tt, extracted blocks). A fix is not built yet.
 - The run takes 37 minutes on 8 cores, against 30: signoff runs the benches one after another, and the wake bench's 33 runs of about four minutes each take a third of it.
 - Every bench starts from ngspice's transient fallback, as signoff notes: neither the disabled nor the reset state converges in DC. The figures at the enabled equilibrium come from the settled transients and the reload, and count only with a valid band; the function bench's tone gain is taken 4 to 6 ms after an enable that follows 100 us of en low from the fallback point.
