@@ -12,11 +12,6 @@ xeref inref bath electrode off=0
 xdut in inref out vref ibias en vtune_n vtune_p vdd 0 channel
 cload out 0 10p
 
-
-* WAKE TIMER HOLD AT THE START
-* Only while the bench settles (start = 1): holds the timer, so that the operating point at
-* t = 0 is the reset state, and lets it run after 1 us. Open circuit otherwise.
-istart xdut.ibwk 0 pwl(0 {start*50n} 1u 0)
 .control
 set num_threads=1
 

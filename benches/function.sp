@@ -3,7 +3,7 @@ function: 1 kHz tone through the channel in a transient from enable, fL at 100 H
 .include benches/electrode.spice
 .include benches/fixture.spice
 
-.param vt=0 en0=1
+.param vt=0 en0=1 start=0
 ven ens 0 pwl(0 {en0*vdd} 100u {en0*vdd} 101u {vdd})
 vsig sig bath dc 0 ac 1 sin(0 0.5m 1k 2m)
 vbath bath 0 0

@@ -37,11 +37,6 @@ xwout out 0 cparasitic c=8f
 * TEMPERATURE FOR THE THERMAL VOLTAGE
 btemp celsius 0 v=temper
 
-
-* WAKE TIMER HOLD AT THE START
-* Only while the bench settles (start = 1): holds the timer, so that the operating point at
-* t = 0 is the reset state, and lets it run after 1 us. Open circuit otherwise.
-istart ibwk 0 pwl(0 {start*50n} 1u 0)
 .control
 set num_threads=1
 

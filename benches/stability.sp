@@ -5,13 +5,14 @@ stability: loop gain at the amplifier output by Tian's method, released and in w
 .param vt=0 en0=1 rston=0 start=0
 ven ens 0 dc {en0*vdd}
 
-* RESET LINES
-* rston holds either state for AC. start = 1 starts a transient in the reset state and
-* releases it with 2 us edges at 10 us.
-vrst rst 0 pwl(0 {max(rston, start)*vdd} 10u {max(rston, start)*vdd} 12u {rston*vdd})
-vrstb rstb 0 pwl(0 {vdd - max(rston, start)*vdd} 10u {vdd - max(rston, start)*vdd} 12u {vdd - rston*vdd})
-vsleep sleep 0 dc 0
-vsleepb sleepb 0 dc {vdd}
+* RESET AND SLEEP LINES
+* rston holds either state for AC. start = 1 starts a transient as a wake does: sleep high
+* (and en low, in the fixture) for 0.5 ms, so the hold gates set xn and xp to vref, then the
+* reset lines high until 0.85 ms, released with 2 us edges.
+vrst rst 0 pwl(0 {max(rston, start)*vdd} 0.85m {max(rston, start)*vdd} 0.852m {rston*vdd})
+vrstb rstb 0 pwl(0 {vdd - max(rston, start)*vdd} 0.85m {vdd - max(rston, start)*vdd} 0.852m {vdd - rston*vdd})
+vsleep sleep 0 pwl(0 {start*vdd} 0.5m {start*vdd} 0.501m 0)
+vsleepb sleepb 0 pwl(0 {vdd - start*vdd} 0.5m {vdd - start*vdd} 0.501m {vdd})
 vsig sig bath dc 0 ac 1
 vbath bath 0 0
 xein in sig electrode off=50m

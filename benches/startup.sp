@@ -12,7 +12,9 @@ rref vrefs vref 1k
 cvref vref 0 100p
 ibsrc 0 ibias dc 1u
 ven ens 0 pwl(0 {en0*(1 - ramp)*vdd} 1m {en0*(1 - ramp)*vdd} 1.001m {vdd} 7m {vdd} 7.001m {(1 - ramp)*vdd} 107m {(1 - ramp)*vdd} 107.001m {vdd})
-ren ens en 10k
+* As in the fixture: while the bench settles (start = 1), en is low for the first 0.5 ms.
+vstart ens enr pwl(0 {start*vdd} 0.5m {start*vdd} 0.501m 0)
+ren enr en 10k
 vtn vtns 0 {vt}
 rtn vtns vtune_n 10k
 etp vtps 0 vol='v(vdd) - v(vtns)'
@@ -25,11 +27,6 @@ xeref inref bath electrode off=0
 xdut in inref out vref ibias en vtune_n vtune_p vdd 0 channel
 cload out 0 10p
 
-
-* WAKE TIMER HOLD AT THE START
-* Only while the bench settles (start = 1): holds the timer, so that the operating point at
-* t = 0 is the reset state, and lets it run after 1 us. Open circuit otherwise.
-istart xdut.ibwk 0 pwl(0 {start*50n} 1u 0)
 .control
 set num_threads=1
 

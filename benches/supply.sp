@@ -3,7 +3,7 @@ supply: mean vdd current over 1 ms, 10 ms after enable, fL at 100 Hz
 .include benches/electrode.spice
 .include benches/fixture.spice
 
-.param vt=0 en0=1
+.param vt=0 en0=1 start=0
 ven ens 0 pwl(0 {en0*vdd} 100u {en0*vdd} 101u {vdd})
 vsig sig bath dc 0 ac 1
 vbath bath 0 0

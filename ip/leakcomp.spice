@@ -11,7 +11,7 @@ xnbias nb nb vss vss sg13_lv_nmos w=1u l=4u
 * The sink sources follow vref one NMOS gate-source voltage down, so every sink keeps
 * its drain-source voltage, and the sink gates can still be driven well below their source.
 xnfol vdd vref rs vss sg13_lv_nmos w=1u l=1u
-xnfolb rs nb vss vss sg13_lv_nmos w=1u l=4u
+xnfolb rs nb vss vss sg13_lv_nmos w=8u l=4u ; 200 nA, above the clamp's 100 nA and the sinks' clamped 18 nA
 
 * GR AMPLIFIER
 * The gr input device is small because its own gate current adds to the replica's.
@@ -23,6 +23,14 @@ xnmd d d vss vss sg13_lv_nmos w=0.5u l=8u ; narrow and long, so d stays well abo
 xnmy y d vss vss sg13_lv_nmos w=0.5u l=8u
 xcfb y gr cap_cmim w=5.2u l=5.2u ; about 40 fF, sets the loop bandwidth
 xncs sg y vss vss sg13_lv_nmos w=1.1u l=8u ; a little over twice the load, so the sinks start just off
+
+* SINK GATE LIMIT
+* When stage one swings low, xpload lifts sg until this diode takes its 100 nA. Each sink
+* then carries at most 1/50 of that, 2 nA, which xnfolb absorbs: rs stays one gate-source
+* voltage below vref, and the sense sink can still pull gr below vref. Without the limit
+* the copy sinks drew microamps through the reset gates into rs and the loop latched.
+* In operation sg sits near rs and the diode carries a few hundred pA of xpload's current.
+xcl sg sg rs vss sg13_lv_nmos w=50u l=2u ; 50 times a sink, sets the 2 nA ceiling
 
 * SENSE SINK
 xsense gr sg rs vss sg13_lv_nmos w=1u l=2u

@@ -71,13 +71,15 @@ With cancellation the net current into xn and xp is -1.15/-0.85 pA at tt, -0.45/
 
 **The noise sampled at release read six times its estimate, because the bench counted the electrode's noise.** The sampled output was (C1 + C2 + Cin)/C2 (v(xn) - v(xp)) - v(out), which holds the voltages of the input pins at the instant of release. 85 % of its power came from the 10 kOhm spreading resistances of the two electrode models, whose noise reaches the pins through C1 in series with the few picofarads at xn: their shares at the output, 2.5 and 1.4 mV rms, are about 25 and 14 uVrms at in and inref through the gain of 100. That noise is not frozen: it goes on after the release as the channel's input noise, which the noise row holds. What the release freezes is the charge on each input, so the bench now takes G (v(xn) - v(xp)) - A (v(in) - v(inref)) - (v(out) - v(vref)) with A the band peak and G = 1 + A. The sampled noise at tt fell from 4.22 to 0.82 mV rms (scratch run of the wake bench's sampled-noise step, extracted blocks).
 
-**Open: the stops with "timestep too small" at vref are NaN solutions.** At the stop of a mismatch sample (tt sample 4, first release) every node but the sources reads NaN, so some device evaluation returns NaN and the solve spreads it; vref is only the first node in ngspice's list. The stop comes at the same accepted timepoint (421.657 us) with itl4 = 100, so it is not a matter of Newton iterations, and no step size from there converges. Any small change moves it: gmin = 1e-14 or 1e-12, vntol = 1e-5, pivrel = 1, 1 nF on vref, the MIM units without their 55 mOhm series resistor, or ideal resistors for the OTA's three rppd devices each got sample 4 through its first release, but under every one of these changes that we ran on other samples (gmin = 1e-12, the MIM change, vntol, pivrel and the rppd change), sample 3, 6 or 16 still stopped at its first or second release (scratch runs of the wake bench, extracted blocks). Which device returns NaN is not found yet. About half of the 30 samples stop this way, and single runs at slow (tune, psrr, wake settle) stop in their settling transients.
+**Open: the stops with "timestep too small" at vref are NaN solutions.** At the stop of a mismatch sample (tt sample 4, first release) every node but the sources reads NaN, so some device evaluation returns NaN and the solve spreads it; vref is only the first node in ngspice's list. The stop comes at the same accepted timepoint (421.657 us) with itl4 = 100, so it is not a matter of Newton iterations, and no step size from there converges. Any small change moves it: gmin = 1e-14 or 1e-12, vntol = 1e-5, pivrel = 1, 1 nF on vref, the MIM units without their 55 mOhm series resistor, or ideal resistors for the OTA's three rppd devices each got sample 4 through its first release, but under every one of these changes that we ran on other samples (gmin = 1e-12, the MIM change, vntol, pivrel and the rppd change), sample 3, 6 or 16 still stopped at its first or second release (scratch runs of the wake bench, extracted blocks). Which device returns NaN is not found yet. About half of the 30 samples stop this way, and single runs at slow (tune, psrr, wake settle) stop in their settling transients. The wake bench's stops come at the wake timer's trip: the nominal deck at tt stopped at 1.338 ms with the Schmitt trigger's internal node sn mid-flip, and in a 30-sample run at tt every stop came at the first or second trip (1.32 to 1.35 ms, 8.32 to 8.33 ms) or in a settle (scratch runs, extracted blocks). ngspice's interface to the compiled device models evaluates them at the last Newton iterate, with no predicted start after a rejected step, so one diverged iterate, for example on a node of a few femtofarads whose devices switch, plausibly leaves every later try at NaN. Two circuit changes at the trip were tried and taken back: 20 fF on the Schmitt trigger's internal nodes (as ideal capacitors they got the nominal deck through both trips; as MIM capacitors the nominal deck stopped at its first trip again, and at least 12 of 30 samples stopped), and a trip chain without hysteresis (a stacked inverter and three inverters): 12 of the first 15 samples stopped, now 20 us before the release as the first inverter's output fell through 1 V. The tune bench's stop at slow (10.35 ms into its second settle) was a slew from a bad start, which the settle now avoids (below).
+
+**At slow the settle's release left out at the rail.** The settle's first transient started from ngspice's fallback point in the reset state with en high, held only by a bench sink on the timer, so xn began wherever the fallback had put it (0.07 V in the tune bench at slow). xn resets through its own chain, about 6 MOhm on 203 pF at slow (1.2 ms), longer than the 0.54 ms pulse, so the release left xn 130 mV below vref and out at the rail, and the second transient slewed back with millisecond steps until it stopped with a NaN solution. The first transient now starts with en low for 0.5 ms (a source in series with the en pin, only while a bench settles), so the hold gates set xn and xp to vref (about 46 us at slow) and the channel then wakes as it does for a user. With it the tune bench at slow gives a 0.754 Hz lowest cutoff and the ac bench at slow 39.96 dB and 12.96 kHz (scratch runs, extracted blocks), where both had given nothing.
 
 **The wake bench's settling crawled, because of its own noise sources.** The sampled-noise output was a chain of ideal controlled sources whose nodes had nothing but the 1e15 Ohm shunts, so the chain was near singular: the initial transient solution read 2 kA in it, and at fast the second settling transient ran for over 11 minutes instead of about 30 s. The sources now exist only when their gain is set (`.if (gfac > 0)`), that is in the noise analysis, with 1 MOhm loads that give their currents a value and add no noise at the outputs that they hold. The wake bench at fast then takes 236 s and gives a residue of 4.89 mV: 1.89 mV of departure and three sigma of 1.00 mV rms (scratch run, extracted blocks).
 
 **The first wake started from ngspice's fallback point.** The disabled channel does not converge in DC either, and the bench's transient began with only 100 us of en low, so the inputs need not have reached vref at the first enable. The transient now starts with 1 ms of en low, many times the hold gates' time constant (about 46 us at slow).
 
-**Open: in some mismatch samples the cancellation loop latches with its sinks hard on.** xn_err_mv reads -79 to -349 mV in samples 8, 16, 19 and 25 of the clean-clone run (and sample 7 of an earlier run), against 0.4 to 0.8 mV in the others, and their residue is 56 to 390 mV. In sample 16 (scratch run at tt, extracted blocks) the chain is fully on through the pulse (its gates at the rails) and the hold gates are off, yet out climbs to 0.79 V while xn stays at 0.600 V: some 50 nA leave xn. They go into leakcomp's sinks. When the hold timer releases gr about 20 us after en, the gr amplifier's first stage swings low (y from 0.24 to 0.08 V), so sg goes to the rail (1.197 V) and every sink turns hard on. The sinks share the raised source rs, which a single follower bias holds about 0.2 V below vref; hard on, the copy sinks draw far more than that bias from the 200 pF inputs, and rs rises to 0.599 V, next to xn, xp and gr. The sense sink then cannot pull gr below rs, gr stays within 0.2 mV of vref, y does not come back, and sg stays at the rail. The circuit thus has a second, latched state, which these samples reach at the release of gr; why y swings low there in these samples and not in the others is not traced yet. The fix still to be made: keep the sinks from outrunning rs, for example by a sense sink with a source of its own, or by a limit on sg, with the copies' match to the sense sink kept. A scratch trial of the first (its own follower for the sense sink) on sample 16 did not latch, but it proves nothing: the added devices change every later mismatch draw, so it was another sample. The nominal channel at tt reproduces the latch with a forced offset instead: with a source of -5 or -10 mV in series with the gate of the gr amplifier's vref input (so that the loop wants gr that far below vref), sg goes to the rail and rs to 0.5998 V at the release of gr, and out climbs to 0.72 V by the end of the pulse; with +5 or +10 mV gr settles 4.5 and 8.6 mV above vref with the sinks nearly off (scratch runs of the wake transient, extracted blocks). The latch holds only while the reset holds xn and xp, which can then feed the copy sinks without limit; it breaks after the release, but by then the error is on C2. A -5 mV offset is within the spread of the 2/1 um input pair, which fits four of thirty samples. A first try at a fix that keeps the sinks' match, a wide NMOS diode from sg to rs so that a sink unit could not take more than about 2 nA, made it worse: the diode pours the second stage's 100 nA pull-up into rs, which the follower bias of 25 nA cannot take, and rs and gr rose to 0.66 V (same scratch runs, -10 mV). The limit on sg has to return its current elsewhere than rs, or rs needs a path that can sink the copies' and the clamp's current.
+**In some mismatch samples the cancellation loop latched with its sinks hard on.** xn_err_mv read -79 to -349 mV in samples 8, 16, 19 and 25 of the clean-clone run, and their residue 56 to 390 mV. At the release of gr by the hold timer the gr amplifier's first stage swung low, so sg went to the rail and every sink turned hard on. The copy sinks then drew microamperes from xn and xp, which the reset gates still held, into the shared raised source rs; its follower, biased at 25 nA, could only source, so rs rose to 0.599 V, next to gr, the sense sink could no longer pull gr below vref, and y never came back. The nominal channel at tt reproduces the latch with -5 or -10 mV forced in series with the gate of the gr amplifier's vref input (scratch runs of the wake transient, extracted blocks): out climbed to 0.72 V by the end of the pulse. A first fix, a wide NMOS diode from sg to rs, made it worse, since the diode poured the second stage's 100 nA pull-up into rs (rs and gr at 0.66 V). The fix: the same diode (`xcl`, 50/2 um, fifty times a sink unit) with the follower bias raised to 200 nA (`xnfolb` 8/4 um). sg can then rise only until the diode takes the 100 nA, so each sink unit carries at most about 2 nA, 18 nA in all, which the follower absorbs: rs stays near 0.30 V. With -10, -5, 0, +5 and +10 mV forced, gr settles 10 and 5 mV below, at, and 5 and 9 mV above vref, and out ends within 0.3 mV of vref at 1.5 ms (same scratch runs). In operation sg sits near rs and the diode carries a few hundred pA of the pull-up, which does not touch the sinks' match. The bias costs 175 nA more. In the 30 mismatch samples at tt after the fix (scratch run of the wake bench, extracted blocks; the added devices change every later draw, so these are other samples) no sample latched: xn_err_mv is 0.45 to 0.64 mV in every sample that reached the release.
 
 **The tune bench's second spare search stopped with "No internal deck available".** Both `alterparam` and `reset` fail on a circuit that has been reset before and is returned to by `remcirc`. The search now alters the spare's two tune sources in place (`alter`, no reload), gives only vtune, and leaves the caller's circuit alone; the benches that need vt on their own circuit set it and reset. The searches give the same vtune as before (0.705286 V at 100 Hz and 0.328674 V at 1 Hz at tt) in about half the time.
 
