@@ -55,7 +55,8 @@ alterparam vt=$vtune
 alterparam en0=0
 reset
 save v(out) v(xdut.xn) v(xdut.xp) v(xdut.rst) v(xdut.rstb) v(vref) v(vdd)
-tran 5u 12m 0 5u
+* 2 us steps: with 5 us steps most samples stopped with a NaN solution where the timer trips.
+tran 2u 12m 0 2u
 * A transient that stopped gives no figure: the measures would read their presets.
 let tend = time[length(time) - 1]
 if tend ge 11.99e-3

@@ -59,19 +59,19 @@ With cancellation the net current into xn and xp is -1.15/-0.85 pA at tt, -0.45/
 
 ## Operating point and benches
 
-**The enabled channel does not converge in DC from ngspice's own start.** Direct Newton, gmin stepping and source stepping all fail, and ngspice falls back to a 10 us transient that leaves xn and xp far from their equilibrium. The built-in pseudo-transient (`optran`) stopped with "timestep too small" from any start we gave it. What works (`benches/lib/settle`): the reset state does converge, since the sections are hard on, so a first transient starts there (a bench-only sink holds the wake timer at t = 0) and runs through the release with 5 us steps. A second transient starts from its end state, given as `.ic` and held for its own operating point, and runs for one second with 10 ms steps. The deck is then reloaded with the final node values as nodesets and reltol = 1e-3, and Newton converges directly. Each stage is a fresh copy of the bench, so the script works the same whatever circuit the deck holds.
+**The enabled channel does not converge in DC from ngspice's own start.** Direct Newton, gmin stepping and source stepping all fail, and ngspice falls back to a 10 us transient that leaves xn and xp far from their equilibrium. The built-in pseudo-transient (`optran`) stopped with "timestep too small" from any start we gave it. What works (`benches/lib/settle`): a first transient starts from the fallback's nodes with en low, so the hold gates set the inputs, and runs through a wake and its release with 2 us steps (an earlier form started in the reset state, held by a bench-only sink on the wake timer; see below). A second transient starts from its end state, given as `.ic` and held for its own operating point, and runs for one second with 10 ms steps. The deck is then reloaded with the final node values as nodesets and reltol = 1e-3, and Newton converges directly. Each stage is a fresh copy of the bench, so the script works the same whatever circuit the deck holds.
 
-**Transients through the release stopped with "timestep too small" at node vref.** A 100 pF decoupling capacitor on the reference pin got the first transients through. With the revised reset the stop came back at every corner, at the instant the wake Schmitt trigger regenerates, and it moved with any small change of the circuit. reltol = 1e-4 and a shunt of 1e15 Ohm on every node (`rshunt`, 0.6 fA at mid-supply, well below every current budget) get the supply transient through at tt, slow and fast in scratch runs of the channel (schematic). A larger gmin, a larger itl4, trap integration or breakpoints every 5 us did not help on their own. Steps above 5 us through the release still stop, so every transient through a release keeps 5 us steps.
+**Transients through the release stopped with "timestep too small" at node vref.** A 100 pF decoupling capacitor on the reference pin got the first transients through. With the revised reset the stop came back at every corner, at the instant the wake Schmitt trigger regenerates, and it moved with any small change of the circuit. reltol = 1e-4 and a shunt of 1e15 Ohm on every node (`rshunt`, 0.6 fA at mid-supply, well below every current budget) get the supply transient through at tt, slow and fast in scratch runs of the channel (schematic). A larger gmin, a larger itl4, trap integration or breakpoints every 5 us did not help on their own. Steps above 5 us through the release still stop, and 5 us steps stopped too in many mismatch samples, so transients through a release now take 2 us steps (see the NaN solutions below).
 
 **At slow every settle transient used to stop at vref, 1.2 to 3.4 ms in.** The old settle tripped the wake timer at t = 0, so its operating point at t = 0 was the released channel, which does not converge, and the transient started from the fallback's nodes with out at the rail. Settling from the reset state (above) removed it.
 
 **Every transient timepoint needed about 38 Newton iterations.** With abstol = 1e-14 the solver chased currents far below any that matter. abstol = 1e-13 took 2 to 3 iterations a point on the schematic, but with the extracted blocks, rshunt and reltol = 1e-4 it took 15.6 (41453 iterations for 2648 timepoints in the function bench's 6 ms transient at tt, 307 s), and most runs hit their time-outs. abstol = 1e-12, ngspice's default, takes 3.4 iterations a point and 58 s for the same transient, with the same gain (40.1148 against 40.1146 dB; scratch runs of the channel at tt, extracted blocks). abstol bounds the change of a device current between two Newton iterations, not the current itself: a converged point still solves the linearised circuit exactly. With it the wake transient at tt also gets through its releases, where at 1e-13 it stopped with "timestep too small" at vref.
 
-**The reload of the settled point fell back to the 10 us transient at the 1 Hz tune.** Direct Newton from the nodesets needed more than ngspice's 100 iterations (itl1), then gmin and source stepping lost the nodesets, and the fallback put out at the rail with rst high (ac bench at tt: no valid band). The reload now allows 1000 iterations, and Newton converges from the nodesets at reltol = 1e-3 (not at 1e-4). The wake transient with steps of up to 20 or 50 us instead of 5 us still stopped at a release at every corner (scratch runs, extracted blocks), so the 5 us steps stay.
+**The reload of the settled point fell back to the 10 us transient at the 1 Hz tune.** Direct Newton from the nodesets needed more than ngspice's 100 iterations (itl1), then gmin and source stepping lost the nodesets, and the fallback put out at the rail with rst high (ac bench at tt: no valid band). The reload now allows 1000 iterations, and Newton converges from the nodesets at reltol = 1e-3 (not at 1e-4), though not always: at slow the 0.7 Hz tune of the tune bench fell back once more in a later scratch run. The wake transient with steps of up to 20 or 50 us instead of 5 us still stopped at a release at every corner (scratch runs, extracted blocks), so the 5 us steps stayed; they are 2 us now (below).
 
 **The noise sampled at release read six times its estimate, because the bench counted the electrode's noise.** The sampled output was (C1 + C2 + Cin)/C2 (v(xn) - v(xp)) - v(out), which holds the voltages of the input pins at the instant of release. 85 % of its power came from the 10 kOhm spreading resistances of the two electrode models, whose noise reaches the pins through C1 in series with the few picofarads at xn: their shares at the output, 2.5 and 1.4 mV rms, are about 25 and 14 uVrms at in and inref through the gain of 100. That noise is not frozen: it goes on after the release as the channel's input noise, which the noise row holds. What the release freezes is the charge on each input, so the bench now takes G (v(xn) - v(xp)) - A (v(in) - v(inref)) - (v(out) - v(vref)) with A the band peak and G = 1 + A. The sampled noise at tt fell from 4.22 to 0.82 mV rms (scratch run of the wake bench's sampled-noise step, extracted blocks).
 
-**Open: the stops with "timestep too small" at vref are NaN solutions.** At the stop of a mismatch sample (tt sample 4, first release) every node but the sources reads NaN, so some device evaluation returns NaN and the solve spreads it; vref is only the first node in ngspice's list. The stop comes at the same accepted timepoint (421.657 us) with itl4 = 100, so it is not a matter of Newton iterations, and no step size from there converges. Any small change moves it: gmin = 1e-14 or 1e-12, vntol = 1e-5, pivrel = 1, 1 nF on vref, the MIM units without their 55 mOhm series resistor, or ideal resistors for the OTA's three rppd devices each got sample 4 through its first release, but under every one of these changes that we ran on other samples (gmin = 1e-12, the MIM change, vntol, pivrel and the rppd change), sample 3, 6 or 16 still stopped at its first or second release (scratch runs of the wake bench, extracted blocks). Which device returns NaN is not found yet. About half of the 30 samples stop this way, and single runs at slow (tune, psrr, wake settle) stop in their settling transients. The wake bench's stops come at the wake timer's trip: the nominal deck at tt stopped at 1.338 ms with the Schmitt trigger's internal node sn mid-flip, and in a 30-sample run at tt every stop came at the first or second trip (1.32 to 1.35 ms, 8.32 to 8.33 ms) or in a settle (scratch runs, extracted blocks). ngspice's interface to the compiled device models evaluates them at the last Newton iterate, with no predicted start after a rejected step, so one diverged iterate, for example on a node of a few femtofarads whose devices switch, plausibly leaves every later try at NaN. Two circuit changes at the trip were tried and taken back: 20 fF on the Schmitt trigger's internal nodes (as ideal capacitors they got the nominal deck through both trips; as MIM capacitors the nominal deck stopped at its first trip again, and at least 12 of 30 samples stopped), and a trip chain without hysteresis (a stacked inverter and three inverters): 12 of the first 15 samples stopped, now 20 us before the release as the first inverter's output fell through 1 V. The tune bench's stop at slow (10.35 ms into its second settle) was a slew from a bad start, which the settle now avoids (below).
+**Open: the stops with "timestep too small" at vref are NaN solutions.** At the stop of a mismatch sample (tt sample 4, first release) every node but the sources reads NaN, so some device evaluation returns NaN and the solve spreads it; vref is only the first node in ngspice's list. The stop comes at the same accepted timepoint (421.657 us) with itl4 = 100, so it is not a matter of Newton iterations, and no step size from there converges. Any small change moves it: gmin = 1e-14 or 1e-12, vntol = 1e-5, pivrel = 1, 1 nF on vref, the MIM units without their 55 mOhm series resistor, or ideal resistors for the OTA's three rppd devices each got sample 4 through its first release, but under every one of these changes that we ran on other samples (gmin = 1e-12, the MIM change, vntol, pivrel and the rppd change), sample 3, 6 or 16 still stopped at its first or second release (scratch runs of the wake bench, extracted blocks). Which device returns NaN is not found yet. About half of the 30 samples stop this way, and single runs at slow (tune, psrr, wake settle) stop in their settling transients. The wake bench's stops come at the wake timer's trip: the nominal deck at tt stopped at 1.338 ms with the Schmitt trigger's internal node sn mid-flip, and in a 30-sample run at tt every stop came at the first or second trip (1.32 to 1.35 ms, 8.32 to 8.33 ms) or in a settle (scratch runs, extracted blocks). ngspice's interface to the compiled device models evaluates them at the last Newton iterate, with no predicted start after a rejected step, so one diverged iterate, for example on a node of a few femtofarads whose devices switch, plausibly leaves every later try at NaN. Two circuit changes at the trip were tried and taken back: 20 fF on the Schmitt trigger's internal nodes (as ideal capacitors they got the nominal deck through both trips; as MIM capacitors the nominal deck stopped at its first trip again, and at least 12 of 30 samples stopped), and a trip chain without hysteresis (a stacked inverter and three inverters): 12 of the first 15 samples stopped, now 20 us before the release as the first inverter's output fell through 1 V. The tune bench's stop at slow (10.35 ms into its second settle) was a slew from a bad start, which the settle now avoids (below). What does help is a smaller step through the trip: the nominal deck at tt and samples 3, 4, 7, 9 and 13 of that run, each of which had stopped at a trip with 5 us steps, all ran through the wake bench's 12 ms transient with 1 us and with 2 us steps (scratch runs, extracted blocks; 160 to 190 s a run instead of about 100 s). The wake bench's transient and the settle's first transient now take 2 us steps, and the start-up bench, whose 112 ms transient takes 20 us steps, has breakpoints every 2 us for 0.6 ms where each wake trips.
 
 **At slow the settle's release left out at the rail.** The settle's first transient started from ngspice's fallback point in the reset state with en high, held only by a bench sink on the timer, so xn began wherever the fallback had put it (0.07 V in the tune bench at slow). xn resets through its own chain, about 6 MOhm on 203 pF at slow (1.2 ms), longer than the 0.54 ms pulse, so the release left xn 130 mV below vref and out at the rail, and the second transient slewed back with millisecond steps until it stopped with a NaN solution. The first transient now starts with en low for 0.5 ms (a source in series with the en pin, only while a bench settles), so the hold gates set xn and xp to vref (about 46 us at slow) and the channel then wakes as it does for a user. With it the tune bench at slow gives a 0.754 Hz lowest cutoff and the ac bench at slow 39.96 dB and 12.96 kHz (scratch runs, extracted blocks), where both had given nothing.
 
@@ -85,7 +85,7 @@ With cancellation the net current into xn and xp is -1.15/-0.85 pA at tt, -0.45/
 
 **The reset state does not converge in DC either.** With the wake timer held low the direct solve, gmin and source stepping fail and ngspice falls back to its 10 us transient, with out at the rail and xn at 0.16 V (scratch run at tt with abstol 1e-12 and 1e-13). The settle script's first transient therefore starts from the fallback's nodes; the wake pulse (about 0.34 ms) is shorter than the reset time constant of xn (3.7 MOhm on about 203 pF, 0.75 ms), so the release leaves xn off its equilibrium and the second transient does the settling.
 
-**Open: at the 1 Hz tune the point drifts by tens of millivolts in 10 s.** In the leakage bench at tt the reloaded point moved out by -23 to +32 mV, while xn and xp moved together by -1.5 to +3 mV and gr held within 0.01 mV; the same transient with reltol = 1e-4 or 10 ms steps moved as much, and the reload at reltol = 1e-4 put out 6 mV from the reload at 1e-3 (scratch runs, extracted blocks). At this tune each input's DC level is its net current times about 80 GOhm, and the output's the sum of both, so 10 fA of net current is 0.8 mV on each input and 1.6 mV at out. A current tolerance of tens of femtoamperes in the solves then moves out by millivolts. Both inputs move together over seconds, as a source common to both, such as the shared sinks, would make them; this is not traced. With 5 s of settling instead of 1 s the ac bench at tt still drifted 22.7 mV (scratch run, extracted blocks). The op_drift row holds this point; at the 100 Hz tune the drift is 0.5 to 2.0 mV in the wake, psrr and stability benches (clean-clone run named in the README).
+**Open: at the 1 Hz tune the point drifts by tens of millivolts in 10 s.** In the leakage bench at tt the reloaded point moved out by -23 to +32 mV, while xn and xp moved together by -1.5 to +3 mV and gr held within 0.01 mV; the same transient with reltol = 1e-4 or 10 ms steps moved as much, and the reload at reltol = 1e-4 put out 6 mV from the reload at 1e-3 (scratch runs, extracted blocks). At this tune each input's DC level is its net current times about 80 GOhm, and the output's the sum of both, so 10 fA of net current is 0.8 mV on each input and 1.6 mV at out. A current tolerance of tens of femtoamperes in the solves then moves out by millivolts. Both inputs move together over seconds, as a source common to both, such as the shared sinks, would make them; this is not traced. With 5 s of settling instead of 1 s the ac bench at tt still drifted 22.7 mV (scratch run, extracted blocks). The op_drift row holds this point; at the 100 Hz tune the drift is 0.5 to 2.0 mV in the wake, psrr and stability benches (clean-clone run named in the README). After the settle change (en low first) the ac bench gives 22.5 and 38.9 mV at slow and fast and the noise bench 23.6 and 26.4 mV, while psrr and stability at the 100 Hz tune give 0.53 to 1.59 mV (scratch runs, extracted blocks). A 20 s second settling transient with 100 ms steps at the 1 Hz tune, to bring the nodesets nearer the equilibrium, had not finished after 20 minutes at slow in the tune and ac benches, and was stopped; so was the thd bench at slow with the 1 s settle, whose second transient crawled past signoff's 15-minute time-out.
 
 **The noise and headroom benches voided every run on the extracted amplifier.** They read devices by their schematic names (`@n.xdut.xota.xpinn...`, and the per-device noise vectors for the group shares), and the extraction keeps none of them. The noise bench now prints only the total, and the group shares come from the amplifier's block run in an ideal C1/C2 network (schematic): at fast pair flicker 3.45, gate shot 3.54, class-AB bias 1.16, mirror load 1.87, pair thermal 1.77 and leakcomp 0.79 uVrms, 5.88 in all; at tt 3.32, 1.58, 1.04, 1.71, 1.55 and 1.16, 4.74 in all. The headroom bench is listed with a `tool:` reason, and the start-up bench prints the replica's gate against the inputs at release in place of the tail share.
 
