@@ -23,7 +23,8 @@ alterparam vt=$vtune
 alterparam en0=0
 reset
 save v(out) v(in) v(inref)
-tran 2u 6m 0 5u
+* 2 us steps through the wake timer's trip: with 5 us steps ngspice stopped there with a NaN solution.
+tran 2u 6m 0 2u
 linearize v(out) v(in) v(inref)
 let t = time
 let w = (t ge 4m) * (t lt 6m)

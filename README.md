@@ -164,7 +164,7 @@ These tools and the kit are part of the machine image. `.ci/run` installs make, 
 | pr_nonlinear | `pr_iv` | pseudo-resistor at its 1 Hz tune, current departure over +-0.4 V with either end swept |
 | (block rows) | `ota_follower`, `pr_range`, `pr_release`, `cap_ratio` | the drawn blocks alone, on their extraction |
 
-Every figure at the enabled equilibrium comes from `benches/lib/settle`: a transient that holds the reset state (which starts from ngspice's fallback point, since the reset state does not converge in DC either) and runs through the release, a one-second transient from its end, then the deck reloaded with the node voltages as nodesets, so that Newton converges near the equilibrium instead of at ngspice's 10 us fallback. The design notes explain why, and where it still fails.
+Every figure at the enabled equilibrium comes from `benches/lib/settle`: a transient that starts from ngspice's fallback point with en low for 0.5 ms (neither the disabled nor the reset state converges in DC), so that the hold gates set the inputs, and then wakes the channel and runs through its release with 2 us steps, a one-second transient from its end, then the deck reloaded with the node voltages as nodesets, so that Newton converges near the equilibrium instead of at ngspice's 10 us fallback. The design notes explain why, and where it still fails.
 
 ## Changes from the published design
 

@@ -67,7 +67,7 @@ With cancellation the net current into xn and xp is -1.15/-0.85 pA at tt, -0.45/
 
 **Every transient timepoint needed about 38 Newton iterations.** With abstol = 1e-14 the solver chased currents far below any that matter. abstol = 1e-13 took 2 to 3 iterations a point on the schematic, but with the extracted blocks, rshunt and reltol = 1e-4 it took 15.6 (41453 iterations for 2648 timepoints in the function bench's 6 ms transient at tt, 307 s), and most runs hit their time-outs. abstol = 1e-12, ngspice's default, takes 3.4 iterations a point and 58 s for the same transient, with the same gain (40.1148 against 40.1146 dB; scratch runs of the channel at tt, extracted blocks). abstol bounds the change of a device current between two Newton iterations, not the current itself: a converged point still solves the linearised circuit exactly. With it the wake transient at tt also gets through its releases, where at 1e-13 it stopped with "timestep too small" at vref.
 
-**The reload of the settled point fell back to the 10 us transient at the 1 Hz tune.** Direct Newton from the nodesets needed more than ngspice's 100 iterations (itl1), then gmin and source stepping lost the nodesets, and the fallback put out at the rail with rst high (ac bench at tt: no valid band). The reload now allows 1000 iterations, and Newton converges from the nodesets at reltol = 1e-3 (not at 1e-4), though not always: at slow the 0.7 Hz tune of the tune bench fell back once more in a later scratch run. The wake transient with steps of up to 20 or 50 us instead of 5 us still stopped at a release at every corner (scratch runs, extracted blocks), so the 5 us steps stayed; they are 2 us now (below).
+**The reload of the settled point fell back to the 10 us transient at the 1 Hz tune.** Direct Newton from the nodesets needed more than ngspice's 100 iterations (itl1), then gmin and source stepping lost the nodesets, and the fallback put out at the rail with rst high (ac bench at tt: no valid band). The reload now allows 1000 iterations, and Newton converges from the nodesets at reltol = 1e-3 (not at 1e-4), though not always: in a clean-clone run at the 1 Hz tune the reload fell back at slow in the ac, noise and tune benches, and at fast in the ac bench it landed on a point with out at 0.04 V and no gain. The settle now checks the reloaded point against the end of its transient and, if out is more than 0.15 V away, reloads with reltol 2e-3, then 5e-4, then 3e-3: in scratch runs at the three corners every such miss converged at 2e-3, and the ac, noise and tune benches gave their figures at every corner. The wake transient with steps of up to 20 or 50 us instead of 5 us still stopped at a release at every corner (scratch runs, extracted blocks), so the 5 us steps stayed; they are 2 us now (below).
 
 **The noise sampled at release read six times its estimate, because the bench counted the electrode's noise.** The sampled output was (C1 + C2 + Cin)/C2 (v(xn) - v(xp)) - v(out), which holds the voltages of the input pins at the instant of release. 85 % of its power came from the 10 kOhm spreading resistances of the two electrode models, whose noise reaches the pins through C1 in series with the few picofarads at xn: their shares at the output, 2.5 and 1.4 mV rms, are about 25 and 14 uVrms at in and inref through the gain of 100. That noise is not frozen: it goes on after the release as the channel's input noise, which the noise row holds. What the release freezes is the charge on each input, so the bench now takes G (v(xn) - v(xp)) - A (v(in) - v(inref)) - (v(out) - v(vref)) with A the band peak and G = 1 + A. The sampled noise at tt fell from 4.22 to 0.82 mV rms (scratch run of the wake bench's sampled-noise step, extracted blocks).
 
