@@ -18,7 +18,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - fatal
      - C1 = 200 pF and C2 = 2 pF, eight sections, net-current cancellation, pair 200/3 um with its drains below the gates.
      - ``leakage``, ``noise`` (group shares)
-     - The net currents into xn and xp are 0.10 and 0.10 pA at tt and 0.15 and 0.24 pA at fast against 26 and 22 pA of pair gate current, and the cutoff floor falls from 5.5 to 7.8 Hz without cancellation to 0.02 to 1.3 Hz with it (``leakage``). At slow the run stopped with a NaN solution in its settling transient (design notes). Noise, see finding 7.
+     - The net currents into xn and xp are 0.12 and 0.10 pA at tt, 0.31 and 0.05 pA at slow and 0.34 and 0.19 pA at fast (met), and the cutoff floor falls from 4.4 to 7.8 Hz without cancellation to 0.004 to 0.08 Hz with it (``leakage``). A latched state of the cancellation loop in four mismatch samples is fixed by a limit on the sink gates (design notes). Noise, see finding 7.
    * - 2
      - Pseudo-resistor sections that share their gates act as one device and clamp the output near 0.25 V.
      - fatal
@@ -30,7 +30,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - serious
      - xn resets through its own chain alone, driven hard (3.1 to 6.0 MOhm), so the loop crosses where the feedback factor is C2/(C1 + C2 + Cin); the xn gate pair is a dummy with its gates tied off. Own row ``pm_wake``.
      - ``stability``
-     - pm_wake 58.9 and 52.8 deg at tt and fast on the extracted blocks (``stability``); at slow the run stopped with a NaN solution, and 69.6 deg is the figure of a scratch run on the schematic channel. A gate from out to xn of 2 to 58 kOhm gave 10 to 40 deg, since the pole 1/(2 pi R_wake C1) fell inside the crossover.
+     - pm_wake 59.1, 68.7 and 52.4 deg at tt, slow and fast on the extracted blocks (``stability``, met). A gate from out to xn of 2 to 58 kOhm gave 10 to 40 deg, since the pole 1/(2 pi R_wake C1) fell inside the crossover.
    * - 4
      - At slow the sections alone give megohms of reset resistance, too slow for the pulse.
      - serious
@@ -48,13 +48,13 @@ The plan was reviewed before design work by readers who had only the specificati
      - serious
      - Each end of the tune range is taken where the spare pseudo-resistor puts fL a margin beyond the limit (0.7 Hz and 400 Hz), and a cutoff counts only below a band that peaks within 1 dB of 40 dB.
      - ``tune``
-     - 0.695 and 0.712 Hz at the 0.7 Hz tune and 395.4 and 395.6 Hz at the 400 Hz tune at tt and fast (met). At slow the run stopped with a NaN solution, so both rows are open.
+     - 0.677, 0.691 and 0.769 Hz at the 0.7 Hz tune and 395.2, 392.8 and 395.9 Hz at the 400 Hz tune at tt, slow and fast (met).
    * - 7
      - Flicker and the input capacitance do not fit the noise line at fast.
      - serious
      - Pair at 600 um2 a device, class-AB bias devices long and at half current, noise budgeted at fast with passives at bcs.
      - ``noise`` at every corner
-     - 4.70, 4.31 and 5.66 uVrms at tt, slow and fast with fL at 0.99, 0.88 and 1.01 Hz (met). The OTA and leakcomp alone give 5.88 uVrms at fast in a block run.
+     - 4.69, 4.31 and 5.66 uVrms at tt, slow and fast with fL at 1.00, 0.98 and 1.02 Hz (met). The OTA and leakcomp alone give 5.88 uVrms at fast in a block run.
    * - 8
      - The slow-corner headroom misses its own 50 mV margin.
      - minor
@@ -126,7 +126,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - serious
      - None needed at the pulse lengths built (324 to 354 us), as long as the xn error at release stays small.
      - ``wake`` (``pulse_us``, ``xn_err_mv``)
-     - Pulse 354 and 324 us at slow and fast with xn within 0.04 mV and 4.0 mV of out before release (clean-clone run); at fast the error is the chains' own gate current, not settling.
+     - Pulse 342, 354 and 324 us at tt, slow and fast with xn within 0.45, 0.06 and 4.0 mV of out before release, and wake residue 2.79, 5.09 and 4.38 mV (met); at fast the error is the chains' own gate current, not settling. 28 of 30 mismatch samples give 2.63 to 5.04 mV; two stop with a NaN solution at a trip of the wake timer.
    * - R6
      - While the xp gate is still on, it drains part of the chain's release charge on xp but not on xn, so the halves no longer cancel.
      - serious

@@ -2,7 +2,7 @@
 
 One recording channel of a duty-cycled in-vitro microelectrode array chip, on IHP SG13G2 `sg13_lv` devices, for one supply of 1.08 to 1.32 V and 0 to 70 C. It is a capacitively coupled amplifier with capacitive feedback (gain -100, 40 dB), built on both inputs: the recording electrode and the reference electrode each drive their own C1 of 200 pF, and each amplifier input has its own C2 of 2 pF and an eight-section subthreshold pseudo-resistor. A wake one-shot holds both pseudo-resistors hard on, and xp at vref through a reset gate, for about 345 us after enable (block run of the wake schematic at tt, doc/crossings.md), then releases them to their tune values. xn has no reset gate of its own: a low-resistance gate from out to xn would put a pole at 1/(2 pi R C1) inside the amplifier's crossover, so xn resets through its own chain (a few megohms) with the loop closed, and the loop holds it at xp. Because both chains are alike, their release charge lands on both inputs and cancels at the output to the matching of the halves.
 
-The thin-oxide input pair leaks tens of pA of gate current into the teraohm input nodes. A quarter-width replica of one input device shares the pair's tail and drain voltage, a small amplifier holds its gate at vref by sinking its gate current through one NMOS unit, and matched four-unit sinks take the same current, scaled up, from both inputs (`leakcomp`). The net DC current into each input is then about 1 pA or less instead of 10 to 30 pA (block runs of the OTA with leakcomp, schematic; 0.10 and 0.10 pA at tt and 0.15 and 0.24 pA at fast into xn and xp in the channel's `leakage` bench of the clean-clone run named under Results).
+The thin-oxide input pair leaks tens of pA of gate current into the teraohm input nodes. A quarter-width replica of one input device shares the pair's tail and drain voltage, a small amplifier holds its gate at vref by sinking its gate current through one NMOS unit, and matched four-unit sinks take the same current, scaled up, from both inputs (`leakcomp`). The net DC current into each input is then about 1 pA or less instead of 10 to 30 pA (block runs of the OTA with leakcomp, schematic; 0.12 and 0.10 pA at tt, 0.31 and 0.05 pA at slow and 0.34 and 0.19 pA at fast into xn and xp in the channel's `leakage` bench of the clean-clone run named under Results).
 
 The architecture is that of "Planar Microelectrode Array with CMOS Standard Process" (Materials and Method, Figs. 2, 3 and 5). The changes from it are listed under Changes below.
 
@@ -41,55 +41,55 @@ The benches drive the two tune pins together, vtune_n = vt and vtune_p = vdd - v
 
 ## Results
 
-The table is the specification table of `.ci/run` on a clean clone of commit 14690b6 on 2026-12-25. Its spec check of the channel took 2066 s and the whole `.ci/run` 2239 s on 8 cores, longer than the 30 minutes that CI should take; the channel configuration ended in SIGNOFF OPEN, with every failing row on the pending list. The channel's rows simulate the extraction of ota, pseudores and caparray and the schematics of leakcomp, bias and wake; signoff calls such a figure "on the schematic" while any block is undrawn. After the run only the pending reasons and the documents changed; a second clean-clone run, of commit 5784998, gave the same table and verdict in 2203 s.
+The table is the specification table of `.ci/run` on a clean clone of commit 2349ee7 on 2026-12-25. Its spec check of the channel took 2478 s and the whole `.ci/run` 2624 s on 8 cores, longer than the 30 minutes that CI aims at; the channel configuration ended in SIGNOFF OPEN, with every failing row on the pending list. The channel's rows simulate the extraction of ota, pseudores and caparray and the schematics of leakcomp, bias and wake; signoff calls such a figure "on the schematic" while any block is undrawn. After the run only the documents and the pending reasons changed.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 1 kHz tone gain in a transient from enable, whole channel on transistors, typical corner | at least 39, at most 41 | 40.115 | dB | tt | 40.115 | 40.115 | met on the schematic |
+| 1 kHz tone gain in a transient from enable, whole channel on transistors, typical corner | at least 39, at most 41 | 40.114 | dB | tt | 40.114 | 40.114 | met on the schematic |
 | 1 kHz tone gain in a transient from enable, whole channel on transistors | at least 39, at most 41 | 40.13 | dB | fast | 40.075 | 40.13 | met on the schematic |
-| midband gain at 1 kHz, 10 pF load | at least 39, at most 41 |  | dB |  |  |  | not measured |
-| upper -3 dB cutoff, 10 pF load | at least 7500 |  | Hz |  |  |  | not measured |
-| lowest low cutoff that the tune pins reach within the supply | at most 1 |  | Hz |  |  |  | not measured |
-| highest low cutoff that the tune pins reach within the supply | at least 300 |  | Hz |  |  |  | not measured |
-| input-referred noise 10 Hz to 5 kHz, input AC-grounded, low cutoff at 1 Hz | at most 6 | 5.6583 | uVrms | fast | 4.3083 | 5.6583 | met on the schematic |
-| input-referred noise 10 Hz to 5 kHz, stretch | at most 4 | 5.6583 | uVrms | fast | 4.3083 | 5.6583 | missed on the schematic (stretch) |
-| largest output departure from the steady enabled value from 1 ms after enable, low cutoff at 100 Hz | at most 10 |  | mV |  |  |  | not measured |
+| midband gain at 1 kHz, 10 pF load | at least 39, at most 41 | 39.956 | dB | fast | 39.956 | 39.96 | met on the schematic |
+| upper -3 dB cutoff, 10 pF load | at least 7500 | 12801 | Hz | fast | 12801 | 13078 | met on the schematic |
+| lowest low cutoff that the tune pins reach within the supply | at most 1 | 0.76948 | Hz | fast | 0.67714 | 0.76948 | met on the schematic |
+| highest low cutoff that the tune pins reach within the supply | at least 300 | 392.8 | Hz | slow | 392.8 | 395.88 | met on the schematic |
+| input-referred noise 10 Hz to 5 kHz, input AC-grounded, low cutoff at 1 Hz | at most 6 | 5.6565 | uVrms | fast | 4.3103 | 5.6565 | met on the schematic |
+| input-referred noise 10 Hz to 5 kHz, stretch | at most 4 | 5.6565 | uVrms | fast | 4.3103 | 5.6565 | missed on the schematic (stretch) |
+| largest output departure from the steady enabled value from 1 ms after enable, low cutoff at 100 Hz | at most 10 | 5.0857 | mV | slow | 2.7879 | 5.0857 | met on the schematic |
 | wake residue under mismatch, every sample | at most 10 |  | mV |  |  |  | not measured |
 | THD at 0.8 Vpp output and 1 kHz, low cutoff at 1 Hz | at most 1 |  | % |  |  |  | not measured |
-| supply rejection at 1 kHz | at least 50 |  | dB |  |  |  | not measured |
-| supply current, enabled and settled, bench bias current excluded | at most 18 | 10.467 | uA | tt | 10.467 | 10.467 | met on the schematic |
-| phase margin of the channel's feedback loop, 10 pF load, enabled after wake | at least 60 |  | deg |  |  |  | not measured |
+| supply rejection at 1 kHz | at least 50 | 68.073 | dB | fast | 68.073 | 68.415 | met on the schematic |
+| supply current, enabled and settled, bench bias current excluded | at most 18 | 10.978 | uA | tt | 10.978 | 10.978 | met on the schematic |
+| phase margin of the channel's feedback loop, 10 pF load, enabled after wake | at least 60 | 99.348 | deg | fast | 99.348 | 102.12 | met on the schematic |
 | model's integrated input noise against the transistors, absolute difference | at most 1.5 |  | dB |  |  |  | not measured |
-| phase margin of the feedback loop with the reset gates on, as during the wake pulse | at least 45 |  | deg |  |  |  | not measured |
+| phase margin of the feedback loop with the reset gates on, as during the wake pulse | at least 45 | 52.45 | deg | fast | 52.45 | 68.691 | met on the schematic |
 | pseudo-resistor current departure from its small-signal line over +-0.4 V at the 1 Hz tune | at most 7.5 | 3.3219 | pA | slow | 3.3219 | 3.3219 | met |
 | tail current source VDS - VDSAT with the input common mode at vref | at least 0.05 |  | V |  |  |  | not measured |
-| net DC current into the inverting input from the amplifier and the cancellation at the 1 Hz tune, against the plan's 1.5 pA budget | at least -1.5, at most 1.5 |  | pA |  |  |  | not measured |
-| net DC current into the non-inverting input from the amplifier and the cancellation at the 1 Hz tune, against the plan's 1.5 pA budget | at least -1.5, at most 1.5 |  | pA |  |  |  | not measured |
-| largest move of out, xn, xp and gr in 10 s from the AC bench's operating point, which must be the enabled equilibrium | at most 1 | 68.807 | mV | fast | 30.691 | 68.807 | missed on the schematic |
-| output departure from 1 ms after enable, after a supply ramp from zero and after 100 ms with enable low, low cutoff at 100 Hz | at most 10 |  | mV |  |  |  | not measured |
+| net DC current into the inverting input from the amplifier and the cancellation at the 1 Hz tune, against the plan's 1.5 pA budget | at least -1.5, at most 1.5 | 0.34025 | pA | fast | 0.12063 | 0.34025 | met on the schematic |
+| net DC current into the non-inverting input from the amplifier and the cancellation at the 1 Hz tune, against the plan's 1.5 pA budget | at least -1.5, at most 1.5 | 0.18899 | pA | fast | 0.049646 | 0.18899 | met on the schematic |
+| largest move of out, xn, xp and gr in 10 s from the AC bench's operating point, which must be the enabled equilibrium | at most 1 | 64.556 | mV | tt | 33.754 | 64.556 | missed on the schematic |
+| output departure from 1 ms after enable, after a supply ramp from zero and after 100 ms with enable low, low cutoff at 100 Hz | at most 10 | 1.2256 | mV | fast | 0.2096 | 1.2256 | met on the schematic |
 
 A row has a value in this table only when every corner gave one. The figures that the run printed at each corner (extracted ota, pseudores and caparray; "NaN stop" is a run that stopped with "timestep too small" at vref, a NaN solution, see the design notes):
 
 | figure | tt | slow | fast | bench |
 |---|---|---|---|---|
 | function gain (dB) | 40.11 | 40.08 | 40.13 | `function` |
-| midband gain (dB) | 39.96 | no valid band: the reload fell back to the 10 us transient | 39.96 | `ac` |
-| upper cutoff (kHz) | 13.07 | as gain | 12.76 | `ac` |
-| fL at the 0.7 Hz tune (Hz) | 0.695 | NaN stop at 131 us | 0.712 | `tune` |
-| fL at the 400 Hz tune (Hz) | 395.4 | NaN stop | 395.6 | `tune` |
-| input noise (uVrms), at fL | 4.70, at 0.99 Hz | 4.31, at 0.88 Hz | 5.66, at 1.01 Hz | `noise` |
-| wake residue (mV) | NaN stop in the sampled-noise step; pulse 342 us, xn 0.57 mV from out before release | NaN stop 22 ms into the settle; pulse 354 us | 4.89: departure 1.89, three sigma of 1.00 mV rms | `wake` |
-| THD (%) | | NaN stop at 0.70 s | | `thd` |
-| PSRR at 1 kHz (dB) | 68.4 | NaN stop | 68.1 | `psrr` |
-| supply current (uA) | 10.47 | | | `supply` |
-| phase margin, released (deg) | 101.0 | NaN stop | NaN stop | `stability` |
-| phase margin, reset state (deg) | 58.9 | NaN stop | 52.8 | `stability` |
-| net current into xn, xp (pA) | 0.10, 0.10 | NaN stop | 0.15, 0.24 | `leakage` |
-| cutoff floor of xn, xp with and without cancellation (Hz) | 1.32, 0.016; 6.46, 7.76 | | 0.10, 0.022; 5.50, 5.58 | `leakage` |
-| drift in 10 s from the settled point (mV) | 30.7 | 44.1, from the fallback point | 68.8 | `ac` |
-| start-up residue (mV) | 0.063 | NaN stop | NaN stop at the second release | `startup` |
+| midband gain (dB) | 39.96 | 39.96 | 39.96 | `ac` |
+| upper cutoff (kHz) | 13.08 | 12.96 | 12.80 | `ac` |
+| fL at the 0.7 Hz tune (Hz) | 0.677 | 0.691 | 0.769 | `tune` |
+| fL at the 400 Hz tune (Hz) | 395.2 | 392.8 | 395.9 | `tune` |
+| input noise (uVrms), at fL | 4.69, at 1.00 Hz | 4.31, at 0.98 Hz | 5.66, at 1.02 Hz | `noise` |
+| wake residue (mV) | 2.79: departure 0.30, three sigma of 0.83 mV rms; pulse 342 us | 5.09: departure 3.05, three sigma of 0.68; pulse 354 us | 4.38: departure 1.40, three sigma of 0.99; pulse 324 us | `wake` |
+| THD (%) | | time-out in the second settling transient | | `thd` |
+| PSRR at 1 kHz (dB) | 68.4 | 68.2 | 68.1 | `psrr` |
+| supply current (uA) | 10.98 | | | `supply` |
+| phase margin, released (deg) | 101.0 | 102.1 | 99.3 | `stability` |
+| phase margin, reset state (deg) | 59.1 | 68.7 | 52.4 | `stability` |
+| net current into xn, xp (pA) | 0.12, 0.10 | 0.31, 0.05 | 0.34, 0.19 | `leakage` |
+| cutoff floor of xn, xp with and without cancellation (Hz) | 0.011, 0.016; 7.78, 7.77 | 0.082, 0.004; 4.52, 4.44 | 0.013, 0.030; 5.84, 5.80 | `leakage` |
+| drift in 10 s from the settled point (mV) | 64.6 | 37.2 | 33.8 | `ac` |
+| start-up residue (mV) | 0.24 | 0.21 | 1.23 | `startup` |
 
-Of the 30 mismatch samples of the wake bench, 17 stopped with a NaN solution. Of the 13 that finished, seven give 2.9 to 4.9 mV, sample 3 10.05 mV and sample 11 16.6 mV (the noise sampled at release reads 2.7 and 5.2 mV rms there, against 0.84 in most samples), and in samples 8, 16, 19 and 25 xn sits 79 to 349 mV below out at the first release and the residue is 56 to 390 mV.
+Of the 30 mismatch samples of the wake bench, 28 give 2.63 to 5.04 mV, and samples 16 and 29 stopped with a NaN solution where the wake timer trips. In 6 of the 98 reloads of a settled point the first try missed and the second, at reltol 2e-3, converged (`benches/lib/settle`).
 
 The blocks' own configurations (extracted layout) ran in the same CI run: `ota` and `pseudores` ended in SIGNOFF PASS, and `caparray` in SIGNOFF OPEN on the kit's recommended MIM area rule only.
 
@@ -178,9 +178,9 @@ Every figure at the enabled equilibrium comes from `benches/lib/settle`: a trans
 
 This is the revised channel: C1 = 200 pF, eight-section pseudo-resistors, gate-current cancellation, and the amplifier, pseudo-resistors and capacitor array drawn, DRC-clean (but for MIM.gR) and LVS-matched, with every channel row simulating their extraction. The open rows and the parts not built yet are in `signoff/pending`, which CI prints.
 
-In the clean-clone run named under Results the function and noise rows are met at every corner, and gain, upper cutoff, both tune ends, PSRR, the phase margins, the net input currents and the wake residue are met where their runs finished, mostly at tt and fast. What is still open, each written up in the design notes:
-- Most runs at slow, one at tt and 17 of the 30 mismatch samples stop with "timestep too small" at vref. These are NaN solutions; which device evaluation gives the NaN is not found yet.
-- At the 1 Hz tune the settled point drifts by 31 to 69 mV in 10 s (own row `op_drift`, limit 1 mV).
-- In four of the thirty mismatch samples xn sits 79 to 349 mV below out when the reset gates release, and the wake residue is 56 to 390 mV. The cancellation loop latches there with its sinks hard on while the reset holds the inputs; the nominal channel does the same when the loop's amplifier is given 5 mV of offset in one direction (scratch runs at tt, extracted blocks). A fix is not built yet.
-- The run takes 37 minutes on 8 cores, against 30: signoff runs the benches one after another, and the wake bench's 33 runs of about four minutes each take a third of it.
+In the clean-clone run named under Results every specification row that has a bench is met at every corner where it is judged, except THD and the tail headroom, which have no figure (the headroom bench cannot read the extracted amplifier's devices, a `tool:` item), and the wake row under mismatch, where two samples have none. The stretch noise goal of 4 uVrms is missed (4.31 to 5.66 uVrms). What is still open, each written up in the design notes:
+- THD at slow: the second settling transient at the 1 Hz tune crawls, and the run passes signoff's 15-minute time-out.
+- Samples 16 and 29 of the 30 mismatch samples stop with "timestep too small" at vref where the wake timer trips. These are NaN solutions. Transients through a trip take 2 us steps now, which got the nominal channel at every corner and the other 28 samples through.
+- At the 1 Hz tune the settled point drifts by 34 to 65 mV in 10 s (own row `op_drift`, limit 1 mV); at the 100 Hz tune by 0.6 to 1.7 mV.
+- The run takes 44 minutes on 8 cores, against the 30 that CI aims at; the wake bench's 33 runs take about a third of it.
 - Every bench starts from ngspice's transient fallback, as signoff notes: neither the disabled nor the reset state converges in DC. The figures at the enabled equilibrium come from the settled transients and the reload, and count only with a valid band; the function bench's tone gain is taken 4 to 6 ms after an enable that follows 100 us of en low from the fallback point.
