@@ -41,7 +41,7 @@ The benches drive the two tune pins together, vtune_n = vt and vtune_p = vdd - v
 
 ## Results
 
-The table is the specification table of `.ci/run` on a clean clone of commit 2349ee7 on 2026-12-25. Its spec check of the channel took 2478 s and the whole `.ci/run` 2624 s on 8 cores, longer than the 30 minutes that CI aims at; the channel configuration ended in SIGNOFF OPEN, with every failing row on the pending list. The channel's rows simulate the extraction of ota, pseudores and caparray and the schematics of leakcomp, bias and wake; signoff calls such a figure "on the schematic" while any block is undrawn. After the run only the documents and the pending reasons changed.
+The table is the specification table of `.ci/run` on a clean clone of commit 2349ee7 on 2026-12-25. Its spec check of the channel took 2478 s and the whole `.ci/run` 2624 s on 8 cores, longer than the 30 minutes that CI aims at; the channel configuration ended in SIGNOFF OPEN, with every failing row on the pending list. The channel's rows simulate the extraction of ota, pseudores and caparray and the schematics of leakcomp, bias and wake; signoff calls such a figure "on the schematic" while any block is undrawn. After the run only the documents, the pending reasons and one comment in `benches/lib/settle` changed.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
