@@ -85,7 +85,7 @@ With cancellation the net current into xn and xp is -1.15/-0.85 pA at tt, -0.45/
 
 **The reset state does not converge in DC either.** With the wake timer held low the direct solve, gmin and source stepping fail and ngspice falls back to its 10 us transient, with out at the rail and xn at 0.16 V (scratch run at tt with abstol 1e-12 and 1e-13). The settle script's first transient therefore starts from the fallback's nodes; the wake pulse (about 0.34 ms) is shorter than the reset time constant of xn (3.7 MOhm on about 203 pF, 0.75 ms), so the release leaves xn off its equilibrium and the second transient does the settling.
 
-**Open: at the 1 Hz tune the point drifts by tens of millivolts in 10 s.** In the leakage bench at tt the reloaded point moved out by -23 to +32 mV, while xn and xp moved together by -1.5 to +3 mV and gr held within 0.01 mV; the same transient with reltol = 1e-4 or 10 ms steps moved as much, and the reload at reltol = 1e-4 put out 6 mV from the reload at 1e-3 (scratch runs, extracted blocks). At this tune each input's DC level is its net current times about 80 GOhm, and the output's the sum of both, so 10 fA of net current is 0.8 mV on each input and 1.6 mV at out. A current tolerance of tens of femtoamperes in the solves then moves out by millivolts. Both inputs move together over seconds, as a source common to both, such as the shared sinks, would make them; this is not traced. With 5 s of settling instead of 1 s the ac bench at tt still drifted 22.7 mV (scratch run, extracted blocks). The op_drift row holds this point; at the 100 Hz tune the drift is 0.5 to 2.0 mV in the wake, psrr and stability benches (clean-clone run named in the README). After the settle change (en low first) the ac bench gives 22.5 and 38.9 mV at slow and fast and the noise bench 23.6 and 26.4 mV, while psrr and stability at the 100 Hz tune give 0.53 to 1.59 mV (scratch runs, extracted blocks). A 20 s second settling transient with 100 ms steps at the 1 Hz tune, to bring the nodesets nearer the equilibrium, had not finished after 20 minutes at slow in the tune and ac benches, and was stopped; so was the thd bench at slow with the 1 s settle, whose second transient crawled past signoff's 15-minute time-out.
+**Open: at the 1 Hz tune the point drifts by tens of millivolts in 10 s.** In the leakage bench at tt the reloaded point moved out by -23 to +32 mV, while xn and xp moved together by -1.5 to +3 mV and gr held within 0.01 mV; the same transient with reltol = 1e-4 or 10 ms steps moved as much, and the reload at reltol = 1e-4 put out 6 mV from the reload at 1e-3 (scratch runs, extracted blocks). At this tune each input's DC level is its net current times about 80 GOhm, and the output's the sum of both, so 10 fA of net current is 0.8 mV on each input and 1.6 mV at out. A current tolerance of tens of femtoamperes in the solves then moves out by millivolts. Both inputs move together over seconds, as a source common to both, such as the shared sinks, would make them; this is not traced. With 5 s of settling instead of 1 s the ac bench at tt still drifted 22.7 mV (scratch run, extracted blocks). The op_drift row holds this point; at the 100 Hz tune the drift is 0.5 to 2.0 mV in the wake, psrr and stability benches (clean-clone run named in the README). After the settle change (en low first) the ac bench gives 22.5 and 38.9 mV at slow and fast and the noise bench 23.6 and 26.4 mV, while psrr and stability at the 100 Hz tune give 0.53 to 1.59 mV (scratch runs, extracted blocks). A 20 s second settling transient with 100 ms steps at the 1 Hz tune, to bring the nodesets nearer the equilibrium, had not finished after 20 minutes at slow in the tune and ac benches, and was stopped; so was the thd bench at slow with the 1 s settle, whose second transient crawled past signoff's 15-minute time-out. Whether the reloaded point is only tolerance-limited was tried in the ac bench at tt: a second solve from the first one's point (out 0.634 V, 39 mV from the settled transient) at reltol 1e-4, 3e-4 or 1e-5 landed on out at 0.07, 0.03 V or the fallback at the rail, each drifting by hundreds of millivolts (scratch runs, extracted blocks). A tighter solve is therefore no way to the equilibrium at this tune.
 
 **The noise and headroom benches voided every run on the extracted amplifier.** They read devices by their schematic names (`@n.xdut.xota.xpinn...`, and the per-device noise vectors for the group shares), and the extraction keeps none of them. The noise bench now prints only the total, and the group shares come from the amplifier's block run in an ideal C1/C2 network (schematic): at fast pair flicker 3.45, gate shot 3.54, class-AB bias 1.16, mirror load 1.87, pair thermal 1.77 and leakcomp 0.79 uVrms, 5.88 in all; at tt 3.32, 1.58, 1.04, 1.71, 1.55 and 1.16, 4.74 in all. The headroom bench is listed with a `tool:` reason, and the start-up bench prints the replica's gate against the inputs at release in place of the tail share.
 
