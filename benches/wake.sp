@@ -55,7 +55,7 @@ alterparam vt=$vtune
 alterparam en0=0
 reset
 save v(out) v(xdut.xn) v(xdut.xp) v(xdut.rst) v(xdut.rstb) v(vref) v(vdd)
-* 2 us steps: with 5 us steps most samples stopped with a NaN solution where the timer trips.
+* 2 us steps: with 5 us steps 12 of 30 samples stopped with a NaN solution where the timer trips.
 tran 2u 12m 0 2u
 * A transient that stopped gives no figure: the measures would read their presets.
 let tend = time[length(time) - 1]

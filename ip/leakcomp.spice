@@ -29,7 +29,8 @@ xncs sg y vss vss sg13_lv_nmos w=1.1u l=8u ; a little over twice the load, so th
 * then carries at most 1/50 of that, 2 nA, which xnfolb absorbs: rs stays one gate-source
 * voltage below vref, and the sense sink can still pull gr below vref. Without the limit
 * the copy sinks drew microamps through the reset gates into rs and the loop latched.
-* In operation sg sits near rs and the diode carries a few hundred pA of xpload's current.
+* In operation sg sits just below rs (0.25 V against 0.30 V at tt), where the diode carries
+* fifty times one sink's current out of xpload's balance; the sinks' match is untouched.
 xcl sg sg rs vss sg13_lv_nmos w=50u l=2u ; 50 times a sink, sets the 2 nA ceiling
 
 * SENSE SINK

@@ -41,7 +41,7 @@ The benches drive the two tune pins together, vtune_n = vt and vtune_p = vdd - v
 
 ## Results
 
-The table is the specification table of `.ci/run` on a clean clone of commit 2349ee7 on 2026-12-25. Its spec check of the channel took 2478 s and the whole `.ci/run` 2624 s on 8 cores, longer than the 30 minutes that CI aims at; the channel configuration ended in SIGNOFF OPEN, with every failing row on the pending list. The channel's rows simulate the extraction of ota, pseudores and caparray and the schematics of leakcomp, bias and wake; signoff calls such a figure "on the schematic" while any block is undrawn. After the run only the documents, the pending reasons and one comment in `benches/lib/settle` changed.
+The table is the specification table of `.ci/run` on a clean clone of commit 2349ee7 on 2026-12-25. Its spec check of the channel took 2478 s and the whole `.ci/run` 2624 s on 8 cores, longer than the 30 minutes that CI aims at; the channel configuration ended in SIGNOFF OPEN, with every failing row on the pending list. The channel's rows simulate the extraction of ota, pseudores and caparray and the schematics of leakcomp, bias and wake; signoff calls such a figure "on the schematic" while any block is undrawn. After the run only the documents, the pending reasons and comments (in `benches/lib/settle`, `benches/wake.sp`, `benches/supply.sp` and `ip/leakcomp.spice`) changed.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -89,7 +89,7 @@ A row has a value in this table only when every corner gave one. The figures tha
 | drift in 10 s from the settled point (mV) | 64.6 | 37.2 | 33.8 | `ac` |
 | start-up residue (mV) | 0.24 | 0.21 | 1.23 | `startup` |
 
-Of the 30 mismatch samples of the wake bench, 28 give 2.63 to 5.04 mV, and samples 16 and 29 stopped with a NaN solution where the wake timer trips. In 6 of the 98 reloads of a settled point the first try missed and the second, at reltol 2e-3, converged (`benches/lib/settle`).
+Of the 30 mismatch samples of the wake bench, 28 give 2.63 to 5.04 mV, and samples 16 and 29 stopped with a NaN solution where the wake timer trips. In 6 of the 92 reloads of a settled point the first try missed and the second, at reltol 2e-3, converged (`benches/lib/settle`).
 
 The blocks' own configurations (extracted layout) ran in the same CI run: `ota` and `pseudores` ended in SIGNOFF PASS, and `caparray` in SIGNOFF OPEN on the kit's recommended MIM area rule only.
 

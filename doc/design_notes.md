@@ -79,7 +79,7 @@ With cancellation the net current into xn and xp is -1.15/-0.85 pA at tt, -0.45/
 
 **The first wake started from ngspice's fallback point.** The disabled channel does not converge in DC either, and the bench's transient began with only 100 us of en low, so the inputs need not have reached vref at the first enable. The transient now starts with 1 ms of en low, many times the hold gates' time constant (about 46 us at slow).
 
-**In some mismatch samples the cancellation loop latched with its sinks hard on.** xn_err_mv read -79 to -349 mV in samples 8, 16, 19 and 25 of the clean-clone run, and their residue 56 to 390 mV. At the release of gr by the hold timer the gr amplifier's first stage swung low, so sg went to the rail and every sink turned hard on. The copy sinks then drew microamperes from xn and xp, which the reset gates still held, into the shared raised source rs; its follower, biased at 25 nA, could only source, so rs rose to 0.599 V, next to gr, the sense sink could no longer pull gr below vref, and y never came back. The nominal channel at tt reproduces the latch with -5 or -10 mV forced in series with the gate of the gr amplifier's vref input (scratch runs of the wake transient, extracted blocks): out climbed to 0.72 V by the end of the pulse. A first fix, a wide NMOS diode from sg to rs, made it worse, since the diode poured the second stage's 100 nA pull-up into rs (rs and gr at 0.66 V). The fix: the same diode (`xcl`, 50/2 um, fifty times a sink unit) with the follower bias raised to 200 nA (`xnfolb` 8/4 um). sg can then rise only until the diode takes the 100 nA, so each sink unit carries at most about 2 nA, 18 nA in all, which the follower absorbs: rs stays near 0.30 V. With -10, -5, 0, +5 and +10 mV forced, gr settles 10 and 5 mV below, at, and 5 and 9 mV above vref, and out ends within 0.3 mV of vref at 1.5 ms (same scratch runs). In operation sg sits near rs and the diode carries a few hundred pA of the pull-up, which does not touch the sinks' match. The follower bias costs 175 nA more; the supply row reads 10.98 uA, against 10.47 uA before the change (clean-clone runs named in the README and in its previous release). In the 30 mismatch samples at tt after the fix (scratch run of the wake bench, extracted blocks; the added devices change every later draw, so these are other samples) no sample latched: xn_err_mv is 0.45 to 0.64 mV in every sample that reached the release.
+**In some mismatch samples the cancellation loop latched with its sinks hard on.** xn_err_mv read -79 to -349 mV in samples 8, 16, 19 and 25 of the clean-clone run, and their residue 56 to 390 mV. At the release of gr by the hold timer the gr amplifier's first stage swung low, so sg went to the rail and every sink turned hard on. The copy sinks then drew microamperes from xn and xp, which the reset gates still held, into the shared raised source rs; its follower, biased at 25 nA, could only source, so rs rose to 0.599 V, next to gr, the sense sink could no longer pull gr below vref, and y never came back. The nominal channel at tt reproduces the latch with -5 or -10 mV forced in series with the gate of the gr amplifier's vref input (scratch runs of the wake transient, extracted blocks): out climbed to 0.72 V by the end of the pulse. A first fix, a wide NMOS diode from sg to rs, made it worse, since the diode poured the second stage's 100 nA pull-up into rs (rs and gr at 0.66 V). The fix: the same diode (`xcl`, 50/2 um, fifty times a sink unit) with the follower bias raised to 200 nA (`xnfolb` 8/4 um). sg can then rise only until the diode takes the 100 nA, so each sink unit carries at most about 2 nA, 18 nA in all, which the follower absorbs: rs stays near 0.30 V. With -10, -5, 0, +5 and +10 mV forced, gr settles 10 and 5 mV below, at, and 5 and 9 mV above vref, and out ends within 0.3 mV of vref at 1.5 ms (same scratch runs). In operation sg sits just below rs (0.25 V against 0.30 V at tt, same scratch runs), where the diode carries fifty times one sink's current out of the second stage's balance; that current was not measured, and it does not touch the sinks' match. The follower bias costs 175 nA more; the supply row reads 10.98 uA, against 10.47 uA before the change (clean-clone runs named in the README and in its previous release). In the 30 mismatch samples at tt after the fix (scratch run of the wake bench, extracted blocks; the added devices change every later draw, so these are other samples) no sample latched: xn_err_mv is 0.45 to 0.64 mV in every sample that reached the release.
 
 **The tune bench's second spare search stopped with "No internal deck available".** Both `alterparam` and `reset` fail on a circuit that has been reset before and is returned to by `remcirc`. The search now alters the spare's two tune sources in place (`alter`, no reload), gives only vtune, and leaves the caller's circuit alone; the benches that need vt on their own circuit set it and reset. The searches give the same vtune as before (0.705286 V at 100 Hz and 0.328674 V at 1 Hz at tt) in about half the time.
 
