@@ -26,22 +26,18 @@ save v(out) v(in) v(inref)
 * 2 us steps through the wake timer's trip: with 5 us steps ngspice stopped there with a NaN solution.
 tran 2u 6m 0 2u
 linearize v(out) v(in) v(inref)
-let t = time
-let w = (t ge 4m) * (t lt 6m)
-let n = mean(w)
-let tm = mean(w*t)/n
-let vo = v(out)
-let vi = v(in) - v(inref)
-let om = mean(w*vo)/n
-let im = mean(w*vi)/n
-let so = mean(w*(t - tm)*(vo - om))/mean(w*(t - tm)*(t - tm))
-let si = mean(w*(t - tm)*(vi - im))/mean(w*(t - tm)*(t - tm))
-let vod = vo - om - so*(t - tm)
-let vid = vi - im - si*(t - tm)
-let ph = 2*pi*1k*t
-let ao = 2*sqrt(mean(w*vod*sin(ph))^2 + mean(w*vod*cos(ph))^2)/n
-let ai = 2*sqrt(mean(w*vid*sin(ph))^2 + mean(w*vid*cos(ph))^2)/n
-let gain = 20*log10(ao/ai)
-echo "gain_db = $&gain"
+set tone_freq = 1k
+set tone_from = 4m
+set tone_periods = 2
+set tone_signal = "v(in) - v(inref)"
+benches/lib/tone
+let tone_in = tone_amp*tone_valid
+set tone_signal = "v(out)"
+benches/lib/tone
+let tone_out = tone_amp*tone_valid
+if tone_in*tone_out gt 0
+  let gain = 20*log10(tone_out/tone_in)
+  echo "gain_db = $&gain"
+end
 .endc
 .end
