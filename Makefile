@@ -3,7 +3,7 @@ CONFIG := signoff/neuroamp.toml
 CONFIGS := $(CONFIG) signoff/ota.toml signoff/pseudores.toml signoff/caparray.toml
 PYTHON ?= python3
 
-.PHONY: all sim test signoff build gds rules check lock clean
+.PHONY: all sim test signoff crossings build gds rules check lock clean
 
 all: build
 
@@ -48,6 +48,19 @@ lock:
 
 signoff: build gds
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# CORNER CROSSINGS
+# signoff run needs a binding row, and the bias block has none, so its deck runs through
+# signoff sim.
+CROSSINGS := ota pseudores caparray wake leakcomp
+CROSSING_CORNERS := tt,ss_cold,ff_hot_low,ss_passives_bcs,ff_passives_wcs
+
+crossings: build gds
+	status=0; for name in $(CROSSINGS); do \
+		signoff run crossings/$$name.toml -j 2 --out build/crossings/$$name || status=1; \
+	done; \
+	signoff sim crossings/bias.toml bias_mirror --corner $(CROSSING_CORNERS) -j 2 --out build/crossings/bias || status=1; \
+	exit $$status
 
 test: check rules signoff
 	@echo "Open items (signoff/pending):"

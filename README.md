@@ -1,6 +1,6 @@
 # Neural recording channel
 
-One recording channel of a duty-cycled in-vitro microelectrode array chip, on IHP SG13G2 `sg13_lv` devices, for one supply of 1.08 to 1.32 V and 0 to 70 C. It is a capacitively coupled amplifier with capacitive feedback (gain -100, 40 dB), built on both inputs: the recording electrode and the reference electrode each drive their own C1 of 200 pF, and each amplifier input has its own C2 of 2 pF and an eight-section subthreshold pseudo-resistor. A wake one-shot holds both pseudo-resistors hard on, and xp at vref through a reset gate, for about 345 us after enable (block run of the wake schematic at tt, doc/crossings.md), then releases them to their tune values. xn has no reset gate of its own: a low-resistance gate from out to xn would put a pole at 1/(2 pi R C1) inside the amplifier's crossover, so xn resets through its own chain (a few megohms) with the loop closed, and the loop holds it at xp. Because both chains are alike, their release charge lands on both inputs and cancels at the output to the matching of the halves.
+One recording channel of a duty-cycled in-vitro microelectrode array chip, on IHP SG13G2 `sg13_lv` devices, for one supply of 1.08 to 1.32 V and 0 to 70 C. It is a capacitively coupled amplifier with capacitive feedback (gain -100, 40 dB), built on both inputs: the recording electrode and the reference electrode each drive their own C1 of 200 pF, and each amplifier input has its own C2 of 2 pF and an eight-section subthreshold pseudo-resistor. A wake one-shot holds both pseudo-resistors hard on, and xp at vref through a reset gate, for about 345 us after enable (`make crossings`, wake schematic at tt, see the crossings note), then releases them to their tune values. xn has no reset gate of its own: a low-resistance gate from out to xn would put a pole at 1/(2 pi R C1) inside the amplifier's crossover, so xn resets through its own chain (a few megohms) with the loop closed, and the loop holds it at xp. Because both chains are alike, their release charge lands on both inputs and cancels at the output to the matching of the halves.
 
 The thin-oxide input pair leaks tens of pA of gate current into the teraohm input nodes. A quarter-width replica of one input device shares the pair's tail and drain voltage, a small amplifier holds its gate at vref by sinking its gate current through one NMOS unit, and matched four-unit sinks take the same current, scaled up, from both inputs (`leakcomp`). The net DC current into each input is then about 1 pA or less instead of 10 to 30 pA (block runs of the OTA with leakcomp, schematic; 0.12 and 0.10 pA at tt, 0.31 and 0.05 pA at slow and 0.34 and 0.19 pA at fast into xn and xp in the channel's `leakage` bench of the clean-clone run named under Results).
 
@@ -122,7 +122,7 @@ make sim     # the function bench at tt: gain of a 1 kHz tone after wake
 make test    # layout-rule tests, own rule check, then every sign-off configuration, then the open items
 ```
 
-`make bench BENCH=wake CORNER=slow` runs one bench at one corner. `make gds` builds the three layouts into `build/gds/`, `make rules` measures LU.b and the wide-metal spacings on them with `scripts/layout_rules.py`, and `make check` runs that script's tests. `make` writes `build/ip/caparray.spice` from `scripts/caparray.py`, and sign-off checks that the committed `ip/caparray.spice` equals it.
+`make bench BENCH=wake CORNER=slow` runs one bench at one corner. `make crossings` runs each block's shortest bench at tt and at the corner crossings, outside CI, with the configurations in `crossings/`, and writes its logs to `build/crossings/`. `make gds` builds the three layouts into `build/gds/`, `make rules` measures LU.b and the wide-metal spacings on them with `scripts/layout_rules.py`, and `make check` runs that script's tests. `make` writes `build/ip/caparray.spice` from `scripts/caparray.py`, and sign-off checks that the committed `ip/caparray.spice` equals it.
 
 ## Tools
 
@@ -140,6 +140,7 @@ These tools and the kit are part of the machine image. `.ci/run` installs make, 
 | `ip/` | one hand-written subcircuit a block (`ota`, `pseudores`, `leakcomp`, `bias`, `wake`), `caparray` typed out by `scripts/caparray.py`, and `channel`, which wires them |
 | `layout/` | KLayout scripts of the drawn blocks (`ota`, `pseudores`, `caparray`) |
 | `benches/` | plain ngspice decks, one a bench, the shared fixtures (`electrode.spice`, `fixture.spice`, `spare.spice`) and the control scripts that decks call by name (`benches/lib/`) |
+| `crossings/` | one configuration a block for the corner crossings, run by `make crossings` and never by CI |
 | `signoff/` | `neuroamp.limits.toml` (a copy of the locked limits), `neuroamp.toml` (the channel), `ota.toml`, `pseudores.toml` and `caparray.toml` (each drawn block alone, with DRC and LVS), and `pending` (open items) |
 | `scripts/` | the capacitor-array netlist writer, the own rule check and the layout pictures |
 | `tests/` | tests of the rule check (`tests/cases/` draws their layouts) and the planted layout fault (`tests/faults/`) |
@@ -163,6 +164,7 @@ These tools and the kit are part of the machine image. `.ci/run` installs make, 
 | startup_residue | `startup` | supply ramped from zero, then en; the pair's share of the tail at release and the departure from 1 ms; a second wake after 100 ms |
 | pr_nonlinear | `pr_iv` | pseudo-resistor at its 1 Hz tune, current departure over +-0.4 V with either end swept |
 | (block rows) | `ota_follower`, `pr_range`, `pr_release`, `cap_ratio` | the drawn blocks alone, on their extraction |
+| (crossings) | `wake_pulse`, `bias_mirror`, `leakcomp_net` | the undrawn blocks alone at the corner crossings: wake pulse, release skew and swing past the rails; bias currents with en high and low; net current into each input with the inputs at vref |
 
 Every figure at the enabled equilibrium comes from `benches/lib/settle`: a transient that starts from ngspice's fallback point with en low for 0.5 ms (neither the disabled nor the reset state converges in DC), so that the hold gates set the inputs, and then wakes the channel and runs through its release with 2 us steps, a one-second transient from its end, then the deck reloaded with the node voltages as nodesets, so that Newton converges near the equilibrium instead of at ngspice's 10 us fallback. The design notes explain why, and where it still fails.
 

@@ -1,8 +1,6 @@
 # Corner crossings
 
-CI runs three corners, and in each the transistors, supply, temperature and passives move together: tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs). The ranges of the specification also allow the combinations below. Before the corners count as closed, we ran each block's shortest bench once at each of them, outside CI, with tt beside them as a reference.
-
-The runs below predate the change of the xn reset (xn now resets through its own chain, design review finding 3) and the move of the hold PMOS wells to vdd. They were not repeated after those changes, so the pseudo-resistor and wake figures here describe the previous reset.
+CI runs three corners, and in each the transistors, supply, temperature and passives move together: tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs). The ranges of the specification also allow the combinations below. Before the corners count as closed, we run each block's shortest bench once at each of them, outside CI, with tt beside them as a reference.
 
 | crossing | process | vdd (V) | temp (C) | res, cap |
 |---|---|---|---|---|
@@ -13,129 +11,145 @@ The runs below predate the change of the xn reset (xn now resets through its own
 
 Note that ss_cold differs from CI's slow corner only in its passives, because slow is already ss at 1.08 V and 0 C. HBT corners stay typical, since the IP has no HBT.
 
-The drawn blocks were run through `signoff run` on scratch copies of their own analog configurations, with the corner tables replaced by the crossings and tt and nothing else changed. Every figure of the OTA, the pseudo-resistors and the capacitor array therefore comes from the extracted layout, after an LVS match. Each of these runs read the same layout, schematic and bench as the project's own run of that block, so the figures at the corners that both share agree exactly. The wake one-shot and the bias block have no bench of their own, so each was run in a plain ngspice deck per crossing against its schematic, with the kit's corner libraries.
+## Runs
 
-| run | what it is | netlist |
-|---|---|---|
-| scratch run `ota_cross` | the OTA configuration, bench `ota_follower` | extracted |
-| scratch run `pseudores_cross` | the pseudo-resistor configuration, bench `pr_iv` | extracted |
-| scratch run `caparray_cross` | the capacitor array configuration, bench `cap_ratio` | extracted |
-| scratch deck `prfloor/floor_CROSSING.sp` | small-signal R of one pseudo-resistor with the tune pins at the high-resistance rail (vt = 0), on the netlist extracted in `pseudores_cross` | extracted |
-| scratch deck `wake/wake_CROSSING.sp` | en driven through 10 kOhm with a 1 us edge, 5 nA into ibwk from vdd, 1 pF on rst and on rstb, 1 ms transient | schematic |
-| scratch deck `bias/bias_CROSSING.sp` | 1 uA into ibias, outputs held at 0.6 V, operating point with en high and then with en low | schematic |
+`make crossings` runs one configuration a block from `crossings/`, each with the corner table above and tt. Every figure below comes from one such run of the committed sources, at signoff's fixed seed and without mismatch. The target took 6 minutes on 2 cores. It ends with an error, because the leakcomp configuration fails (see Misses below).
 
-## OTA
+| configuration | bench | netlist | verdict |
+|---|---|---|---|
+| `crossings/ota.toml` | `ota_follower` | extracted OTA | SIGNOFF PASS |
+| `crossings/pseudores.toml` | `pr_iv`, `pr_range`, `pr_release` | extracted pseudo-resistors | SIGNOFF PASS, with one stretch row missed |
+| `crossings/caparray.toml` | `cap_ratio` | extracted array | SIGNOFF OPEN, on MIM.gR alone as in CI |
+| `crossings/wake.toml` | `wake_pulse` | wake schematic, loaded by the extracted pseudo-resistors | SIGNOFF PASS |
+| `crossings/leakcomp.toml` | `leakcomp_net` | leakcomp schematic with the extracted OTA | SIGNOFF FAIL |
+| `crossings/bias.toml` | `bias_mirror` | bias schematic | run through `signoff sim` |
 
-These OTA runs used the amplifier before its class-AB bias and compensation were resized for noise and phase margin (see the design notes). The crossings were not run again with the final amplifier, whose follower margin on the extracted layout is 64.5 to 69.7 deg at CI's corners.
+The three drawn blocks use copies of their own configurations, with DRC and LVS, in which only the corner table is replaced. In the pseudo-resistor copy the two rows that CI holds at slow are held at ss_cold and ss_passives_bcs, which are both slow process at 1.08 V and 0 C. That copy also adds two rows. A stretch row prints the `pr_iv` departure at every crossing, since the bound row alone runs `pr_iv` at slow process only. A bound row holds the resistance at vt = 0 (vtune_n at vss, vtune_p at vdd) above the 80 GOhm of the 1 Hz tune on 2 pF.
 
-GBW is the open-loop gain at 10 kHz times 10 kHz with 10 pF on out. The limit is that of the project's own row on the extracted OTA. The follower's phase margin and DC gain have no limit in this bench and are listed for comparison with CI, where the slow and fast corners give 1.94 and 1.93 MHz and 35.9 and 36.5 deg. Every operating point converged in DC.
+The wake one-shot, the bias block and leakcomp have no bench of their own, so each has a short deck in `benches/`. The wake and leakcomp configurations are of kind models, as the channel's is, since signoff holds a row of kind analog only on a layout. The wake row is the architecture's wake pulse budget (Budgets), and the leakcomp rows are the 1.5 pA budget that the channel's gate-current rows hold. No row or budget bounds the bias currents, and `signoff run` needs a bound row, so the bias deck runs through `signoff sim` on its configuration.
 
-| crossing | figure | value | limit | met |
-|---|---|---|---|---|
-| tt | gbw_mhz | 1.97 | at least 1 | yes |
-| ss_cold | gbw_mhz | 2.13 | at least 1 | yes |
-| ff_hot_low | gbw_mhz | 1.73 | at least 1 | yes |
-| ss_passives_bcs | gbw_mhz | 2.37 | at least 1 | yes |
-| ff_passives_wcs | gbw_mhz | 1.59 | at least 1 | yes |
-| tt | pm_deg (follower) | 37.2 | none | |
-| ss_cold | pm_deg (follower) | 29.7 | none | |
-| ff_hot_low | pm_deg (follower) | 37.2 | none | |
-| ss_passives_bcs | pm_deg (follower) | 24.7 | none | |
-| ff_passives_wcs | pm_deg (follower) | 46.8 | none | |
+## Amplifier
 
-All figures are from scratch run `ota_cross`, extracted. DC gain is 81.3 to 84.0 dB, the follower offset 0.36 to 0.64 mV and the supply current 9.0 to 10.4 uA over the crossings.
+GBW is the open-loop gain at 10 kHz times 10 kHz, with 10 pF on out, biased as a unity-gain follower at vdd/2. Its limit is the OTA block's own row. The other figures have no limit in this bench. Every operating point converged in DC. All figures come from `make crossings`, `crossings/ota.toml`, extracted.
+
+| figure | tt | ss_cold | ff_hot_low | ss_passives_bcs | ff_passives_wcs | limit | met |
+|---|---|---|---|---|---|---|---|
+| GBW (MHz) | 1.33 | 1.44 | 1.17 | 1.60 | 1.07 | at least 1 | yes |
+| follower phase margin (deg) | 69.7 | 54.9 | 73.1 | 46.6 | 86.3 | none | |
+| DC gain (dB) | 91.9 | 91.1 | 90.5 | 91.1 | 91.5 | none | |
+| follower offset (mV) | 0.10 | 0.08 | 0.10 | 0.08 | 0.11 | none | |
+| supply current (uA) | 9.46 | 8.66 | 9.93 | 8.66 | 10.30 | none | |
+
+The passives move the margin more than the transistors do. The Miller capacitors (cap_cmim) and the nulling resistors (rppd) both fall at bcs, so GBW rises toward the output pole while the lead zero moves up. Likewise, at wcs GBW falls to 1.07 MHz, 7 % above its limit.
 
 ## Pseudo-resistors
 
-The bench bisects the tune to 80 GOhm (1 Hz on 2 pF) and sweeps each end over +-0.4 V. The 7.5 pA budget is a project row held at slow only, because the THD row that it serves is specified at slow process, 1.08 V and 0 C. The highest resistance that the tune reaches, with vt = 0, must stay above the 80 GOhm of the 1 Hz tune for the tune_low row.
+The benches bisect the tune to 80 GOhm (1 Hz on 2 pF) from out to xn, sweep either end over +-0.4 V, and read the ends of the tune range, the inner-node currents, the reset gates and the release charge at the 100 Hz tune. The upper end of the range is held against the architecture's pseudo-resistor range (Budgets), 265 MOhm for 300 Hz. All figures come from `make crossings`, `crossings/pseudores.toml`, extracted.
 
-| crossing | figure | value | limit or expected | met | run |
-|---|---|---|---|---|---|
-| tt | inl_pa | 5.0 | at most 7.5 | yes | `pseudores_cross`, extracted |
-| ss_cold | inl_pa | 3.3 | at most 7.5 | yes | `pseudores_cross`, extracted |
-| ff_hot_low | inl_pa | 38.3 | at most 7.5 | no | `pseudores_cross`, extracted |
-| ss_passives_bcs | inl_pa | 3.3 | at most 7.5 | yes | `pseudores_cross`, extracted |
-| ff_passives_wcs | inl_pa | 15.4 | at most 7.5 | no | `pseudores_cross`, extracted |
-| tt | vt_1hz (V) | 0.329 | inside 0 to vdd | yes | `pseudores_cross`, extracted |
-| ss_cold | vt_1hz (V) | 0.391 | inside 0 to vdd | yes | `pseudores_cross`, extracted |
-| ff_hot_low | vt_1hz (V) | 0.023 | inside 0 to vdd | yes, 23 mV from the rail | `pseudores_cross`, extracted |
-| ss_passives_bcs | vt_1hz (V) | 0.391 | inside 0 to vdd | yes | `pseudores_cross`, extracted |
-| ff_passives_wcs | vt_1hz (V) | 0.061 | inside 0 to vdd | yes | `pseudores_cross`, extracted |
-| tt | R at vt = 0 (GOhm) | 33100 | above 80 | yes | `floor_tt.sp`, extracted |
-| ss_cold | R at vt = 0 (GOhm) | 9540 | above 80 | yes | `floor_ss_cold.sp`, extracted |
-| ff_hot_low | R at vt = 0 (GOhm) | 105 | above 80 | yes, by 1.3x | `floor_ff_hot_low.sp`, extracted |
-| ss_passives_bcs | R at vt = 0 (GOhm) | 9540 | above 80 | yes | `floor_ss_passives_bcs.sp`, extracted |
-| ff_passives_wcs | R at vt = 0 (GOhm) | 126 | above 80 | yes, by 1.6x | `floor_ff_passives_wcs.sp`, extracted |
+| figure | tt | ss_cold | ff_hot_low | ss_passives_bcs | ff_passives_wcs | limit | met |
+|---|---|---|---|---|---|---|---|
+| departure at the 1 Hz tune (pA) | 5.02 | 3.33 | 38.3 | 3.33 | 15.4 | at most 7.5 at slow process, 1.08 V and 0 C | yes at ss, where the row binds, and over 7.5 at ff_hot_low and ff_passives_wcs |
+| vt at the 1 Hz tune (V) | 0.329 | 0.391 | 0.023 | 0.391 | 0.061 | inside 0 to vdd | yes |
+| R at vt = 0 (GOhm) | 1346 | 2808 | 105 | 2808 | 126 | at least 80 | yes |
+| R at vt = vdd (MOhm) | 69 | 136 | 43 | 136 | 60 | at most 265 (budget) | yes |
+| inner-node current, xn chain (pA) | -0.08 | -0.04 | -0.78 | -0.04 | -0.54 | -1.5 to 1.5 | yes |
+| inner-node current, xp chain (pA) | -0.08 | -0.04 | -0.78 | -0.04 | -0.54 | -1.5 to 1.5 | yes |
+| xp reset gate (kOhm) | 5.86 | 58.0 | 4.49 | 58.0 | 2.01 | at most 100 at slow process, 1.08 V and 0 C | yes |
+| xn chain in reset (MOhm) | 3.75 | 5.96 | 3.96 | 5.96 | 3.11 | none | |
+| release charge difference, xn minus xp (fC) | -0.78 | 0.88 | 0.74 | 0.88 | -0.88 | -2 to 2 | yes |
 
-The block contains no resistor or capacitor of the kit, so its figures do not move with the passives. ss_passives_bcs equals ss_cold, and ff_passives_wcs equals CI's fast corner (R at vt = 0 is 126 GOhm in both). At ss, two of the bisection's 25 operating points (vt = 0.27 and 0.34 V, both on the high-resistance side of the result) and the floor deck's one came from ngspice's transient fallback. The bisection's direction at those two steps is plain, and the final tune point and both sweeps converged in DC.
+The block contains no resistor or capacitor of the kit, and its extracted wiring capacitance is fixed, so its figures do not move with the passives. ss_passives_bcs equals ss_cold, and ff_passives_wcs equals CI's fast corner.
+
+Some operating points came from ngspice's transient fallback, which signoff notes. In `pr_iv` at ss these are two of the bisection's 24 points (vt = 0.27 and 0.34 V, both on the high-resistance side of the result), and the direction of the bisection at those steps is plain. In `pr_range` they are the point at vt = 0 at tt, ss_cold and ss_passives_bcs, and the same two bisection points at ss. The resistance at vt = 0 at those three corners is therefore less certain, but it lies 17 to 35 times above its limit. At ff, where the margin is small, every point converged in DC.
 
 ## Capacitor array
 
-| crossing | figure | value | limit | met | run |
-|---|---|---|---|---|---|
-| tt | ratio_error_pct | 0.070 | at most 1 | yes | `caparray_cross`, extracted |
-| ss_cold | ratio_error_pct | 0.070 | at most 1 | yes | `caparray_cross`, extracted |
-| ff_hot_low | ratio_error_pct | 0.070 | at most 1 | yes | `caparray_cross`, extracted |
-| ss_passives_bcs | ratio_error_pct | 0.078 | at most 1 | yes | `caparray_cross`, extracted |
-| ff_passives_wcs | ratio_error_pct | 0.064 | at most 1 | yes | `caparray_cross`, extracted |
+All figures come from `make crossings`, `crossings/caparray.toml`, extracted.
 
-C2 is 2.008, 1.807 and 2.208 pF at cap typ, bcs and wcs. The bottom-plate parasitic of each C1 is 1.53 to 1.54 pF at every crossing, because the extracted wiring capacitance is a fixed value that does not follow the cap corner. The run's DRC fails on MIM.gR (recommended total MIM area per chip), as the project's own caparray run does. That is not a matter of the crossings.
+| figure | tt | ss_cold | ff_hot_low | ss_passives_bcs | ff_passives_wcs | limit | met |
+|---|---|---|---|---|---|---|---|
+| C1/C2 ratio error, worse half (%) | 0.070 | 0.070 | 0.070 | 0.078 | 0.064 | at most 1 | yes |
+| C1, in half (pF) | 200.9 | 200.9 | 200.9 | 180.9 | 220.9 | none | |
+| C2, xn half (pF) | 2.008 | 2.007 | 2.008 | 1.808 | 2.208 | none | |
+| bottom plate on in (pF) | 1.54 | 1.54 | 1.54 | 1.54 | 1.54 | none | |
+
+Only the cap corner moves the array. The bottom-plate capacitance is the extracted wiring, a fixed value that does not follow the cap corner. DRC fails on MIM.gR (recommended total MIM area per chip), as the array's own configuration does, and that row stands in the pending list.
 
 ## Wake one-shot
 
-The pulse is taken from en rising through vdd/2 at the pin to rst falling through vdd/2. The skew is the time from that rst fall to rstb rising through vdd/2 (negative when rstb leads). The expected pulse is the 250 to 450 us of the architecture's budget (Budgets). rst was high and rstb low before the edge, and both ended at their rails, at every crossing.
+The deck drives en through 10 kOhm with a 1 us edge at 100 us, feeds 5 nA into ibwk from vdd, and loads rst, rstb, sleep and sleepb with the pseudo-resistor block and the channel's wire loads, for 1 ms with steps of at most 2 us. The pulse runs from en rising through vdd/2 at the pin to rst falling through vdd/2. The skew is the time from that fall to rstb rising through vdd/2 (negative when rstb leads). All figures come from `make crossings`, `crossings/wake.toml`, wake schematic with the extracted pseudo-resistors as load.
 
-| crossing | figure | value | expected | met | run |
-|---|---|---|---|---|---|
-| tt | pulse_us | 345.1 | 250 to 450 | yes | `wake_tt.sp`, schematic |
-| ss_cold | pulse_us | 322.7 | 250 to 450 | yes | `wake_ss_cold.sp`, schematic |
-| ff_hot_low | pulse_us | 300.2 | 250 to 450 | yes | `wake_ff_hot_low.sp`, schematic |
-| ss_passives_bcs | pulse_us | 290.8 | 250 to 450 | yes | `wake_ss_passives_bcs.sp`, schematic |
-| ff_passives_wcs | pulse_us | 398.6 | 250 to 450 | yes | `wake_ff_passives_wcs.sp`, schematic |
-| tt | skew_us | 0.08 | no limit | | `wake_tt.sp`, schematic |
-| ss_cold | skew_us | -0.32 | no limit | | `wake_ss_cold.sp`, schematic |
-| ff_hot_low | skew_us | 0.11 | no limit | | `wake_ff_hot_low.sp`, schematic |
-| ss_passives_bcs | skew_us | -0.26 | no limit | | `wake_ss_passives_bcs.sp`, schematic |
-| ff_passives_wcs | skew_us | 0.54 | no limit | | `wake_ff_passives_wcs.sp`, schematic |
+| figure | tt | ss_cold | ff_hot_low | ss_passives_bcs | ff_passives_wcs | limit | met |
+|---|---|---|---|---|---|---|---|
+| pulse (us) | 345.1 | 322.1 | 300.2 | 290.8 | 398.6 | 250 to 450 (budget) | yes |
+| release skew (us) | -0.10 | -0.42 | -0.11 | -0.35 | 0.44 | none | |
+| rst above vdd at the trip (mV) | 126 | 152 | 81 | 144 | 96 | none | |
+| rstb below vss at the trip (mV) | 88 | 114 | 48 | 107 | 55 | none | |
 
-The timer capacitor sets the spread, so the two passive crossings give the shortest and the longest pulse.
+rst never went below vss and rstb never above vdd. Both extremes in the table come 1.3 to 2.6 us before rst crosses vdd/2, when the timer trips. rst was high and rstb low before the edge, and both ended at their rails, at every crossing. The timer capacitor sets the spread, so the two passive crossings give the shortest and the longest pulse.
 
 ## Bias
 
-The output currents are measured into 0.6 V with 1 uA into ibias and en high. The expected values are the nominal currents of the architecture (Signals).
+The deck feeds 1 uA into ibias and holds every output at vdd/2, with en high and then with en low. The expected values are the channel's nominal bias currents. No row or budget holds them. All figures come from `make crossings`, `signoff sim` on `crossings/bias.toml`, schematic.
 
-| crossing | ibota (uA) | ibpr (nA) | iblc (nA) | ibwk (nA) | run |
-|---|---|---|---|---|---|
-| tt | 1.005 | 100.5 | 100.5 | 5.06 | `bias_tt.sp`, schematic |
-| ss_cold | 1.005 | 100.5 | 100.5 | 5.04 | `bias_ss_cold.sp`, schematic |
-| ff_hot_low | 1.003 | 100.3 | 100.3 | 5.04 | `bias_ff_hot_low.sp`, schematic |
-| ss_passives_bcs | 1.005 | 100.5 | 100.5 | 5.04 | `bias_ss_passives_bcs.sp`, schematic |
-| ff_passives_wcs | 1.004 | 100.4 | 100.4 | 5.07 | `bias_ff_passives_wcs.sp`, schematic |
-| expected | 1 | 100 | 100 | 5 | |
-| met | yes | yes | yes | yes | |
+| figure | tt | ss_cold | ff_hot_low | ss_passives_bcs | ff_passives_wcs | expected |
+|---|---|---|---|---|---|---|
+| ibota, en high (uA) | 1.005 | 1.004 | 1.002 | 1.004 | 1.004 | 1 |
+| ibpr, en high (nA) | 100.5 | 100.4 | 100.2 | 100.4 | 100.4 | 100 |
+| iblc, en high (nA) | 100.5 | 100.4 | 100.2 | 100.4 | 100.4 | 100 |
+| ibwk, en high (nA) | 5.06 | 5.04 | 5.05 | 5.04 | 5.07 | 5 |
+| ibota, en low (pA) | 279 | 19.6 | 4475 | 19.6 | 4499 | 0 |
+| ibpr, en low (pA) | 27.9 | 1.96 | 448 | 1.96 | 450 | 0 |
+| iblc, en low (pA) | 27.9 | 1.96 | 448 | 1.96 | 450 | 0 |
+| ibwk, en low (pA) | 0.29 | 0.03 | 9.2 | 0.03 | 9.4 | 0 |
 
-With en low the outputs still pass current, and far more at ff and 70 C.
+## Gate-current cancellation
 
-| crossing | ibota (pA) | ibpr (pA) | iblc (pA) | ibwk (pA) | run |
-|---|---|---|---|---|---|
-| tt | 279 | 27.9 | 27.9 | 0.29 | `bias_tt.sp`, schematic |
-| ss_cold | 19.8 | 1.98 | 1.98 | 0.02 | `bias_ss_cold.sp`, schematic |
-| ff_hot_low | 4490 | 449 | 449 | 9.0 | `bias_ff_hot_low.sp`, schematic |
-| ss_passives_bcs | 19.8 | 1.98 | 1.98 | 0.02 | `bias_ss_passives_bcs.sp`, schematic |
-| ff_passives_wcs | 4490 | 449 | 449 | 9.6 | `bias_ff_passives_wcs.sp`, schematic |
+The deck holds xp on a vref source and runs the extracted OTA as a follower, so xn sits at vref plus the follower's offset. Both inputs on sources would leave the offset to the open-loop gain and rail the output, which moves the pair's drains and so their gate current. 0 V sources split each input's current between the pair and the leakcomp sinks. The cancellation loop does not converge in DC at ss, so the point comes from the channel's settle script: sleep is high for 0.5 ms, then a transient of 20 ms, then a reload with the end state as nodesets. A 10 s transient from the final point moved out and gr by less than 2 uV at every crossing. Currents into a node are positive. All figures come from `make crossings`, `crossings/leakcomp.toml`, leakcomp schematic with the extracted OTA.
+
+| figure | tt | ss_cold | ff_hot_low | ss_passives_bcs | ff_passives_wcs | limit | met |
+|---|---|---|---|---|---|---|---|
+| net current into xn (pA) | -0.67 | -0.03 | -7.25 | -0.04 | -4.97 | -1.5 to 1.5 | no at ff_hot_low and ff_passives_wcs |
+| net current into xp (pA) | -1.04 | -0.24 | -7.27 | -0.25 | -5.13 | -1.5 to 1.5 | no at ff_hot_low and ff_passives_wcs |
+| pair gate current into xn (pA) | 26.1 | 13.9 | 44.3 | 13.9 | 21.1 | none | |
+| sink current from xn (pA) | 26.8 | 14.0 | 51.5 | 14.0 | 26.1 | none | |
+| gr minus vref (mV) | -0.09 | 0.09 | -2.29 | 0.09 | -1.69 | none | |
+| xn minus vref (mV) | 0.10 | 0.08 | 0.10 | 0.08 | 0.11 | none | |
+
+The figure depends on the input level. In scratch runs of this deck at CI's fast corner (leakcomp schematic, extracted OTA) the net currents were -4.72 and -4.88 pA with xp at vref, +2.41 and +2.34 pA with xp 4 mV below vref, and -12.2 and -12.4 pA with xp 4 mV above. In the channel the inputs are not held. At the 1 Hz tune their DC level moves by the net current times about 80 GOhm until the current is small, and the channel's leakage bench gives 0.34 and 0.19 pA at fast (README, Results). The deck also uses the channel's 1e15 Ohm shunt on every node. In a scratch operating point at tt without it, the pair's gate current into xp was 0.63 pA higher, and that into xn unchanged.
+
+## Comparison with the CI corners
+
+At tt every block figure that CI also prints agrees with CI's to the digits shown in the README's Results: GBW 1.33 MHz and follower margin 69.7 deg, inner-node current -0.08 pA, xp reset gate 5.86 kOhm, xn chain 3.75 MOhm, release charge difference -0.78 fC and ratio error 0.070 %.
+
+A crossing that differs from a CI corner only in passives that a block does not contain gives that corner's figures, and they agree with CI's.
+
+| figure | CI corner | CI | crossing | crossing's value |
+|---|---|---|---|---|
+| departure at the 1 Hz tune (pA) | slow | 3.33 | ss_cold, ss_passives_bcs | 3.33 |
+| inner-node current, xn chain (pA) | slow | -0.04 | ss_cold, ss_passives_bcs | -0.04 |
+| inner-node current, xn chain (pA) | fast | -0.54 | ff_passives_wcs | -0.54 |
+| xp reset gate (kOhm) | slow, fast | 58.0, 2.01 | ss_cold, ff_passives_wcs | 58.0, 2.01 |
+| xn chain in reset (MOhm) | slow, fast | 5.96, 3.11 | ss_cold, ff_passives_wcs | 5.96, 3.11 |
+| release charge difference (fC) | slow, fast | 0.88, -0.88 | ss_cold, ff_passives_wcs | 0.88, -0.88 |
+| C1/C2 ratio error (%) | slow (cap wcs) | 0.064 | ff_passives_wcs | 0.064 |
+| C1/C2 ratio error (%) | fast (cap bcs) | 0.078 | ss_passives_bcs | 0.078 |
+
+The OTA contains passives, so no crossing repeats a CI corner. Its GBW at the crossings (1.07 to 1.60 MHz) spans CI's 1.31 to 1.33 MHz, and its follower margin (46.6 to 86.3 deg) spans CI's 64.5 to 69.7 deg. The wake, bias and leakcomp decks have no counterpart in CI, which runs these blocks only inside the channel.
 
 ## Misses and weak points
 
-- **pr_iv departure at fast.** 38.3 pA at ff_hot_low and 15.4 pA at ff_passives_wcs against the 7.5 pA budget, which is 3.3 pA at ss. Both crossings tune close to the low rail (vt = 23 and 61 mV), and over the five runs the departure is larger the closer the tune lies to that rail. The mechanism is not yet clear. The THD row is specified at slow only, so this misses the budget and no row. It should become a listed row at fast if THD at fast is ever asked for.
-- **Little tune range at fast and low supply.** At ff_hot_low the pseudo-resistor reaches only 105 GOhm with the tune pins at their rails, so the lowest cutoff on 2 pF is 0.76 Hz before any net input current is added. The net current that leakcomp leaves on xn and xp lowers the resistance further (architecture, The design problem), so tune_low has little margin at this crossing. The channel's tune bench should be run there and kept as a row.
-- **OTA phase margin with passives at bcs.** The follower's margin falls to 24.7 deg at ss_passives_bcs against 35.9 deg at CI's slow corner. The Miller capacitors (cap_cmim) and the nulling resistors (rppd) both fall at bcs, so GBW rises toward the second pole while the lead zero moves up. The bench has no limit, but the channel's pm_wake row (at least 45 deg, with the loop near unity feedback) is judged by CI with bcs passives only at ff. The stability bench should be run at ss_passives_bcs and kept as a row.
-- **Bias outputs leak with en low.** At ff and 70 C the disabled mirrors pass 4.5 nA on ibota, 0.45 nA on ibpr and iblc and 9 pA on ibwk, at both supplies. The long 20 um NMOS mirror devices conduct at VGS = 0 (halo implants). No row covers it, but the architecture's operation assumes every current is zero while en is low. Because the block's only passives are wire loads, the same holds at CI's fast corner.
+- **Net input current at ff.** With the inputs at vref, the net current into xn and xp is -7.25 and -7.27 pA at ff_hot_low and -4.97 and -5.13 pA at ff_passives_wcs, against the 1.5 pA budget. The sinks take more than the pair's gate current (51.5 against 44.3 pA at ff_hot_low). At ff and 70 C the gr amplifier holds gr 1.7 to 2.3 mV below vref, where it holds it within 0.1 mV at tt and ss, and its first-stage mirror runs with unequal drains (0.17 V against 0.28 to 0.32 V). The sinks copy a replica biased from gr while the pair sits at vref, and in the scratch runs above the net current moves by about 1.8 pA per mV of input level. The channel's leakage bench, where the inputs are free, was not run at ff_hot_low.
+- **Pseudo-resistor departure at ff.** The departure is 38.3 pA at ff_hot_low and 15.4 pA at ff_passives_wcs, against the 7.5 pA budget, which binds at slow process only because the THD row is specified there. Both crossings tune within 23 and 61 mV of the low rail, and over the five runs the departure grows as the tune nears that rail.
+- **Little tune range at ff and low supply.** At ff_hot_low the pseudo-resistor reaches only 105 GOhm with the tune pins at their rails, so the lowest cutoff on 2 pF is 0.76 Hz before any net input current lowers it further. The channel's tune bench was not run there.
+- **Follower margin with passives at bcs.** The OTA's follower margin falls to 46.6 deg at ss_passives_bcs and 54.9 deg at ss_cold, against 64.5 deg at CI's slow corner. The bench has no limit, and the channel's stability bench was not run at the crossings.
+- **rst and rstb pass the rails at the trip.** rst rises 81 to 152 mV above vdd and rstb falls 48 to 114 mV below vss at every crossing and at tt. No row holds it. It is the open item of the design notes (Bias and wake).
+- **Bias outputs leak with en low.** At ff and 70 C the disabled mirrors pass 4.5 nA on ibota, 0.45 nA on ibpr and iblc and 9 pA on ibwk, at both supplies. No row holds it. It is the open item of the design notes (Bias and wake).
 
-Caparray and the wake one-shot met every figure at every crossing.
+The capacitor array met every figure at every crossing, and so did the amplifier's GBW, the pseudo-resistor rows and the wake pulse.
 
 ## Not run
 
-- `leakcomp` has no block bench, so it was not run at the crossings.
-- No channel bench (tune, wake residue, stability, noise, THD, PSRR) was run at the crossings. Only the block benches above were.
+- No channel bench (tune, stability, leakage, wake residue, noise, THD, PSRR) was run at the crossings. Only the block decks above were.
 - No mismatch sample was run. Every figure is one nominal run at seed 1.
-- The wake one-shot and the bias block are schematics with estimated wire loads, since neither is drawn.
+- The wake one-shot, the bias block and leakcomp are schematics with estimated wire loads, since none is drawn. The wake deck takes an ideal 5 nA timer current, the bias outputs drive sources at vdd/2, and leakcomp and the OTA take ideal bias currents.

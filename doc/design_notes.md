@@ -26,6 +26,8 @@ Each entry is a failure we met on the way, with its cause and the fix or the rea
 
 With cancellation the net current into xn and xp is -1.15/-0.85 pA at tt, -0.45/-0.35 pA at slow and -1.19/-0.36 pA at fast, against 29, 15 and 10 pA of gate current (OTA and leakcomp block runs, schematic). The rst, rstb and sleepb pins of the first cut were never used and are gone from the port list.
 
+**Open: with both inputs at vref the cancellation is too strong at ff and 70 C.** The net current into xn and xp is -7.3 pA at ff, 1.08 V, 70 C and -5.0 pA at ff, 1.32 V, 70 C with passives at wcs, where the gr amplifier leaves gr 1.7 to 2.3 mV below vref, and the net current moves by about 1.8 pA per mV of input level against gr (`make crossings` and scratch runs of its leakcomp deck, leakcomp schematic with the extracted OTA). In the channel the inputs settle where the current is small (0.34 and 0.19 pA at fast in the leakage bench of the clean-clone run named in the README). See the crossings note.
+
 ## Amplifier
 
 - **Output current 6.9 uA instead of 3, DC gain 69.6 dB, cascode bias that did not hold over corners.** Fixed in the first channel by resizing the class-AB stacks and shortening the output devices. The output cascode is now gone, replaced by the lift loop above.
@@ -53,7 +55,7 @@ With cancellation the net current into xn and xp is -1.15/-0.85 pA at tt, -0.45/
 ## Bias and wake
 
 - **The timer stalled at fast and the long NMOS drivers leaked through their gates.** Fixed in the first channel (stacked 0.13 um clear switch, Miller-integrator drivers).
-- **rstb released 0.8 to 2.5 us before rst**, because rstb was pulled up directly while rst ramped on a Miller capacitor. The rstb driver is now the mirror image of the rst driver (Miller PMOS pull-up, 0.15/230 um NMOS sink), and the skew is -0.36 to +0.46 us at the three corners and -0.32 to +0.54 us at the crossings (block run, schematic).
+- **rstb released 0.8 to 2.5 us before rst**, because rstb was pulled up directly while rst ramped on a Miller capacitor. The rstb driver is now the mirror image of the rst driver (Miller PMOS pull-up, 0.15/230 um NMOS sink), and the skew is -0.36 to +0.46 us at the three corners (block run, schematic) and -0.42 to +0.44 us at tt and the crossings (`make crossings`, schematic, loaded by the extracted pseudo-resistors).
 - **Open: the reset drivers kick their lines past the rails when the timer trips.** The long current devices that set the ramps (xrgp 0.15/65 um, xrbgn 0.15/230 um) switch with the Schmitt outputs, and their channel charge lands on the Miller nodes: grst goes to -0.35 V and grstb to 2.08 V within 10 ns, rst first drops 0.28 V and then overshoots to 1.5 V, and rstb dips to -0.19 V (scratch run of the channel at tt, schematic). Drain junctions forward-bias on both lines. Splitting each long device into a long device with a static gate and a short switch did not remove the kick, and a trial with four times the Miller capacitance and twice the current stopped at the trip without a figure. The fix is a driver whose current comes from a mirror of the bias, with a short switch; it needs a bias port on the wake block.
 - **Open: the disabled mirrors pass 4.5 nA on ibota at ff and 70 C** (0.45 nA on ibpr and iblc). The long NMOS mirror devices conduct at VGS = 0.
 
