@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the specification and the plan. A second review added four cases (R1 to R4), and the revised plan (C1 = 200 pF, eight sections, gate-current cancellation, figures at the enabled equilibrium) was read once more, which gave findings 10 to 14. The reset of xn was then changed (finding 3), and that change was reviewed in the same way by a reader who had only the specification, the plan and the change, which gave R5 to R8. Each finding has a bench or run that covers it. The last column says what that bench shows now, in the clean-clone run named in the README unless a block run or a scratch run is named. Findings that are still open are rows of ``signoff/pending``.
+The plan was reviewed before design work by readers who had only the specification and the plan. A second review added four cases (R1 to R4), and the revised plan (C1 = 200 pF, eight sections, gate-current cancellation, figures at the enabled equilibrium) was read once more, which gave findings 10 to 14. The reset of xn was then changed (finding 3), and that change was reviewed in the same way by a reader who had only the specification, the plan and the change, which gave R5 to R8. A review of the drawn channel, with a clean-clone run and plain decks of the kind a user writes, gave findings 15 to 19. Each finding has a bench or run that covers it. The last column says what that bench shows now, in the clean-clone run named in the README unless a block run or a scratch run is named. Findings that are still open are rows of ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -126,7 +126,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - serious
      - None needed at the pulse lengths built (324 to 354 us), as long as the xn error at release stays small.
      - ``wake`` (``pulse_us``, ``xn_err_mv``)
-     - Pulse 342, 354 and 324 us at tt, slow and fast with xn within 0.45, 0.06 and 4.0 mV of out before release, and wake residue 2.79, 5.09 and 4.38 mV (met); at fast the error is the chains' own gate current, not settling. 28 of 30 mismatch samples give 2.63 to 5.04 mV; two stop with a NaN solution at a trip of the wake timer.
+     - Pulse 342, 354 and 324 us at tt, slow and fast with xn within 0.46, 0.05 and 4.0 mV of out before release, and wake residue 3.19, 5.21 and 3.83 mV (met); at fast the error is the chains' own gate current, not settling. All 30 mismatch samples give 2.67 to 4.94 mV (met).
    * - R6
      - While the xp gate is still on, it drains part of the chain's release charge on xp but not on xn, so the halves no longer cancel.
      - serious
@@ -145,3 +145,33 @@ The plan was reviewed before design work by readers who had only the specificati
      - Drive the chains less hard in reset, or show the margin from a low-impedance source.
      - ``stability``
      - The bench uses the electrode model of the specification. A 0 Ohm source was not run.
+   * - 15
+     - A user's plain deck (netlists, the kit's corner, ``method=gear reltol=1e-4``) gets no operating point at any corner. At slow the fallback leaves the channel with -17.9 dB of gain.
+     - serious
+     - The IP carries what Newton needs: a circuit whose point it finds, or nodesets inside its subcircuits.
+     - ``plain_op`` (op, then AC at 1 kHz) at every corner, with an own row of 39 to 41 dB
+     - Not built. Every bench still takes its point from the settle (transient, then a reload with nodesets), and signoff notes the fallback for each.
+   * - 16
+     - A plain transient with 5 us steps stops with a NaN solution where the wake timer trips, since the kit's PSP103 has no Newton limiting. Two mismatch samples stopped there with 2 us steps, and the trip kicks rst and rstb past the rails.
+     - serious
+     - Trips in which no node slews rail to rail in nanoseconds, for example a differential pair on the timer ramp that steers the drivers' currents.
+     - ``wake`` with 5 us steps, every corner and all 30 samples
+     - Not redesigned. The wake bench takes 2 us steps from 280 to 424 us after each enable and up to 20 us elsewhere, and every corner and all 30 samples finish, with residues of 3.19 to 5.21 mV at the corners and 2.67 to 4.94 mV on the samples. rst and rstb still pass the rails by 81 to 152 and 48 to 114 mV at the trip (``make crossings``, wake schematic).
+   * - 17
+     - At the 1 Hz tune the reloaded point sits tens of millivolts from where a transient settles, so ``op_drift`` reads the reload's tolerance.
+     - minor
+     - Figures from ``op`` once finding 15 is fixed. Until then ``op_drift`` keeps its 1 mV and its pending reason says what it reads.
+     - ``ac`` ``op_drift_mv`` at every corner
+     - Still open: ``op_drift`` reads 64.6, 37.2 and 33.8 mV at tt, slow and fast (pending), and 0.55 to 1.74 mV at the 100 Hz tune in ``wake``, ``psrr`` and ``stability``.
+   * - 18
+     - The tone analysis subtracts a line fitted to the tone itself. Over whole periods a sine's fitted slope is not zero, so a pure sine reads 5.3 % THD and the fundamental about 7 % low.
+     - serious
+     - One analysis script for the tone benches, ``benches/lib/tone``, fitting offset, slope and the first nine harmonics together, with a test deck of known signals.
+     - ``tests/cases/tone.sp`` in ``make check``; ``thd`` at slow
+     - The deck reads under 1e-11 % on a pure sine, 1.000 % with 1 % of third harmonic, the amplitude of a sine on a ramp within 5 ppm, and gives no figure without a tone or with a missing signal. ``thd`` at slow reads 0.026 % at 0.80 Vpp with fL at 0.99 Hz from the same run (met), in 199 s, where the bench had passed its 15-minute time-out while its tone was on during the settle.
+   * - 19
+     - Under mismatch the net current into xn spreads -1.6 to +2.0 pA at slow and -1.9 to +3.2 pA at fast, and flows through the feedback chain. out then sits up to 318 mV from xn at slow, where 0.8 Vpp leaves 0.14 V to each rail.
+     - serious
+     - Copy sinks matched to the pair's gate current within about 0.15 pA sigma, common-centroid with the sense sink, and leakcomp drawn.
+     - ``leakage`` on 30 samples at slow and fast with own rows on every sample; THD at slow on the samples with the largest offset
+     - Not built. With both inputs held at vref, the net current is -7.3 pA at ff, 1.08 V, 70 C (``make crossings``, leakcomp schematic with the extracted amplifier), so the block bench that this needs will also bind at the crossings.

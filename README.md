@@ -41,21 +41,21 @@ The benches drive the two tune pins together, vtune_n = vt and vtune_p = vdd - v
 
 ## Results
 
-The table is the specification table of `.ci/run` on a clean clone of commit 2349ee7 on 2026-12-25. Its spec check of the channel took 2478 s and the whole `.ci/run` 2624 s on 8 cores, longer than the 30 minutes that CI aims at; the channel configuration ended in SIGNOFF OPEN, with every failing row on the pending list. The channel's rows simulate the extraction of ota, pseudores and caparray and the schematics of leakcomp, bias and wake; signoff calls such a figure "on the schematic" while any block is undrawn. After the run only the documents, the pending reasons and comments (in `benches/lib/settle`, `benches/wake.sp`, `benches/supply.sp` and `ip/leakcomp.spice`) changed.
+The table is the specification table of `.ci/run` on a clean clone of commit ef56bed on 2026-12-26, with an empty HOME. Its test step took 1384 s on 8 cores, of which the channel's spec check took 1288 s. The channel configuration ended in SIGNOFF OPEN, with every failing row on the pending list. The channel's rows simulate the extraction of ota, pseudores and caparray and the schematics of leakcomp, bias and wake; signoff calls such a figure "on the schematic" while any block is undrawn. After the run only documents and the reasons of the pending list changed.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 1 kHz tone gain in a transient from enable, whole channel on transistors, typical corner | at least 39, at most 41 | 40.114 | dB | tt | 40.114 | 40.114 | met on the schematic |
-| 1 kHz tone gain in a transient from enable, whole channel on transistors | at least 39, at most 41 | 40.13 | dB | fast | 40.075 | 40.13 | met on the schematic |
+| 1 kHz tone gain in a transient from enable, whole channel on transistors, typical corner | at least 39, at most 41 | 40.117 | dB | tt | 40.117 | 40.117 | met on the schematic |
+| 1 kHz tone gain in a transient from enable, whole channel on transistors | at least 39, at most 41 | 40.132 | dB | fast | 40.081 | 40.132 | met on the schematic |
 | midband gain at 1 kHz, 10 pF load | at least 39, at most 41 | 39.956 | dB | fast | 39.956 | 39.96 | met on the schematic |
 | upper -3 dB cutoff, 10 pF load | at least 7500 | 12801 | Hz | fast | 12801 | 13078 | met on the schematic |
 | lowest low cutoff that the tune pins reach within the supply | at most 1 | 0.76948 | Hz | fast | 0.67714 | 0.76948 | met on the schematic |
 | highest low cutoff that the tune pins reach within the supply | at least 300 | 392.8 | Hz | slow | 392.8 | 395.88 | met on the schematic |
 | input-referred noise 10 Hz to 5 kHz, input AC-grounded, low cutoff at 1 Hz | at most 6 | 5.6565 | uVrms | fast | 4.3103 | 5.6565 | met on the schematic |
 | input-referred noise 10 Hz to 5 kHz, stretch | at most 4 | 5.6565 | uVrms | fast | 4.3103 | 5.6565 | missed on the schematic (stretch) |
-| largest output departure from the steady enabled value from 1 ms after enable, low cutoff at 100 Hz | at most 10 | 5.0857 | mV | slow | 2.7879 | 5.0857 | met on the schematic |
-| wake residue under mismatch, every sample | at most 10 |  | mV |  |  |  | not measured |
-| THD at 0.8 Vpp output and 1 kHz, low cutoff at 1 Hz | at most 1 |  | % |  |  |  | not measured |
+| largest output departure from the steady enabled value from 1 ms after enable, low cutoff at 100 Hz | at most 10 | 5.2078 | mV | slow | 3.1909 | 5.2078 | met on the schematic |
+| wake residue under mismatch, every sample | at most 10 | 4.9435 | mV | tt sample 26 | 2.6682 | 4.9435 | met on the schematic |
+| THD at 0.8 Vpp output and 1 kHz, low cutoff at 1 Hz | at most 1 | 0.026081 | % | slow | 0.026081 | 0.026081 | met on the schematic |
 | supply rejection at 1 kHz | at least 50 | 68.073 | dB | fast | 68.073 | 68.415 | met on the schematic |
 | supply current, enabled and settled, bench bias current excluded | at most 18 | 10.978 | uA | tt | 10.978 | 10.978 | met on the schematic |
 | phase margin of the channel's feedback loop, 10 pF load, enabled after wake | at least 60 | 99.348 | deg | fast | 99.348 | 102.12 | met on the schematic |
@@ -68,28 +68,27 @@ The table is the specification table of `.ci/run` on a clean clone of commit 234
 | largest move of out, xn, xp and gr in 10 s from the AC bench's operating point, which must be the enabled equilibrium | at most 1 | 64.556 | mV | tt | 33.754 | 64.556 | missed on the schematic |
 | output departure from 1 ms after enable, after a supply ramp from zero and after 100 ms with enable low, low cutoff at 100 Hz | at most 10 | 1.2256 | mV | fast | 0.2096 | 1.2256 | met on the schematic |
 
-A row has a value in this table only when every corner gave one. The figures that the run printed at each corner (extracted ota, pseudores and caparray; "NaN stop" is a run that stopped with "timestep too small" at vref, a NaN solution, see the design notes):
+A row has a value in this table only when every corner gave one. The figures that the run printed at each corner (extracted ota, pseudores and caparray):
 
 | figure | tt | slow | fast | bench |
 |---|---|---|---|---|
-| function gain (dB) | 40.11 | 40.08 | 40.13 | `function` |
+| function gain (dB) | 40.12 | 40.08 | 40.13 | `function` |
 | midband gain (dB) | 39.96 | 39.96 | 39.96 | `ac` |
 | upper cutoff (kHz) | 13.08 | 12.96 | 12.80 | `ac` |
 | fL at the 0.7 Hz tune (Hz) | 0.677 | 0.691 | 0.769 | `tune` |
 | fL at the 400 Hz tune (Hz) | 395.2 | 392.8 | 395.9 | `tune` |
 | input noise (uVrms), at fL | 4.69, at 1.00 Hz | 4.31, at 0.98 Hz | 5.66, at 1.02 Hz | `noise` |
-| wake residue (mV) | 2.79: departure 0.30, three sigma of 0.83 mV rms; pulse 342 us | 5.09: departure 3.05, three sigma of 0.68; pulse 354 us | 4.38: departure 1.40, three sigma of 0.99; pulse 324 us | `wake` |
-| THD (%) | | time-out in the second settling transient | | `thd` |
+| wake residue (mV) | 3.19: departure 0.70, three sigma of 0.83 mV rms; pulse 342 us | 5.21: departure 3.17, three sigma of 0.68; pulse 354 us | 3.83: departure 0.85, three sigma of 0.99; pulse 324 us | `wake` |
+| THD at 0.80 Vpp (%), at fL | | 0.026, at 0.99 Hz | | `thd` |
 | PSRR at 1 kHz (dB) | 68.4 | 68.2 | 68.1 | `psrr` |
 | supply current (uA) | 10.98 | | | `supply` |
 | phase margin, released (deg) | 101.0 | 102.1 | 99.3 | `stability` |
 | phase margin, reset state (deg) | 59.1 | 68.7 | 52.4 | `stability` |
 | net current into xn, xp (pA) | 0.12, 0.10 | 0.31, 0.05 | 0.34, 0.19 | `leakage` |
-| cutoff floor of xn, xp with and without cancellation (Hz) | 0.011, 0.016; 7.78, 7.77 | 0.082, 0.004; 4.52, 4.44 | 0.013, 0.030; 5.84, 5.80 | `leakage` |
 | drift in 10 s from the settled point (mV) | 64.6 | 37.2 | 33.8 | `ac` |
 | start-up residue (mV) | 0.24 | 0.21 | 1.23 | `startup` |
 
-Of the 30 mismatch samples of the wake bench, 28 give 2.63 to 5.04 mV, and samples 16 and 29 stopped with a NaN solution where the wake timer trips. In 6 of the 92 reloads of a settled point the first try missed and the second, at reltol 2e-3, converged (`benches/lib/settle`).
+All 30 mismatch samples of the wake bench gave a figure, 2.67 to 4.94 mV, with pulses of 322 to 361 us. In 7 of the 104 reloads of a settled point the first try missed and the second, at reltol 2e-3, converged (`benches/lib/settle`).
 
 The blocks' own configurations (extracted layout) ran in the same CI run: `ota` and `pseudores` ended in SIGNOFF PASS, and `caparray` in SIGNOFF OPEN on the kit's recommended MIM area rule only.
 
@@ -119,10 +118,10 @@ The MIM array sits between Metal5 and TopMetal1 and can cover other circuits. It
 
 ```
 make sim     # the function bench at tt: gain of a 1 kHz tone after wake
-make test    # layout-rule tests, own rule check, then every sign-off configuration, then the open items
+make test    # layout-rule and tone-analysis tests, own rule check, then every sign-off configuration, then the open items
 ```
 
-`make bench BENCH=wake CORNER=slow` runs one bench at one corner. `make crossings` runs each block's shortest bench at tt and at the corner crossings, outside CI, with the configurations in `crossings/`, and writes its logs to `build/crossings/`. `make gds` builds the three layouts into `build/gds/`, `make rules` measures LU.b and the wide-metal spacings on them with `scripts/layout_rules.py`, and `make check` runs that script's tests. `make` writes `build/ip/caparray.spice` from `scripts/caparray.py`, and sign-off checks that the committed `ip/caparray.spice` equals it.
+`make bench BENCH=wake CORNER=slow` runs one bench at one corner. `make crossings` runs each block's shortest bench at tt and at the corner crossings, outside CI, with the configurations in `crossings/`, and writes its logs to `build/crossings/`. `make gds` builds the three layouts into `build/gds/`, `make rules` measures LU.b and the wide-metal spacings on them with `scripts/layout_rules.py`, and `make check` runs that script's tests and those of the tone analysis. `make` writes `build/ip/caparray.spice` from `scripts/caparray.py`, and sign-off checks that the committed `ip/caparray.spice` equals it.
 
 ## Tools
 
@@ -143,19 +142,19 @@ These tools and the kit are part of the machine image. `.ci/run` installs make, 
 | `crossings/` | one configuration a block for the corner crossings, run by `make crossings` and never by CI |
 | `signoff/` | `neuroamp.limits.toml` (a copy of the locked limits), `neuroamp.toml` (the channel), `ota.toml`, `pseudores.toml` and `caparray.toml` (each drawn block alone, with DRC and LVS), and `pending` (open items) |
 | `scripts/` | the capacitor-array netlist writer, the own rule check and the layout pictures |
-| `tests/` | tests of the rule check (`tests/cases/` draws their layouts) and the planted layout fault (`tests/faults/`) |
+| `tests/` | tests of the rule check and of the tone analysis (`tests/cases/` draws their layouts and holds the tone deck) and the planted layout fault (`tests/faults/`) |
 | `doc/` | `design_review.rst`, `design_notes.md`, `crossings.md` and the layout pictures |
 
 ## Benches
 
 | row | bench | what it does |
 |---|---|---|
-| function_typical, function | `function` | transient from en low through the wake, 1 kHz 1 mVpp tone from 2 ms, gain from 4 to 6 ms |
+| function_typical, function | `function` | transient from en low through the wake, 1 kHz 1 mVpp tone from 2 ms, gain from the tone fits of input and output from 4 to 6 ms |
 | gain, upper_cutoff, op_drift | `ac` | AC at the settled equilibrium with fL at 1 Hz; then 10 s of transient from that point |
 | tune_low, tune_high | `tune` | channel fL where the spare pseudo-resistor puts it at 0.7 Hz and at 400 Hz |
 | noise, noise_stretch | `noise` | `.noise` from 10 Hz to 5 kHz, inputs at vref, fL at 1 Hz; the share of each device group and each input's igs and igd |
-| wake, wake_mismatch | `wake` | 1 ms with en low, then two wakes with fL at 100 Hz against the settled enabled value, plus three sigma of the noise of the charges frozen at release |
-| thd | `thd` | 1 kHz tone for 0.8 Vpp at the output from the settled equilibrium, last two of five periods |
+| wake, wake_mismatch | `wake` | 1 ms with en low, then two wakes with fL at 100 Hz against the settled enabled value, plus three sigma of the noise of the charges frozen at release; 2 us steps around each trip of the wake timer, up to 20 us elsewhere |
+| thd | `thd` | 1 kHz tone for 0.8 Vpp at the output from the settled equilibrium, last three of five periods |
 | psrr | `psrr` | AC gain from the input and from vdd at 1 kHz |
 | supply_current | `supply` | mean vdd current over 1 ms, 10 ms after enable |
 | stability, pm_wake | `stability` | loop gain at the amplifier output by Tian's method, released and with the reset gates on |
@@ -167,6 +166,8 @@ These tools and the kit are part of the machine image. `.ci/run` installs make, 
 | (crossings) | `wake_pulse`, `bias_mirror`, `leakcomp_net` | the undrawn blocks alone at the corner crossings: wake pulse, release skew and swing past the rails; bias currents with en high and low; net current into each input with the inputs at vref |
 
 Every figure at the enabled equilibrium comes from `benches/lib/settle`: a transient that starts from ngspice's fallback point with en low for 0.5 ms (neither the disabled nor the reset state converges in DC), so that the hold gates set the inputs, and then wakes the channel and runs through its release with 2 us steps, a one-second transient from its end, then the deck reloaded with the node voltages as nodesets, so that Newton converges near the equilibrium instead of at ngspice's 10 us fallback. The design notes explain why, and where it still fails.
+
+The tone benches (`function`, `thd`) take amplitude and distortion from `benches/lib/tone`, a least-squares fit of offset, slope and the first nine harmonics together over whole periods. `make check` runs it on a deck of ideal sources (`tests/cases/tone.sp`) with known answers.
 
 ## Changes from the published design
 
@@ -180,9 +181,9 @@ Every figure at the enabled equilibrium comes from `benches/lib/settle`: a trans
 
 This is the revised channel: C1 = 200 pF, eight-section pseudo-resistors, gate-current cancellation, and the amplifier, pseudo-resistors and capacitor array drawn, DRC-clean (but for MIM.gR) and LVS-matched, with every channel row simulating their extraction. The open rows and the parts not built yet are in `signoff/pending`, which CI prints.
 
-In the clean-clone run named under Results every specification row that has a bench is met at every corner where it is judged, except THD and the tail headroom, which have no figure (the headroom bench cannot read the extracted amplifier's devices, a `tool:` item), and the wake row under mismatch, where two samples have none. The stretch noise goal of 4 uVrms is missed (4.31 to 5.66 uVrms). What is still open, each written up in the design notes:
-- THD at slow: the second settling transient at the 1 Hz tune crawls, and the run passes signoff's 15-minute time-out.
-- Samples 16 and 29 of the 30 mismatch samples stop with "timestep too small" at vref where the wake timer trips. These are NaN solutions. Transients through a trip take 2 us steps now, which got the nominal channel at every corner and the other 28 samples through.
-- At the 1 Hz tune the settled point drifts by 34 to 65 mV in 10 s (own row `op_drift`, limit 1 mV); at the 100 Hz tune by 0.6 to 1.7 mV.
-- The run takes 44 minutes on 8 cores, against the 30 that CI aims at; the wake bench's 33 runs take about a third of it.
-- Every bench starts from ngspice's transient fallback, as signoff notes: neither the disabled nor the reset state converges in DC. The figures at the enabled equilibrium come from the settled transients and the reload, and count only with a valid band; the function bench's tone gain is taken 4 to 6 ms after an enable that follows 100 us of en low from the fallback point.
+In the clean-clone run named under Results every specification row that has a bench is met at every corner where it is judged, and the wake row on all 30 mismatch samples, except the tail headroom, which has no figure (the headroom bench cannot read the extracted amplifier's devices, a `tool:` item). The stretch noise goal of 4 uVrms is missed (4.31 to 5.66 uVrms). What is still open, each written up in the design notes:
+- At the 1 Hz tune the settled point drifts by 34 to 65 mV in 10 s (own row `op_drift`, limit 1 mV); at the 100 Hz tune by 0.55 to 1.74 mV (wake, psrr and stability benches).
+- Every bench starts from ngspice's transient fallback, as signoff notes: no state of the channel converges in DC from ngspice's own start. The figures at the enabled equilibrium come from the settled transients and the reload, and count only with a valid band; the function bench's tone gain is taken 4 to 6 ms after an enable that follows 100 us of en low from the fallback point.
+- The wake timer's trip still slews minimum devices rail to rail, kicks rst and rstb past the rails, and needs 2 us steps around it: with longer steps across it ngspice stopped with NaN solutions.
+- With both inputs held at vref, the cancellation leaves -7.3 pA in each input at ff, 1.08 V and 70 C (`make crossings`, see the crossings note), against the plan's 1.5 pA. In the channel the inputs settle where the current is small.
+- The Python model, the planted circuit faults and the datasheet are not built yet.

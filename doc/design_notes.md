@@ -73,7 +73,7 @@ With cancellation the net current into xn and xp is -1.15/-0.85 pA at tt, -0.45/
 
 **The noise sampled at release read six times its estimate, because the bench counted the electrode's noise.** The sampled output was (C1 + C2 + Cin)/C2 (v(xn) - v(xp)) - v(out), which holds the voltages of the input pins at the instant of release. 85 % of its power came from the 10 kOhm spreading resistances of the two electrode models, whose noise reaches the pins through C1 in series with the few picofarads at xn: their shares at the output, 2.5 and 1.4 mV rms, are about 25 and 14 uVrms at in and inref through the gain of 100. That noise is not frozen: it goes on after the release as the channel's input noise, which the noise row holds. What the release freezes is the charge on each input, so the bench now takes G (v(xn) - v(xp)) - A (v(in) - v(inref)) - (v(out) - v(vref)) with A the band peak and G = 1 + A. The sampled noise at tt fell from 4.22 to 0.82 mV rms (scratch run of the wake bench's sampled-noise step, extracted blocks).
 
-**Open: the stops with "timestep too small" at vref are NaN solutions.** At the stop of a mismatch sample (tt sample 4, first release) every node but the sources reads NaN, so some device evaluation returns NaN and the solve spreads it; vref is only the first node in ngspice's list. The stop comes at the same accepted timepoint (421.657 us) with itl4 = 100, so it is not a matter of Newton iterations, and no step size from there converges. Any small change moves it: gmin = 1e-14 or 1e-12, vntol = 1e-5, pivrel = 1, 1 nF on vref, the MIM units without their 55 mOhm series resistor, or ideal resistors for the OTA's three rppd devices each got sample 4 through its first release, but under every one of these changes that we ran on other samples (gmin = 1e-12, the MIM change, vntol, pivrel and the rppd change), sample 3, 6 or 16 still stopped at its first or second release (scratch runs of the wake bench, extracted blocks). Which device returns NaN is not found yet. About half of the 30 samples stop this way, and single runs at slow (tune, psrr, wake settle) stop in their settling transients. The wake bench's stops come at the wake timer's trip: the nominal deck at tt stopped at 1.338 ms with the Schmitt trigger's internal node sn mid-flip, and in a 30-sample run at tt every stop came at the first or second trip (1.32 to 1.35 ms, 8.32 to 8.33 ms) or in a settle (scratch runs, extracted blocks). ngspice's interface to the compiled device models evaluates them at the last Newton iterate, with no predicted start after a rejected step, so one diverged iterate, for example on a node of a few femtofarads whose devices switch, plausibly leaves every later try at NaN. Two circuit changes at the trip were tried and taken back: 20 fF on the Schmitt trigger's internal nodes (as ideal capacitors they got the nominal deck through both trips; as MIM capacitors the nominal deck stopped at its first trip again, and at least 12 of 30 samples stopped), and a trip chain without hysteresis (a stacked inverter and three inverters): 12 of the first 15 samples stopped, now 20 us before the release as the first inverter's output fell through 1 V. The tune bench's stop at slow (10.35 ms into its second settle) was a slew from a bad start, which the settle now avoids (below). What does help is a smaller step through the trip: the nominal deck at tt and samples 3, 4, 7, 9 and 13 of that run, each of which had stopped at a trip with 5 us steps, all ran through the wake bench's 12 ms transient with 1 us and with 2 us steps (scratch runs, extracted blocks; 160 to 190 s a run instead of about 100 s). The wake bench's transient and the settle's first transient now take 2 us steps, and the start-up bench, whose 112 ms transient takes 20 us steps, has breakpoints every 2 us for 0.6 ms where each wake trips.
+**Open: the stops with "timestep too small" at vref are NaN solutions.** At the stop of a mismatch sample (tt sample 4, first release) every node but the sources reads NaN, so some device evaluation returns NaN and the solve spreads it; vref is only the first node in ngspice's list. The stop comes at the same accepted timepoint (421.657 us) with itl4 = 100, so it is not a matter of Newton iterations, and no step size from there converges. Any small change moves it: gmin = 1e-14 or 1e-12, vntol = 1e-5, pivrel = 1, 1 nF on vref, the MIM units without their 55 mOhm series resistor, or ideal resistors for the OTA's three rppd devices each got sample 4 through its first release, but under every one of these changes that we ran on other samples (gmin = 1e-12, the MIM change, vntol, pivrel and the rppd change), sample 3, 6 or 16 still stopped at its first or second release (scratch runs of the wake bench, extracted blocks). Which device returns NaN is not found yet. About half of the 30 samples stop this way, and single runs at slow (tune, psrr, wake settle) stop in their settling transients. The wake bench's stops come at the wake timer's trip: the nominal deck at tt stopped at 1.338 ms with the Schmitt trigger's internal node sn mid-flip, and in a 30-sample run at tt every stop came at the first or second trip (1.32 to 1.35 ms, 8.32 to 8.33 ms) or in a settle (scratch runs, extracted blocks). ngspice's interface to the compiled device models evaluates them at the last Newton iterate, with no predicted start after a rejected step, so one diverged iterate, for example on a node of a few femtofarads whose devices switch, plausibly leaves every later try at NaN. Two circuit changes at the trip were tried and taken back: 20 fF on the Schmitt trigger's internal nodes (as ideal capacitors they got the nominal deck through both trips; as MIM capacitors the nominal deck stopped at its first trip again, and at least 12 of 30 samples stopped), and a trip chain without hysteresis (a stacked inverter and three inverters): 12 of the first 15 samples stopped, now 20 us before the release as the first inverter's output fell through 1 V. The tune bench's stop at slow (10.35 ms into its second settle) was a slew from a bad start, which the settle now avoids (below). What does help is a smaller step through the trip: the nominal deck at tt and samples 3, 4, 7, 9 and 13 of that run, each of which had stopped at a trip with 5 us steps, all ran through the wake bench's 12 ms transient with 1 us and with 2 us steps (scratch runs, extracted blocks; 160 to 190 s a run instead of about 100 s). The settle's first transient now takes 2 us steps, the wake bench's transient 2 us steps around each trip (below), and the start-up bench, whose 112 ms transient takes 20 us steps, has breakpoints every 2 us for 0.6 ms where each wake trips.
 
 **At slow the settle's release left out at the rail.** The settle's first transient started from ngspice's fallback point in the reset state with en high, held only by a bench sink on the timer, so xn began wherever the fallback had put it (0.07 V in the tune bench at slow). xn resets through its own chain, about 6 MOhm on 203 pF at slow (1.2 ms), longer than the 0.54 ms pulse, so the release left xn 130 mV below vref and out at the rail, and the second transient slewed back with millisecond steps until it stopped with a NaN solution. The first transient now starts with en low for 0.5 ms (a source in series with the en pin, only while a bench settles), so the hold gates set xn and xp to vref (about 46 us at slow) and the channel then wakes as it does for a user. With it the tune bench at slow gives a 0.754 Hz lowest cutoff and the ac bench at slow 39.96 dB and 12.96 kHz (scratch runs, extracted blocks), where both had given nothing.
 
@@ -110,6 +110,12 @@ With cancellation the net current into xn and xp is -1.15/-0.85 pA at tt, -0.45/
 
 **The noise, THD and AC benches printed figures from a point off the named cutoff.** At tt and slow the noise run counted 4.70 and 4.31 uVrms at fL of 7.2 and 4.5 kHz. The benches now print the row's figure only when the band is valid, and for noise and THD only when fL is within a factor of two of 1 Hz, and give the other value under its own name.
 
+**The THD bench crawled past its time-out because its tone was on while it settled.** The deck's tone source carried its 4 mV amplitude from the start, so the settle's one-second transient had to follow a 0.8 Vpp swing at 1 kHz and took microsecond steps. The tone amplitude is now zero until the settled point is reached. The bench at slow then takes 3.2 minutes instead of passing its 15 minutes (`signoff sim` of the thd bench at slow, extracted blocks).
+
+**The tone analysis read percent-level distortion on a clean tone.** The thd and function benches subtracted a straight line fitted to the tone itself and then projected onto the harmonics. Over whole periods a sine's own fitted slope is not zero, so the subtracted line was a sawtooth with harmonics of several percent, and the fundamental came out about 7 % low. On the settled channel at slow it read 13.1 % at an apparent 0.68 Vpp, where the output swung 0.136 to 0.936 V. Both benches now call one script, `benches/lib/tone`, which fits offset, slope and the first nine harmonics together by least squares over whole periods. It reads 0.026 % at 0.80 Vpp on the same waveform, as an independent fit of the saved waveform did (scratch runs, extracted blocks). A deck of ideal sources (`tests/cases/tone.sp`, run by `make check`) holds it to a pure sine, 1 % of third harmonic, a sine on a ramp, no tone and a missing signal. The function gain at tt moved from 40.1148 to 40.1166 dB.
+
+**The wake bench took two thirds of the simulation time of a CI run.** Its 33 runs (three corners and 30 samples) each spent most of their time in the 12 ms two-wake transient, held to 2 us steps everywhere because 5 us steps across the timer's trip had stopped with NaN solutions. Breakpoints every 2 us over the whole 0.75 ms after each enable cost more than they saved, since ngspice shortens the step after every breakpoint (6025 against 7919 timepoints, 77 against 83 s at tt). Breakpoints every 2 us from 280 to 424 us after each rising edge of en, around the trip (pulse 322 to 360 us over the corners and samples), with steps of up to 20 us elsewhere, take 3266 timepoints and 60 s; most of them now lie in the first 250 us after each edge of en, where the step control itself asks for them (scratch runs of the transient at tt, extracted blocks). In a run of the bench over its three corners and 30 samples every run finished, samples 16 and 29 included, which had stopped at a trip with 2 us steps throughout; the trip itself is unchanged, so its NaN stops are not explained (`signoff sim` of the wake bench, extracted blocks).
+
 ## Layout
 
 - **The OTA's first build had 117 pSD.b errors**, PMOS fingers 0.5 um apart. The finger gap is 0.7 um.
@@ -124,3 +130,5 @@ The third attempt is the revised reset: xn resets through its own chain, the ben
 After the third attempt the rows stay pending with their best figures, but the benches were mended further, with no change to the circuit: abstol = 1e-12, the reload with up to 1000 Newton iterations, the spare search in place, the frozen-charge noise and the wake bench's noise sources only in the noise analysis. With them the function and noise rows are met at every corner, and gain, upper cutoff, both tune rows, PSRR, pm_wake, both gate-current rows and the wake row are met at tt or fast or both, while slow mostly stops with a NaN solution. For `op_drift` and `startup_residue` this was the third attempt: the drift at the 1 Hz tune stayed at 31 to 69 mV, and the start-up residue is 0.063 mV at tt while slow and fast stop with a NaN solution.
 
 A further round changed the circuit once and the benches three times: the limit on leakcomp's sink gates (latched state), the settle from en low through a real wake, 2 us steps through every trip of the wake timer, and the checked reload with a second reltol. In the clean-clone run of commit 2349ee7 (named in the README) gain, upper cutoff, both tune ends, the wake row, PSRR, both phase margins, both net input currents and the start-up residue are met at every corner, where most of them had no figure at slow before. Still missed: THD at slow (no figure, time-out in the settle), the wake row under mismatch (28 of 30 samples at 2.63 to 5.04 mV, two NaN stops at a trip), and `op_drift` at the 1 Hz tune (33.8 to 64.6 mV).
+
+The latest round changed no circuit, only benches: the tone analysis of the thd and function benches, the thd bench's settle without its tone, and the wake bench's steps (above). In the clean-clone run of commit ef56bed (named in the README) THD at slow is met at 0.026 % and the wake row is met on all 30 mismatch samples (2.67 to 4.94 mV), so both left the pending list. `op_drift` at the 1 Hz tune is still missed (33.8 to 64.6 mV) and stays pending after its third attempt.
