@@ -19,7 +19,7 @@ cload out 0 10p
 
 * STEP MARKS AT THE TRIPS
 * Breakpoints every 2 us from 280 to 424 us after each rising edge of en, around the wake
-* timer's trip (pulse 322 to 360 us over the corners and samples): a step of 5 us or more across
+* timer's trip (pulse 322 to 361 us over the corners and samples): a step of 5 us or more across
 * the trip stopped ngspice with a NaN solution. Elsewhere the steps may reach 20 us. The marks
 * drive nothing.
 vmark1 mark1 0 pulse(0 1 1.28m 2u 2u 2u 8u 18)

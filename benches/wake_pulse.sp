@@ -33,42 +33,8 @@ save v(en) v(rst) v(rstb) v(vdd)
 tran 0.1u 1m 0 2u
 let tend = time[length(time) - 1]
 if tend ge 0.999e-3
-  let supply = v(vdd)[0]
-  let vhalf = supply/2
-  set vhalf = "$&vhalf"
-  let ten = 0
-  meas tran ten when v(en)=$vhalf rise=1
-  let trel = 0
-  meas tran trel when v(rst)=$vhalf fall=1
-  let trelb = 0
-  meas tran trelb when v(rstb)=$vhalf rise=1
-  let pulse_us = (trel - ten)*1e6
-  let skew_us = (trelb - trel)*1e6
-  echo "pulse_us = $&pulse_us"
-  echo "skew_us = $&skew_us"
-
-  * SWING PAST THE RAILS
-  * Positive values are past the rail, from the enable edge to the end of the record.
-  meas tran rst_max max v(rst) from=100u to=1m
-  meas tran rst_min min v(rst) from=100u to=1m
-  meas tran rstb_max max v(rstb) from=100u to=1m
-  meas tran rstb_min min v(rstb) from=100u to=1m
-  let rst_above_mv = (rst_max - supply)*1e3
-  let rst_below_mv = -rst_min*1e3
-  let rstb_above_mv = (rstb_max - supply)*1e3
-  let rstb_below_mv = -rstb_min*1e3
-  echo "rst_above_mv = $&rst_above_mv"
-  echo "rst_below_mv = $&rst_below_mv"
-  echo "rstb_above_mv = $&rstb_above_mv"
-  echo "rstb_below_mv = $&rstb_below_mv"
-
-  * STATES BEFORE THE EDGE AND AT THE END
-  meas tran rst_start_v find v(rst) at=99u
-  meas tran rstb_start_v find v(rstb) at=99u
-  let rst_end_v = v(rst)[length(time) - 1]
-  let rstb_end_v = v(rstb)[length(time) - 1]
-  echo "rst_end_v = $&rst_end_v"
-  echo "rstb_end_v = $&rstb_end_v"
+  set release_from = 100u
+  benches/lib/release
 else
   echo "wake_pulse: the transient stopped at $&tend s, no figure"
 end

@@ -168,7 +168,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - serious
      - One analysis script for the tone benches, ``benches/lib/tone``, fitting offset, slope and the first nine harmonics together, with a test deck of known signals.
      - ``tests/cases/tone.sp`` in ``make check``; ``thd`` at slow
-     - The deck reads under 1e-11 % on a pure sine, 1.000 % with 1 % of third harmonic, the amplitude of a sine on a ramp within 5 ppm, and gives no figure without a tone or with a missing signal. ``thd`` at slow reads 0.026 % at 0.80 Vpp with fL at 0.99 Hz from the same run (met), in 199 s, where the bench had passed its 15-minute time-out while its tone was on during the settle.
+     - In a run of the deck it read under 1e-11 % on a pure sine, 1.000 % with 1 % of third harmonic, the amplitude of a sine on a ramp within 5 ppm, and gave no figure without a tone or with a missing signal; ``make check`` holds these bounds. ``thd`` at slow reads 0.026 % at 0.80 Vpp with fL at 0.99 Hz from the same run (met), in 199 s, where the bench had passed its 15-minute time-out while its tone was on during the settle.
    * - 19
      - Under mismatch the net current into xn spreads -1.6 to +2.0 pA at slow and -1.9 to +3.2 pA at fast, and flows through the feedback chain. out then sits up to 318 mV from xn at slow, where 0.8 Vpp leaves 0.14 V to each rail.
      - serious

@@ -1,22 +1,12 @@
-import subprocess
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-DECK = ROOT / "tests" / "cases" / "tone.sp"
+from conftest import numbers
 
 
 @pytest.fixture(scope="module")
-def figures():
-    result = subprocess.run(["ngspice", "-b", str(DECK)], cwd=ROOT, capture_output=True, text=True, timeout=120)
-    assert result.returncode == 0, result.stdout + result.stderr
-    found = {}
-    for line in result.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals and name.split("_")[0] in ("pure", "third", "ramp", "none", "garbled"):
-            found[name.strip()] = float(value)
-    return found
+def figures(run_deck):
+    found = numbers(run_deck("tone.sp").splitlines())
+    return {name: value for name, value in found.items() if name.split("_")[0] in ("pure", "third", "ramp", "none", "garbled")}
 
 
 def test_pure_sine(figures):

@@ -77,7 +77,7 @@ Only the cap corner moves the array. The bottom-plate capacitance is the extract
 
 ## Wake one-shot
 
-The deck drives en through 10 kOhm with a 1 us edge at 100 us, feeds 5 nA into ibwk from vdd, and loads rst, rstb, sleep and sleepb with the pseudo-resistor block and the channel's wire loads, for 1 ms with steps of at most 2 us. The pulse runs from en rising through vdd/2 at the pin to rst falling through vdd/2. The skew is the time from that fall to rstb rising through vdd/2 (negative when rstb leads). All figures come from `make crossings`, `crossings/wake.toml`, wake schematic with the extracted pseudo-resistors as load.
+The deck drives en through 10 kOhm with a 1 us edge at 100 us, feeds 5 nA into ibwk from vdd, and loads rst, rstb, sleep and sleepb with the pseudo-resistor block and the channel's wire loads, for 1 ms with steps of at most 2 us. The pulse runs from en rising through vdd/2 at the pin to rst falling through vdd/2. The skew is the time from that fall to rstb rising through vdd/2 (negative when rstb leads). The deck takes these figures from `benches/lib/release`, which `make check` runs on a deck of ideal sources with known edges and kicks. All figures come from `make crossings`, `crossings/wake.toml`, wake schematic with the extracted pseudo-resistors as load.
 
 | figure | tt | ss_cold | ff_hot_low | ss_passives_bcs | ff_passives_wcs | limit | met |
 |---|---|---|---|---|---|---|---|

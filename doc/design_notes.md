@@ -114,7 +114,7 @@ With cancellation the net current into xn and xp is -1.15/-0.85 pA at tt, -0.45/
 
 **The tone analysis read percent-level distortion on a clean tone.** The thd and function benches subtracted a straight line fitted to the tone itself and then projected onto the harmonics. Over whole periods a sine's own fitted slope is not zero, so the subtracted line was a sawtooth with harmonics of several percent, and the fundamental came out about 7 % low. On the settled channel at slow it read 13.1 % at an apparent 0.68 Vpp, where the output swung 0.136 to 0.936 V. Both benches now call one script, `benches/lib/tone`, which fits offset, slope and the first nine harmonics together by least squares over whole periods. It reads 0.026 % at 0.80 Vpp on the same waveform, as an independent fit of the saved waveform did (scratch runs, extracted blocks). A deck of ideal sources (`tests/cases/tone.sp`, run by `make check`) holds it to a pure sine, 1 % of third harmonic, a sine on a ramp, no tone and a missing signal. The function gain at tt moved from 40.1148 to 40.1166 dB.
 
-**The wake bench took two thirds of the simulation time of a CI run.** Its 33 runs (three corners and 30 samples) each spent most of their time in the 12 ms two-wake transient, held to 2 us steps everywhere because 5 us steps across the timer's trip had stopped with NaN solutions. Breakpoints every 2 us over the whole 0.75 ms after each enable cost more than they saved, since ngspice shortens the step after every breakpoint (6025 against 7919 timepoints, 77 against 83 s at tt). Breakpoints every 2 us from 280 to 424 us after each rising edge of en, around the trip (pulse 322 to 360 us over the corners and samples), with steps of up to 20 us elsewhere, take 3266 timepoints and 60 s; most of them now lie in the first 250 us after each edge of en, where the step control itself asks for them (scratch runs of the transient at tt, extracted blocks). In a run of the bench over its three corners and 30 samples every run finished, samples 16 and 29 included, which had stopped at a trip with 2 us steps throughout; the trip itself is unchanged, so its NaN stops are not explained (`signoff sim` of the wake bench, extracted blocks).
+**The wake bench took two thirds of the simulation time of a CI run.** Its 33 runs (three corners and 30 samples) each spent most of their time in the 12 ms two-wake transient, held to 2 us steps everywhere because 5 us steps across the timer's trip had stopped with NaN solutions. Breakpoints every 2 us over the whole 0.75 ms after each enable cost more than they saved, since ngspice shortens the step after every breakpoint (6025 against 7919 timepoints, 77 against 83 s at tt); the same marks in the settle's first transient were tried once and dropped for that reason. Breakpoints every 2 us from 280 to 424 us after each rising edge of en, around the trip (pulse 322 to 360 us over the corners and samples), with steps of up to 20 us elsewhere, take 3266 timepoints and 60 s; most of them now lie in the first 250 us after each edge of en, where the step control itself asks for them (scratch runs of the transient at tt, extracted blocks). In a run of the bench over its three corners and 30 samples every run finished, samples 16 and 29 included, which had stopped at a trip with 2 us steps throughout; the trip itself is unchanged, so its NaN stops are not explained (`signoff sim` of the wake bench, extracted blocks).
 
 ## Layout
 
