@@ -20,27 +20,15 @@ set num_threads=1
 * EN HIGH
 * The NMOS outputs sink current from their pins and the wake output sources it.
 op
-let ibota_ua = -i(vota)*1e6
-let ibpr_na = -i(vpr)*1e9
-let iblc_na = -i(vlc)*1e9
-let ibwk_na = i(vwk)*1e9
-echo "ibota_ua = $&ibota_ua"
-echo "ibpr_na = $&ibpr_na"
-echo "iblc_na = $&iblc_na"
-echo "ibwk_na = $&ibwk_na"
+set ammeters = ( ibota_ua vota -1e6 ibpr_na vpr -1e9 iblc_na vlc -1e9 ibwk_na vwk 1e9 )
+benches/lib/ammeters
 destroy all
 
 * EN LOW
 alterparam enable=0
 reset
 op
-let off_ibota_pa = -i(vota)*1e12
-let off_ibpr_pa = -i(vpr)*1e12
-let off_iblc_pa = -i(vlc)*1e12
-let off_ibwk_pa = i(vwk)*1e12
-echo "off_ibota_pa = $&off_ibota_pa"
-echo "off_ibpr_pa = $&off_ibpr_pa"
-echo "off_iblc_pa = $&off_iblc_pa"
-echo "off_ibwk_pa = $&off_ibwk_pa"
+set ammeters = ( off_ibota_pa vota -1e12 off_ibpr_pa vpr -1e12 off_iblc_pa vlc -1e12 off_ibwk_pa vwk 1e12 )
+benches/lib/ammeters
 .endc
 .end

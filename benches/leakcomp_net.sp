@@ -45,20 +45,11 @@ benches/lib/settle
 * 10 s check below stopped with "timestep too small".
 option abstol=1e-14
 op
-let ig_pair_xn_pa = -1e12*i(vgn)
-let ig_pair_xp_pa = -1e12*i(vgp)
-let isink_xn_pa = 1e12*i(vsn)
-let isink_xp_pa = 1e12*i(vsp)
-let inet_xn_pa = ig_pair_xn_pa - isink_xn_pa
-let inet_xp_pa = ig_pair_xp_pa - isink_xp_pa
+set ammeters = ( ig_pair_xn_pa vgn -1e12 ig_pair_xp_pa vgp -1e12 isink_xn_pa vsn 1e12 isink_xp_pa vsp 1e12 )
+set ammeter_nets = ( inet_xn_pa ig_pair_xn_pa isink_xn_pa inet_xp_pa ig_pair_xp_pa isink_xp_pa )
+benches/lib/ammeters
 let offset_mv = 1000*(v(xn) - v(vref))
 let gr_error_mv = 1000*(v(gr) - v(vref))
-echo "ig_pair_xn_pa = $&ig_pair_xn_pa"
-echo "ig_pair_xp_pa = $&ig_pair_xp_pa"
-echo "isink_xn_pa = $&isink_xn_pa"
-echo "isink_xp_pa = $&isink_xp_pa"
-echo "inet_xn_pa = $&inet_xn_pa"
-echo "inet_xp_pa = $&inet_xp_pa"
 echo "offset_mv = $&offset_mv"
 echo "gr_error_mv = $&gr_error_mv"
 

@@ -1,18 +1,11 @@
 import pytest
 
-from conftest import numbers
+from conftest import figures_by_case
 
 
 @pytest.fixture(scope="module")
 def cases(run_deck):
-    found, name = {}, None
-    for line in run_deck("release.sp").splitlines():
-        if line.startswith("release case "):
-            name = line.split()[-1]
-            found[name] = []
-        elif name:
-            found[name].append(line)
-    return {name: numbers(lines) for name, lines in found.items()}
+    return figures_by_case(run_deck("release.sp"), "release case")
 
 
 def test_pulse_from_enable_to_release(cases):
