@@ -121,7 +121,7 @@ make sim     # the function bench at tt: gain of a 1 kHz tone after wake
 make test    # layout-rule and measurement tests, own rule check, then every sign-off configuration, then the open items
 ```
 
-`make bench BENCH=wake CORNER=slow` runs one bench at one corner. `make crossings` runs each block's shortest bench at tt and at the corner crossings, outside CI, with the configurations in `crossings/`, and writes its logs to `build/crossings/`. `make gds` builds the three layouts into `build/gds/`, `make rules` measures LU.b and the wide-metal spacings on them with `scripts/layout_rules.py`, and `make check` runs that script's tests and those of the tone analysis and of the release-edge measurement (`benches/lib/release`) on decks of ideal sources. `make` writes `build/ip/caparray.spice` from `scripts/caparray.py`, and sign-off checks that the committed `ip/caparray.spice` equals it.
+`make bench BENCH=wake CORNER=slow` runs one bench at one corner. `make crossings` runs each block's shortest bench at tt and at the corner crossings, outside CI, with the configurations in `crossings/`, and writes its logs to `build/crossings/`. `make gds` builds the three layouts into `build/gds/`, `make rules` measures LU.b and the wide-metal spacings on them with `scripts/layout_rules.py`, and `make check` runs that script's tests and those of the measurement scripts in `benches/lib/` with known answers, on decks of ideal sources and, for `tune_spare`, on the spare pseudo-resistor with the kit's tt models. `make` writes `build/ip/caparray.spice` from `scripts/caparray.py`, and sign-off checks that the committed `ip/caparray.spice` equals it.
 
 ## Tools
 
@@ -142,7 +142,7 @@ These tools and the kit are part of the machine image. `.ci/run` installs make, 
 | `crossings/` | one configuration a block for the corner crossings, run by `make crossings` and never by CI |
 | `signoff/` | `neuroamp.limits.toml` (a copy of the locked limits), `neuroamp.toml` (the channel), `ota.toml`, `pseudores.toml` and `caparray.toml` (each drawn block alone, with DRC and LVS), and `pending` (open items) |
 | `scripts/` | the capacitor-array netlist writer, the own rule check and the layout pictures |
-| `tests/` | tests of the rule check, the tone analysis and the release-edge measurement (`tests/cases/` draws their layouts and holds the decks of known signals) and the planted layout fault (`tests/faults/`) |
+| `tests/` | tests of the rule check and of the measurement scripts (`tests/cases/` draws their layouts and holds the decks of known signals) and the planted layout fault (`tests/faults/`) |
 | `doc/` | `design_review.rst`, `design_notes.md`, `crossings.md` and the layout pictures |
 
 ## Benches
