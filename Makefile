@@ -3,7 +3,7 @@ CONFIG := signoff/neuroamp.toml
 CONFIGS := $(CONFIG) signoff/ota.toml signoff/pseudores.toml signoff/caparray.toml
 PYTHON ?= python3
 
-.PHONY: all sim test signoff crossings build gds rules check lock clean
+.PHONY: all sim test signoff crossings build gds rules check lock clean records linearity spectra tuning duty
 
 all: build
 
@@ -61,6 +61,22 @@ crossings: build gds
 	done; \
 	signoff sim crossings/bias.toml bias_mirror --corner $(CROSSING_CORNERS) -j 2 --out build/crossings/bias || status=1; \
 	exit $$status
+
+# RECORDS
+# Longer than CI, from the model. One run of the model bench at the three corners feeds them
+# all; each record names that run and lists its failures in doc/records/.
+RECORD_RUNS := build/records
+RECORD_INPUTS := $(wildcard model/*.py benches/model/*.sp benches/pr_release.sp benches/wake_pulse.sp ip/*.spice layout/*.py)
+
+$(RECORD_RUNS)/model.done: $(RECORD_INPUTS) | build gds
+	rm -rf $(RECORD_RUNS)
+	signoff sim $(CONFIG) model --corner tt,slow,fast -j 3 --out $(RECORD_RUNS)
+	touch $@
+
+records: linearity spectra tuning duty
+
+linearity spectra tuning duty: $(RECORD_RUNS)/model.done
+	$(PYTHON) -m model.records $@ $(RECORD_RUNS)
 
 test: check rules signoff
 	@echo "Open items (signoff/pending):"

@@ -28,8 +28,6 @@ def test_largest_rise_in_either_order(drifts):
     assert drifts["rise_first"]["op_drift_mv"] == pytest.approx(50, abs=0.1)
 
 
-@pytest.mark.xfail(strict=True, reason="op_drift keeps the move of the node before a missing one, "
-                   "so (rise nosuch) prints the 50 mV of rise")
 def test_missing_last_node_gives_no_figure(drifts):
     assert "op_drift_mv" not in drifts["missing_last"]
 

@@ -33,14 +33,10 @@ def test_higher_target_gives_higher_vtune(spare):
     assert 0 < spare["low"]["vt_v"] < spare["high"]["vt_v"] < 1.2
 
 
-@pytest.mark.xfail(strict=True, reason="tune_spare bisects against an unset target and prints "
-                   "vt_v = 3.66e-05")
 def test_missing_target_gives_no_vtune(spare):
     assert "vt_v" not in spare["none"]
 
 
-@pytest.mark.xfail(strict=True, reason="without run.sp tune_spare solves the caller's circuit, "
-                   "prints vt_v = 3.66e-05 and removes that circuit")
 def test_missing_header_gives_no_vtune(tmp_path):
     folder = spare_folder(tmp_path)
     shutil.copy(CASES / "tune_spare_noheader.sp", folder / "deck.sp")
