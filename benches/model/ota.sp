@@ -57,18 +57,23 @@ echo "a0_db = $&a0_db"
 * The loop source's DC value walks out across the supply while the loop stays closed, so
 * v(inp) - v(inn) is the input that each output level needs, rails included. Tight
 * tolerances, since that input is microvolts.
+* Each half starts from the follower's point, since a solve with out at a rail fails at slow.
 option reltol=1e-7 vntol=1e-10
-dc vinject -0.7 0.7 0.005
+dc vinject 0 0.7 0.005
 let input = v(inp) - v(inn)
 let output = v(out)
-wrdata transfer.dat input output
+wrdata transfer_down.dat input output
+dc vinject 0 -0.7 -0.005
+let input = v(inp) - v(inn)
+let output = v(out)
+wrdata transfer_up.dat input output
 option reltol=1e-4 vntol=1e-6
 
 * INPUT NOISE
 alter @vinject[acmag] = 0
 alter @vin[acmag] = 1
 noise v(out) vin dec 20 0.1 1meg
-setplot noise1
+setplot previous
 wrdata noise.dat inoise_spectrum
 .endc
 .end
