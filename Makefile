@@ -66,7 +66,7 @@ crossings: build gds
 # Longer than CI, from the model. One run of the model bench at the three corners feeds them
 # all; each record names that run and lists its failures in doc/records/.
 RECORD_RUNS := build/records
-RECORD_INPUTS := $(wildcard model/*.py benches/model/*.sp benches/pr_release.sp benches/wake_pulse.sp ip/*.spice layout/*.py)
+RECORD_INPUTS := model/bench.py model/blocks.py $(wildcard benches/model/*.sp) benches/pr_release.sp benches/wake_pulse.sp $(wildcard ip/*.spice layout/*.py)
 
 $(RECORD_RUNS)/model.done: $(RECORD_INPUTS) | build gds
 	rm -rf $(RECORD_RUNS)

@@ -18,13 +18,18 @@ RECORDS = ROOT / "doc" / "records"
 
 # RUN CONTEXT
 def ngspice_init(runs):
-    """The kit's .spiceinit with the project's root on the sourcepath, for decks run here."""
-    folder = Path(runs) / "spiceinit"
+    """An ngspice start file that loads the kit's OSDI models and finds the project's scripts."""
+    folder = Path(runs).resolve() / "spiceinit"
     folder.mkdir(parents=True, exist_ok=True)
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not kit.is_file():
-        raise SimulationError(f"missing {kit}")
-    (folder / ".spiceinit").write_text(kit.read_text() + f"\nset num_threads=1\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    models = [osdi / f"{name}.osdi" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")]
+    missing = [str(model) for model in models if not model.is_file()]
+    if missing:
+        raise SimulationError(f"missing {', '.join(missing)}")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {model}" for model in models]
+    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
     os.environ["SPICE_USERINIT_DIR"] = str(folder)
 
 
@@ -91,29 +96,29 @@ def harmonics(wave, count=9):
 def thd(model, transfer, chain_n, amplitude, frequency=1e3, points=512):
     """THD of out at this peak amplitude around the OTA's mid output, in percent.
 
-    Two errors add to the ideal tone. The OTA's gain falls as out nears a rail, and the error
-    that it leaves at the input, out / (A beta), is read against the local gain of its static
-    transfer. The xn chain's current departs from its small-signal line, and C2 carries the
-    departure, so each harmonic h of it puts I_h / (j h w C2) on out. out cannot pass the
-    levels that the OTA's static transfer reaches.
+    Two errors add to the ideal tone. The OTA needs the input that its static transfer gives
+    for each output level, and the loop leaves that input on xn, which puts it on out divided
+    by the feedback factor. At 1 kHz the Miller capacitors also hold the output stage locally,
+    so this static share overstates the amplifier's distortion inside the swing; near a rail
+    it shows where the output stage runs out. The xn chain's current departs
+    from its small-signal line, and C2 carries the departure, so each harmonic h of it puts
+    I_h / (j h w C2) on out. out cannot pass the levels that the OTA's static transfer reaches.
     """
     drive, output = transfer[:, 0], transfer[:, 1]
-    order = np.argsort(output)
-    slope = np.gradient(output[order], drive[order])
+    output, unique = np.unique(output, return_index=True)
+    drive = drive[unique]
     middle = 0.5 * (output.min() + output.max())
-    local = lambda level: np.interp(level, output[order], slope) / np.interp(middle, output[order], slope)
     beta = model.c2 / (model.c1 + model.c2 + model.amplifier.cin)
-    loop = abs(model.amplifier.at(np.array([frequency]))[0]) * beta
 
     phase = 2 * np.pi * np.arange(points) / points
     ideal = amplitude * np.sin(phase)
-    relative = np.maximum(local(middle + ideal), 1e-6)
-    amplifier_error = -ideal / (loop * relative)
+    needed = np.interp(middle + ideal, output, drive) - np.interp(middle, output, drive)
+    amplifier_error = -needed / beta
 
     across = -ideal
-    order_iv = np.argsort(chain_n.across)
-    current = np.interp(across, chain_n.across[order_iv], chain_n.current[order_iv])
-    small = chain_n.conductance(float(np.interp(0.0, chain_n.across[order_iv], chain_n.current[order_iv])))
+    order = np.argsort(chain_n.across)
+    current = np.interp(across, chain_n.across[order], chain_n.current[order])
+    small = chain_n.conductance(float(np.interp(0.0, chain_n.across[order], chain_n.current[order])))
     excess = np.fft.rfft(current - small * across)
     index = np.arange(excess.size)
     index[0] = 1
@@ -148,7 +153,7 @@ def linearity(runs):
 
 # SPECTRA
 def spectra(runs):
-    frequency = np.array([0.1, 1, 10, 100, 1e3, 1e4, 2e4])
+    frequency = np.array([0.1, 0.2, 0.5, 1, 2, 5, 10, 20, 50, 100, 200, 500, 1e3, 2e3, 5e3, 1e4, 2e4])
     lines, failures = [], []
     for corner in CORNERS:
         try:
@@ -157,24 +162,30 @@ def spectra(runs):
             header, netlist = folder / "header.spice", folder / "cells.spice"
             tune, conductance = tune_table(folder / "records", header, netlist)
             inet = parameters["inputs.inet_xn_pa"] * 1e-12
-            measured = spectrum(folder / "channel" / "noise.dat")
-            lines += [f"## {corner}", "",
-                      "Input-referred density (nV/sqrt(Hz)), inputs AC-grounded; the channel's own .noise at its 1 Hz tune "
-                      "beside it (model bench's channel deck).", "",
-                      "| fL target (Hz) | vt (V) | " + " | ".join(f"{f:g} Hz" for f in frequency) + " | 10 Hz to 5 kHz (uVrms) |",
-                      "|---|---|" + "---|" * (frequency.size + 1)]
+            columns, totals, tunes = [], [], []
             for cutoff in (1, 10, 100):
                 vt = tune_for(cutoff, model.c2, tune, conductance)
                 tuned = at_tune(model, folder / "records" / f"fl_{cutoff}hz", header, netlist, vt, inet)
-                density = tuned.noise_density(frequency) * 1e9
-                lines.append(f"| {cutoff} | {vt:.3f} | " + " | ".join(f"{d:.3g}" for d in density)
-                             + f" | {tuned.integrated_noise() * 1e6:.2f} |")
-            channel = measured.at(frequency) * 1e9
-            lines.append(f"| channel, 1 | {parameters['channel.vt_v']:.3f} | " + " | ".join(f"{d:.3g}" for d in channel)
-                         + f" | {parameters['channel.vn_uvrms']:.2f} |")
-            lines.append("")
+                columns.append(tuned.noise_density(frequency) * 1e9)
+                totals.append(tuned.integrated_noise() * 1e6)
+                tunes.append(vt)
+            measured = spectrum(folder / "channel" / "noise.dat")
+            columns.append(measured.at(frequency) * 1e9)
+            totals.append(parameters["channel.vn_uvrms"])
+            tunes.append(parameters["channel.vt_v"])
+            lines += [f"## {corner}", "",
+                      "| frequency (Hz) | model, fL 1 Hz | model, fL 10 Hz | model, fL 100 Hz | channel, fL 1 Hz |",
+                      "|---|---|---|---|---|",
+                      "| vt (V) | " + " | ".join(f"{vt:.3f}" for vt in tunes) + " |"]
+            for index, f in enumerate(frequency):
+                lines.append(f"| {f:g} | " + " | ".join(f"{column[index]:.3g}" for column in columns) + " |")
+            lines += ["| 10 Hz to 5 kHz (uVrms) | " + " | ".join(f"{total:.2f}" for total in totals) + " |", ""]
         except (SimulationError, ValueError, KeyError) as error:
             failures.append(f"{corner}: {error}")
+    lines.insert(0, "Input-referred noise density (nV/sqrt(Hz)) with the inputs AC-grounded, from the model at three "
+                    "tunes, and the channel's own .noise at its 1 Hz tune (model bench's channel deck, transistors). "
+                    "The model's tunes come from the xn chain's conductance against vt at zero current, and its "
+                    "chains carry the block decks' net input current.\n")
     write("spectra", "Input-referred noise spectra", lines, runs, failures)
     return failures
 

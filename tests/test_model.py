@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+from model import records
 from model.bench import noise_error_db
 from model.blocks import SimulationError, compose, table
 from model.channel import BOLTZMANN, Amplifier, Chain, Channel, Release, Spectrum
@@ -183,3 +184,55 @@ def test_data_table_read_and_refused(tmp_path):
     for path, columns in ((bad, 2), (good, 3), (tmp_path / "none.dat", 2)):
         with pytest.raises(SimulationError):
             table(path, columns)
+
+
+# RECORDS
+def linear_transfer(gain=1e6, low=0.0, high=1.2):
+    output = np.linspace(low, high, 241)
+    return np.column_stack([(output - 0.6) / gain, output])
+
+
+def linear_chain(conductance=12e-12, cubic=0.0):
+    across = np.linspace(-0.6, 0.6, 241)
+    return Chain(across, conductance * across + cubic * across ** 3, flat(0))
+
+
+def test_linear_channel_has_no_distortion():
+    assert records.thd(channel(), linear_transfer(), linear_chain(), 0.4) < 1e-3
+
+
+def test_cubic_chain_current_gives_its_third_harmonic():
+    # I = G V + k V^3: third harmonic k a^3 / 4 on C2 at 3 kHz, against a
+    cubic, amplitude = 2e-10, 0.4
+    expected = 100 * (cubic * amplitude ** 3 / 4) / (2 * math.pi * 3e3 * C2) / amplitude
+    measured = records.thd(channel(gbw=1e9), linear_transfer(), linear_chain(cubic=cubic), amplitude)
+    assert measured == pytest.approx(expected, rel=0.05)
+
+
+def test_output_beyond_the_rails_clips():
+    # a sine clipped at 0.8 of its peak carries about 4.6 % of odd harmonics
+    assert records.thd(channel(), linear_transfer(low=0.2, high=1.0), linear_chain(), 0.5) == pytest.approx(4.6, abs=0.3)
+
+
+def test_tune_for_a_cutoff():
+    tune = np.linspace(0, 1.2, 61)
+    conductance = 1e-14 * np.exp(tune / 0.05)
+    for cutoff in (1.0, 100.0):
+        vt = records.tune_for(cutoff, C2, tune, conductance)
+        assert 1e-14 * math.exp(vt / 0.05) == pytest.approx(2 * math.pi * cutoff * C2, rel=1e-3)
+    with pytest.raises(ValueError):
+        records.tune_for(1e9, C2, tune, conductance)
+
+
+def test_soft_output_stage_distortion_falls_with_the_loop_gain():
+    # static transfer whose input grows with the cube of the output swing
+    output = np.linspace(0.0, 1.2, 481)
+    swing = output - 0.6
+    transfer = np.column_stack([(swing + 2.0 * swing ** 3) / 1e6, output])
+    beta = C2 / (C1 + C2 + CIN)
+    for gbw in (1e6, 4e6):
+        # third harmonic 2 a^3 / 4 and fundamental a, both times the error gain A0 / (|A| beta),
+        # which also lowers the fundamental
+        error = 1e6 / abs(integrator(gbw)[np.searchsorted(FREQUENCY, 1e3)]) / 1e6 / beta
+        expected = 100 * (2.0 * 0.4 ** 3 / 4 * error) / (0.4 * (1 - error))
+        assert records.thd(channel(gbw=gbw), transfer, linear_chain(), 0.4) == pytest.approx(expected, rel=0.05)

@@ -36,7 +36,7 @@ echo "gain_db = $&gain_db"
 echo "fh_hz = $&fh_hz"
 
 * NOISE
-noise v(out) vsig dec 20 0.1 20k
+noise v(out) vsig dec 20 0.1 30k
 setplot previous
 let density = inoise_spectrum
 wrdata noise.dat density

@@ -118,19 +118,20 @@ The MIM array sits between Metal5 and TopMetal1 and can cover other circuits. It
 
 ```
 make sim     # the function bench at tt: gain of a 1 kHz tone after wake
-make test    # layout-rule and measurement tests, own rule check, then every sign-off configuration, then the open items
+make test    # layout-rule, measurement and model tests, own rule check, then every sign-off configuration, then the open items
+make records # the model's records: linearity, spectra, tuning and duty, into doc/records/
 ```
 
-`make bench BENCH=wake CORNER=slow` runs one bench at one corner. `make crossings` runs each block's shortest bench at tt and at the corner crossings, outside CI, with the configurations in `crossings/`, and writes its logs to `build/crossings/`. `make gds` builds the three layouts into `build/gds/`, `make rules` measures LU.b and the wide-metal spacings on them with `scripts/layout_rules.py`, and `make check` runs that script's tests and those of the measurement scripts in `benches/lib/` with known answers, on decks of ideal sources and, for `tune_spare`, on the spare pseudo-resistor with the kit's tt models. `make` writes `build/ip/caparray.spice` from `scripts/caparray.py`, and sign-off checks that the committed `ip/caparray.spice` equals it.
+`make bench BENCH=wake CORNER=slow` runs one bench at one corner. `make crossings` runs each block's shortest bench at tt and at the corner crossings, outside CI, with the configurations in `crossings/`, and writes its logs to `build/crossings/`. `make gds` builds the three layouts into `build/gds/`, `make rules` measures LU.b and the wide-metal spacings on them with `scripts/layout_rules.py`, and `make check` runs that script's tests and those of the measurement scripts in `benches/lib/` with known answers, on decks of ideal sources and, for `tune_spare`, on the spare pseudo-resistor with the kit's tt models. `make check` also runs the model's tests (`tests/test_model.py`), which need numpy and scipy. `make linearity`, `make spectra`, `make tuning` and `make duty` write the model's records into `doc/records/`, each naming the run that made it and listing its failures; all four share one run of the model bench at tt, slow and fast in `build/records/`. `make` writes `build/ip/caparray.spice` from `scripts/caparray.py`, and sign-off checks that the committed `ip/caparray.spice` equals it.
 
 ## Tools
 
 - ngspice 45 with the kit's OSDI models, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
 - KLayout 0.30 for the layouts, Magic and Netgen for extraction and LVS (run by `signoff`).
 - `signoff`, the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
-- GNU make, Python 3 with pytest and the klayout module.
+- GNU make, Python 3 with pytest, numpy, scipy and the klayout module.
 
-These tools and the kit are part of the machine image. `.ci/run` installs make, rsync and Python from Debian and pytest and klayout from PyPI, checks that ngspice, KLayout, Magic, Netgen, `signoff` and the kit are present, and fails if one is missing.
+These tools and the kit are part of the machine image. `.ci/run` installs make, rsync and Python from Debian and pytest, numpy, scipy and klayout from PyPI, checks that ngspice, KLayout, Magic, Netgen, `signoff` and the kit are present, and fails if one is missing.
 
 ## Layout of the project
 
@@ -138,12 +139,13 @@ These tools and the kit are part of the machine image. `.ci/run` installs make, 
 |---|---|
 | `ip/` | one hand-written subcircuit a block (`ota`, `pseudores`, `leakcomp`, `bias`, `wake`), `caparray` typed out by `scripts/caparray.py`, and `channel`, which wires them |
 | `layout/` | KLayout scripts of the drawn blocks (`ota`, `pseudores`, `caparray`) |
-| `benches/` | plain ngspice decks, one a bench, the shared fixtures (`electrode.spice`, `fixture.spice`, `spare.spice`) and the control scripts that decks call by name (`benches/lib/`) |
+| `benches/` | plain ngspice decks, one a bench, the shared fixtures (`electrode.spice`, `fixture.spice`, `spare.spice`), the control scripts that decks call by name (`benches/lib/`) and the model's block decks (`benches/model/`) |
+| `model/` | the Python model of the channel (`channel.py`), its command bench (`bench.py`), the runner of its block decks (`blocks.py`) and the records (`records.py`) |
 | `crossings/` | one configuration a block for the corner crossings, run by `make crossings` and never by CI |
 | `signoff/` | `neuroamp.limits.toml` (a copy of the locked limits), `neuroamp.toml` (the channel), `ota.toml`, `pseudores.toml` and `caparray.toml` (each drawn block alone, with DRC and LVS), and `pending` (open items) |
 | `scripts/` | the capacitor-array netlist writer, the own rule check and the layout pictures |
-| `tests/` | tests of the rule check and of the measurement scripts (`tests/cases/` draws their layouts and holds the decks of known signals) and the planted layout fault (`tests/faults/`) |
-| `doc/` | `design_review.rst`, `design_notes.md`, `crossings.md` and the layout pictures |
+| `tests/` | tests of the rule check, the measurement scripts and the model (`tests/cases/` draws their layouts and holds the decks of known signals) and the planted faults, one in the layout and two in circuits (`tests/faults/`) |
+| `doc/` | `datasheet.md`, `design_review.rst`, `design_notes.md`, `crossings.md`, the model's records (`records/`) and the pictures |
 
 ## Benches
 
@@ -162,6 +164,7 @@ These tools and the kit are part of the machine image. `.ci/run` installs make, 
 | headroom_tail | `headroom` | VDS - VDSAT of every amplifier device that must stay saturated, fL at 1 Hz |
 | startup_residue | `startup` | supply ramped from zero, then en; the pair's share of the tail at release and the departure from 1 ms; a second wake after 100 ms |
 | pr_nonlinear | `pr_iv` | pseudo-resistor at its 1 Hz tune, current departure over +-0.4 V with either end swept |
+| model_noise, model_fh | `model` | command bench (`python3 -m model.bench`): the block decks of `benches/model/`, `pr_release` and `wake_pulse` fill the model at the corner, and the channel's own `.noise` at its 1 Hz tune is the transistor figure; prints the model's noise, gain, fL, fH and residue beside the channel's |
 | (block rows) | `ota_follower`, `pr_range`, `pr_release`, `cap_ratio` | the drawn blocks alone, on their extraction |
 | (crossings) | `wake_pulse`, `bias_mirror`, `leakcomp_net` | the undrawn blocks alone at the corner crossings: wake pulse, release skew and swing past the rails; bias currents with en high and low; net current into each input with the inputs at vref |
 

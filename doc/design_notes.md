@@ -116,6 +116,17 @@ With cancellation the net current into xn and xp is -1.15/-0.85 pA at tt, -0.45/
 
 **The wake bench took two thirds of the simulation time of a CI run.** Its 33 runs (three corners and 30 samples) each spent most of their time in the 12 ms two-wake transient, held to 2 us steps everywhere because 5 us steps across the timer's trip had stopped with NaN solutions. Breakpoints every 2 us over the whole 0.75 ms after each enable cost more than they saved, since ngspice shortens the step after every breakpoint (6025 against 7919 timepoints, 77 against 83 s at tt); the same marks in the settle's first transient were tried once and dropped for that reason. Breakpoints every 2 us from 280 to 424 us after each rising edge of en, around the trip (pulse 322 to 360 us over the corners and samples), with steps of up to 20 us elsewhere, take 3266 timepoints and 60 s; most of them now lie in the first 250 us after each edge of en, where the step control itself asks for them (scratch runs of the transient at tt, extracted blocks). In a run of the bench over its three corners and 30 samples every run finished, samples 16 and 29 included, which had stopped at a trip with 2 us steps throughout; the trip itself is unchanged, so its NaN stops are not explained (`signoff sim` of the wake bench, extracted blocks).
 
+## Model
+
+The model (`model/`) computes the channel from its equations, with parameters from block decks run by the `model` bench at each corner. Its noise agrees with the channel's `.noise` within 0.15 to 0.17 dB at tt, slow and fast (model bench, `signoff sim` at the three corners, extracted core).
+
+- **The input-current deck read the amplifier's own voltage noise as current noise.** With xn on the follower, the amplifier's input noise reaches xn and drives current through the input capacitance into the ammeter, which grows with frequency. The noise analysis now opens the loop at AC through 1 TH and holds xn at AC ground through 1 F, from the settled point (out moves by under 0.001 mV).
+- **Each input's current noise is mostly the replica's, copied to both inputs.** The noise-equivalent current into each input is 472 pA at tt, but the copies are correlated and cancel at the output, which sees i(xp) - i(xn): 148 pA at tt, 61 pA at slow and 405 pA at fast (`inputs` deck). The model takes the spectrum of that difference.
+- **The input-current deck stopped at slow with a NaN solution** 22 us after sleep fell, at leakcomp's hold timer trip, with 2 us steps. The crossing deck with the same circuit passed, with the elements in another order. The first settling transient of this deck takes 1 us steps.
+- **The OTA's static transfer failed at slow when its sweep started with out at a rail.** Each half of the sweep now starts from the follower's point.
+- **Open: the model's fL at fast is 2.2 Hz against the channel's 1.02 Hz.** With both inputs on ideal sources at vref the block deck puts -4.7 pA into each input at fast (0.34 and 0.19 pA in the channel's `leakage` bench), and the chain's slope at that current is twice its slope at zero. This is the cancellation miss at ff of the crossings note (`crossing_leakcomp`).
+- The model's fH is 3 to 5 % below the channel's. The model takes the OTA's open-loop gain from its follower deck with 10 pF on out and treats the output as ideal, so the loading of out by the feedback network differs from the channel's. The difference was not traced further, since no row compares the two.
+
 ## Layout
 
 - **The OTA's first build had 117 pSD.b errors**, PMOS fingers 0.5 um apart. The finger gap is 0.7 um.
