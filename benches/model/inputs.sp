@@ -25,15 +25,16 @@ vsn xn xnlc dc 0
 vsp xp xplc dc 0
 
 * FOLLOWER, OPEN FOR THE NOISE ANALYSIS
-* With acground = 1 the loop closes through 1 TH, a short at DC and open above a few mHz,
-* and xn is held at AC ground through 1 F, so the current noise into xn is read in vxnac
-* as that into xp is in vxp. In the follower itself the amplifier's own voltage noise would
-* reach xn and drive current through the input capacitance.
+* With acground = 1 the loop closes through 1e18 H, a short at DC and open at every frequency
+* of the analysis, and xn is held at AC ground through 1 F, so the current noise into xn is
+* read in vxnac as that into xp is in vxp. In the follower itself the amplifier's own voltage
+* noise would reach xn and drive current through the input capacitance. With 1e12 H the
+* open-loop output noise still drove 0.3 pA/sqrt(Hz) through it at 0.1 Hz.
 * Each input's current then appears as a voltage, in volts per ampere. What reaches the
 * output is the difference, xp less xn, through 1/(j w C2) either way, so the copies of the
 * replica's noise cancel there.
 .if (acground > 0)
-lloop out xn 1e12
+lloop out xn 1e18
 vnoisein noisein 0 dc 0 ac 1 ; input of the noise analyses, drives nothing
 rnoisein noisein 0 1k
 vxnac xn xnac dc 0

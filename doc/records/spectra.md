@@ -1,37 +1,78 @@
 # Input-referred noise spectra
 
-Made on 2026-12-26 from commit 1278f99 with uncommitted changes by the model, with parameters from the block decks of the model bench at tt, slow and fast (`signoff sim signoff/neuroamp.toml model`, run folders in `build/records`): extracted ota, pseudores and caparray, schematics of leakcomp, bias and wake.
+Made on 2026-12-26 from commit e187cef with uncommitted changes by the model, with parameters from the block decks of the model bench at tt, slow and fast (`signoff sim signoff/neuroamp.toml model`, run folders in `build/records`): extracted ota, pseudores and caparray, schematics of leakcomp, bias and wake.
+
+Input-referred noise density (nV/sqrt(Hz)) with the inputs AC-grounded, from the model at three tunes, and the channel's own .noise at its 1 Hz tune (model bench's channel deck, transistors). The model's tunes come from the xn chain's conductance against vt at zero current, and its chains carry the block decks' net input current.
 
 ## tt
 
-Input-referred density (nV/sqrt(Hz)), inputs AC-grounded; the channel's own .noise at its 1 Hz tune beside it (model bench's channel deck).
+| frequency (Hz) | model, fL 1 Hz | model, fL 10 Hz | model, fL 100 Hz | channel, fL 1 Hz |
+|---|---|---|---|---|
+| vt (V) | 0.331 | 0.497 | 0.705 | 0.329 |
+| 0.1 | 2.38e+06 | 2.38e+06 | 2.38e+06 | 1.31e+05 |
+| 0.2 | 4.24e+05 | 4.24e+05 | 4.25e+05 | 5e+04 |
+| 0.5 | 4.56e+04 | 4.58e+04 | 4.7e+04 | 1.53e+04 |
+| 1 | 1.04e+04 | 1.06e+04 | 1.17e+04 | 6.71e+03 |
+| 2 | 3.57e+03 | 3.7e+03 | 4.47e+03 | 3.17e+03 |
+| 5 | 1.34e+03 | 1.4e+03 | 1.71e+03 | 1.3e+03 |
+| 10 | 733 | 759 | 904 | 722 |
+| 20 | 432 | 443 | 506 | 430 |
+| 50 | 238 | 241 | 260 | 239 |
+| 100 | 161 | 162 | 169 | 162 |
+| 200 | 113 | 114 | 116 | 114 |
+| 500 | 75.5 | 75.6 | 76.2 | 76 |
+| 1000 | 58.8 | 58.8 | 59 | 59.1 |
+| 2000 | 48.5 | 48.6 | 48.6 | 48.7 |
+| 5000 | 41.3 | 41.3 | 41.3 | 41.3 |
+| 10000 | 38.6 | 38.6 | 38.6 | 38.5 |
+| 20000 | 37.2 | 37.2 | 37.2 | 37.1 |
+| 10 Hz to 5 kHz (uVrms) | 4.78 | 4.82 | 5.06 | 4.69 |
 
-| fL target (Hz) | vt (V) | 0.1 Hz | 1 Hz | 10 Hz | 100 Hz | 1000 Hz | 10000 Hz | 20000 Hz | 10 Hz to 5 kHz (uVrms) |
-|---|---|---|---|---|---|---|---|---|---|
-| 1 | 0.331 | 2.38e+06 | 1.04e+04 | 733 | 161 | 58.8 | 38.6 | 37.2 | 4.78 |
-| 10 | 0.497 | 2.38e+06 | 1.06e+04 | 759 | 162 | 58.8 | 38.6 | 37.2 | 4.82 |
-| 100 | 0.705 | 2.38e+06 | 1.17e+04 | 904 | 169 | 59 | 38.6 | 37.2 | 5.06 |
 ## slow
 
-Input-referred density (nV/sqrt(Hz)), inputs AC-grounded; the channel's own .noise at its 1 Hz tune beside it (model bench's channel deck).
+| frequency (Hz) | model, fL 1 Hz | model, fL 10 Hz | model, fL 100 Hz | channel, fL 1 Hz |
+|---|---|---|---|---|
+| vt (V) | 0.394 | 0.544 | 0.690 | 0.393 |
+| 0.1 | 1.93e+06 | 1.93e+06 | 1.93e+06 | 6.28e+04 |
+| 0.2 | 3.43e+05 | 3.43e+05 | 3.44e+05 | 2.49e+04 |
+| 0.5 | 3.58e+04 | 3.59e+04 | 3.73e+04 | 8.14e+03 |
+| 1 | 7.4e+03 | 7.61e+03 | 8.93e+03 | 3.83e+03 |
+| 2 | 2.33e+03 | 2.49e+03 | 3.38e+03 | 1.96e+03 |
+| 5 | 942 | 1.01e+03 | 1.35e+03 | 912 |
+| 10 | 565 | 591 | 741 | 558 |
+| 20 | 363 | 373 | 435 | 362 |
+| 50 | 216 | 219 | 236 | 217 |
+| 100 | 151 | 152 | 159 | 152 |
+| 200 | 108 | 109 | 111 | 109 |
+| 500 | 72.5 | 72.6 | 73.1 | 72.9 |
+| 1000 | 56.1 | 56.2 | 56.3 | 56.3 |
+| 2000 | 45.9 | 45.9 | 45.9 | 45.9 |
+| 5000 | 38.5 | 38.5 | 38.5 | 38.3 |
+| 10000 | 35.7 | 35.7 | 35.7 | 35.4 |
+| 20000 | 34.2 | 34.2 | 34.2 | 33.9 |
+| 10 Hz to 5 kHz (uVrms) | 4.39 | 4.43 | 4.64 | 4.31 |
 
-| fL target (Hz) | vt (V) | 0.1 Hz | 1 Hz | 10 Hz | 100 Hz | 1000 Hz | 10000 Hz | 20000 Hz | 10 Hz to 5 kHz (uVrms) |
-|---|---|---|---|---|---|---|---|---|---|
-| 1 | 0.394 | 1.93e+06 | 7.4e+03 | 565 | 151 | 56.1 | 35.7 | 34.2 | 4.39 |
-| 10 | 0.544 | 1.93e+06 | 7.61e+03 | 591 | 152 | 56.2 | 35.7 | 34.2 | 4.43 |
-| 100 | 0.690 | 1.93e+06 | 8.93e+03 | 741 | 159 | 56.3 | 35.7 | 34.2 | 4.64 |
 ## fast
 
-Input-referred density (nV/sqrt(Hz)), inputs AC-grounded; the channel's own .noise at its 1 Hz tune beside it (model bench's channel deck).
+| frequency (Hz) | model, fL 1 Hz | model, fL 10 Hz | model, fL 100 Hz | channel, fL 1 Hz |
+|---|---|---|---|---|
+| vt (V) | 0.049 | 0.276 | 0.815 | 0.049 |
+| 0.1 | 2.55e+06 | 2.55e+06 | 2.55e+06 | 1.66e+05 |
+| 0.2 | 4.57e+05 | 4.57e+05 | 4.58e+05 | 6.84e+04 |
+| 0.5 | 5.22e+04 | 5.23e+04 | 5.38e+04 | 2.32e+04 |
+| 1 | 1.41e+04 | 1.43e+04 | 1.55e+04 | 1.09e+04 |
+| 2 | 5.69e+03 | 5.79e+03 | 6.49e+03 | 5.29e+03 |
+| 5 | 2.19e+03 | 2.23e+03 | 2.52e+03 | 2.13e+03 |
+| 10 | 1.13e+03 | 1.15e+03 | 1.29e+03 | 1.11e+03 |
+| 20 | 614 | 623 | 687 | 608 |
+| 50 | 299 | 302 | 323 | 298 |
+| 100 | 188 | 189 | 198 | 188 |
+| 200 | 126 | 127 | 130 | 127 |
+| 500 | 82.3 | 82.4 | 83.2 | 82.7 |
+| 1000 | 64.2 | 64.2 | 64.5 | 64.5 |
+| 2000 | 53.6 | 53.6 | 53.7 | 53.8 |
+| 5000 | 46.3 | 46.3 | 46.3 | 46.4 |
+| 10000 | 43.7 | 43.7 | 43.7 | 43.8 |
+| 20000 | 42.3 | 42.3 | 42.3 | 42.4 |
+| 10 Hz to 5 kHz (uVrms) | 5.77 | 5.80 | 6.08 | 5.66 |
 
-| fL target (Hz) | vt (V) | 0.1 Hz | 1 Hz | 10 Hz | 100 Hz | 1000 Hz | 10000 Hz | 20000 Hz | 10 Hz to 5 kHz (uVrms) |
-|---|---|---|---|---|---|---|---|---|---|
-| 1 | 0.049 | 2.55e+06 | 1.41e+04 | 1.13e+03 | 188 | 64.2 | 43.7 | 42.3 | 5.77 |
-| 10 | 0.276 | 2.55e+06 | 1.43e+04 | 1.15e+03 | 189 | 64.2 | 43.7 | 42.3 | 5.80 |
-| 100 | 0.815 | 2.55e+06 | 1.55e+04 | 1.29e+03 | 198 | 64.5 | 43.7 | 42.3 | 6.08 |
-
-## Failures
-
-- tt: spectrum known from 0.1 to 19952.6 Hz only
-- slow: spectrum known from 0.1 to 19952.6 Hz only
-- fast: spectrum known from 0.1 to 19952.6 Hz only
