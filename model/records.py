@@ -35,7 +35,7 @@ def ngspice_init(runs):
 
 def provenance(runs):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc/records"], cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
     state = f"commit {commit or 'unknown'}" + (" with uncommitted changes" if dirty else "")
     return (f"Made on {datetime.date.today().isoformat()} from {state} by the model, with parameters from "
