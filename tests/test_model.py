@@ -210,8 +210,13 @@ def test_cubic_chain_current_gives_its_third_harmonic():
 
 
 def test_output_beyond_the_rails_clips():
-    # a sine clipped at 0.8 of its peak carries about 4.6 % of odd harmonics
-    assert records.thd(channel(), linear_transfer(low=0.2, high=1.0), linear_chain(), 0.5) == pytest.approx(4.6, abs=0.3)
+    # a 0.5 V sine clipped at 0.4 V, harmonics 2 to 9 against the fundamental
+    wave = np.clip(0.5 * np.sin(2 * np.pi * np.arange(4096) / 4096), -0.4, 0.4)
+    levels = np.abs(np.fft.rfft(wave))[1:10]
+    expected = 100 * np.sqrt(np.sum(levels[1:] ** 2)) / levels[0]
+    measured = records.thd(channel(), linear_transfer(low=0.2, high=1.0), linear_chain(), 0.5)
+    assert measured == pytest.approx(expected, rel=0.02)
+    assert 5 < measured < 15
 
 
 def test_tune_for_a_cutoff():
@@ -224,15 +229,16 @@ def test_tune_for_a_cutoff():
         records.tune_for(1e9, C2, tune, conductance)
 
 
-def test_soft_output_stage_distortion_falls_with_the_loop_gain():
-    # static transfer whose input grows with the cube of the output swing
+def test_output_stage_curvature_through_the_feedback_factor():
+    # static transfer whose input grows with the cube of the output swing: in = (s + 2 s^3) / G
     output = np.linspace(0.0, 1.2, 481)
     swing = output - 0.6
-    transfer = np.column_stack([(swing + 2.0 * swing ** 3) / 1e6, output])
     beta = C2 / (C1 + C2 + CIN)
-    for gbw in (1e6, 4e6):
-        # third harmonic 2 a^3 / 4 and fundamental a, both times the error gain A0 / (|A| beta),
-        # which also lowers the fundamental
-        error = 1e6 / abs(integrator(gbw)[np.searchsorted(FREQUENCY, 1e3)]) / 1e6 / beta
-        expected = 100 * (2.0 * 0.4 ** 3 / 4 * error) / (0.4 * (1 - error))
-        assert records.thd(channel(gbw=gbw), transfer, linear_chain(), 0.4) == pytest.approx(expected, rel=0.05)
+    for gain in (1e4, 4e4):
+        transfer = np.column_stack([(swing + 2.0 * swing ** 3) / gain, output])
+        # out less its ideal is -in / beta: third harmonic 2 a^3 / 4, fundamental a + 3/4 2 a^3
+        a = 0.4
+        third = 2.0 * a ** 3 / 4 / (gain * beta)
+        fundamental = a - (a + 0.75 * 2.0 * a ** 3) / (gain * beta)
+        expected = 100 * third / fundamental
+        assert records.thd(channel(), transfer, linear_chain(), a) == pytest.approx(expected, rel=0.03)
