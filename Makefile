@@ -3,7 +3,7 @@ CONFIG := signoff/neuroamp.toml
 CONFIGS := $(CONFIG) signoff/ota.toml signoff/pseudores.toml signoff/caparray.toml
 PYTHON ?= python3
 
-.PHONY: all sim test signoff crossings build gds rules check lock clean
+.PHONY: all sim test signoff crossings curves build gds rules check lock clean
 
 all: build
 
@@ -60,6 +60,20 @@ crossings: build gds
 		signoff run crossings/$$name.toml -j 2 --out build/crossings/$$name || status=1; \
 	done; \
 	signoff sim crossings/bias.toml bias_mirror --corner $(CROSSING_CORNERS) -j 2 --out build/crossings/bias || status=1; \
+	exit $$status
+
+# DATASHEET CURVES
+# The gain curve is taken at tt alone. scripts/curves.py draws doc/*.png from the runs and
+# fails if one is missing.
+CURVE_CORNERS := tt,slow,fast
+
+curves: build gds
+	status=0; \
+	signoff sim curves/channel.toml gain --corner tt -j 2 --out build/curves/gain || status=1; \
+	for bench in noise wake tuning; do \
+		signoff sim curves/channel.toml $$bench --corner $(CURVE_CORNERS) -j 2 --out build/curves/$$bench || status=1; \
+	done; \
+	$(PYTHON) scripts/curves.py --runs build/curves --doc doc || status=1; \
 	exit $$status
 
 test: check rules signoff

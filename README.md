@@ -121,14 +121,14 @@ make sim     # the function bench at tt: gain of a 1 kHz tone after wake
 make test    # layout-rule and measurement tests, own rule check, then every sign-off configuration, then the open items
 ```
 
-`make bench BENCH=wake CORNER=slow` runs one bench at one corner. `make crossings` runs each block's shortest bench at tt and at the corner crossings, outside CI, with the configurations in `crossings/`, and writes its logs to `build/crossings/`. `make gds` builds the three layouts into `build/gds/`, `make rules` measures LU.b and the wide-metal spacings on them with `scripts/layout_rules.py`, and `make check` runs that script's tests and those of the tone analysis and of the release-edge measurement (`benches/lib/release`) on decks of ideal sources. `make` writes `build/ip/caparray.spice` from `scripts/caparray.py`, and sign-off checks that the committed `ip/caparray.spice` equals it.
+`make bench BENCH=wake CORNER=slow` runs one bench at one corner. `make crossings` runs each block's shortest bench at tt and at the corner crossings, outside CI, with the configurations in `crossings/`, and writes its logs to `build/crossings/`. `make curves` runs the decks in `curves/` through `signoff sim`, outside CI, into `build/curves/`, and `scripts/curves.py` draws `doc/gain.png`, `noise.png`, `wake.png` and `tuning.png` from those runs (see the curves note). `make gds` builds the three layouts into `build/gds/`, `make rules` measures LU.b and the wide-metal spacings on them with `scripts/layout_rules.py`, and `make check` runs that script's tests and those of the tone analysis and of the release-edge measurement (`benches/lib/release`) on decks of ideal sources. `make` writes `build/ip/caparray.spice` from `scripts/caparray.py`, and sign-off checks that the committed `ip/caparray.spice` equals it.
 
 ## Tools
 
 - ngspice 45 with the kit's OSDI models, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
 - KLayout 0.30 for the layouts, Magic and Netgen for extraction and LVS (run by `signoff`).
 - `signoff`, the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
-- GNU make, Python 3 with pytest and the klayout module.
+- GNU make, Python 3 with pytest and the klayout module, and numpy and matplotlib for `make curves`.
 
 These tools and the kit are part of the machine image. `.ci/run` installs make, rsync and Python from Debian and pytest and klayout from PyPI, checks that ngspice, KLayout, Magic, Netgen, `signoff` and the kit are present, and fails if one is missing.
 
@@ -140,10 +140,11 @@ These tools and the kit are part of the machine image. `.ci/run` installs make, 
 | `layout/` | KLayout scripts of the drawn blocks (`ota`, `pseudores`, `caparray`) |
 | `benches/` | plain ngspice decks, one a bench, the shared fixtures (`electrode.spice`, `fixture.spice`, `spare.spice`) and the control scripts that decks call by name (`benches/lib/`) |
 | `crossings/` | one configuration a block for the corner crossings, run by `make crossings` and never by CI |
+| `curves/` | one deck a datasheet curve and `channel.toml`, the channel's cells and corners for them, run by `make curves` and never by CI |
 | `signoff/` | `neuroamp.limits.toml` (a copy of the locked limits), `neuroamp.toml` (the channel), `ota.toml`, `pseudores.toml` and `caparray.toml` (each drawn block alone, with DRC and LVS), and `pending` (open items) |
-| `scripts/` | the capacitor-array netlist writer, the own rule check and the layout pictures |
+| `scripts/` | the capacitor-array netlist writer, the own rule check, the layout pictures and the curve plots |
 | `tests/` | tests of the rule check, the tone analysis and the release-edge measurement (`tests/cases/` draws their layouts and holds the decks of known signals) and the planted layout fault (`tests/faults/`) |
-| `doc/` | `design_review.rst`, `design_notes.md`, `crossings.md` and the layout pictures |
+| `doc/` | `design_review.rst`, `design_notes.md`, `crossings.md`, `curves.md`, the layout pictures and the curves |
 
 ## Benches
 
