@@ -122,14 +122,14 @@ make test    # layout-rule, measurement and model tests, own rule check, then ev
 make records # the model's records: linearity, spectra, tuning and duty, into doc/records/
 ```
 
-`make bench BENCH=wake CORNER=slow` runs one bench at one corner. `make crossings` runs each block's shortest bench at tt and at the corner crossings, outside CI, with the configurations in `crossings/`, and writes its logs to `build/crossings/`. `make gds` builds the three layouts into `build/gds/`, `make rules` measures LU.b and the wide-metal spacings on them with `scripts/layout_rules.py`, and `make check` runs that script's tests and those of the measurement scripts in `benches/lib/` with known answers, on decks of ideal sources and, for `tune_spare`, on the spare pseudo-resistor with the kit's tt models. `make check` also runs the model's tests (`tests/test_model.py`), which need numpy and scipy. `make linearity`, `make spectra`, `make tuning` and `make duty` write the model's records into `doc/records/`, each naming the run that made it and listing its failures; all four share one run of the model bench at tt, slow and fast in `build/records/`. `make` writes `build/ip/caparray.spice` from `scripts/caparray.py`, and sign-off checks that the committed `ip/caparray.spice` equals it.
+`make bench BENCH=wake CORNER=slow` runs one bench at one corner. `make crossings` runs each block's shortest bench at tt and at the corner crossings, outside CI, with the configurations in `crossings/`, and writes its logs to `build/crossings/`. `make curves` runs the decks in `curves/` through `signoff sim`, outside CI, into `build/curves/`, and `scripts/curves.py` draws `doc/gain.png`, `noise.png`, `wake.png` and `tuning.png` from those runs (see the curves note). `make gds` builds the three layouts into `build/gds/`, `make rules` measures LU.b and the wide-metal spacings on them with `scripts/layout_rules.py`, and `make check` runs that script's tests and those of the measurement scripts in `benches/lib/` with known answers, on decks of ideal sources and, for `tune_spare`, on the spare pseudo-resistor with the kit's tt models. `make check` also runs the model's tests (`tests/test_model.py`), which need numpy and scipy. `make linearity`, `make spectra`, `make tuning` and `make duty` write the model's records into `doc/records/`, each naming the run that made it and listing its failures; all four share one run of the model bench at tt, slow and fast in `build/records/`. `make` writes `build/ip/caparray.spice` from `scripts/caparray.py`, and sign-off checks that the committed `ip/caparray.spice` equals it.
 
 ## Tools
 
 - ngspice 45 with the kit's OSDI models, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
 - KLayout 0.30 for the layouts, Magic and Netgen for extraction and LVS (run by `signoff`).
 - `signoff`, the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
-- GNU make, Python 3 with pytest, numpy, scipy and the klayout module.
+- GNU make, Python 3 with pytest, numpy, scipy and the klayout module, and matplotlib for `make curves`.
 
 These tools and the kit are part of the machine image. `.ci/run` installs make, rsync and Python from Debian and pytest, numpy, scipy and klayout from PyPI, checks that ngspice, KLayout, Magic, Netgen, `signoff` and the kit are present, and fails if one is missing.
 
@@ -142,10 +142,11 @@ These tools and the kit are part of the machine image. `.ci/run` installs make, 
 | `benches/` | plain ngspice decks, one a bench, the shared fixtures (`electrode.spice`, `fixture.spice`, `spare.spice`), the control scripts that decks call by name (`benches/lib/`) and the model's block decks (`benches/model/`) |
 | `model/` | the Python model of the channel (`channel.py`), its command bench (`bench.py`), the runner of its block decks (`blocks.py`) and the records (`records.py`) |
 | `crossings/` | one configuration a block for the corner crossings, run by `make crossings` and never by CI |
+| `curves/` | one deck a datasheet curve and `channel.toml`, the channel's cells and corners for them, run by `make curves` and never by CI |
 | `signoff/` | `neuroamp.limits.toml` (a copy of the locked limits), `neuroamp.toml` (the channel), `ota.toml`, `pseudores.toml` and `caparray.toml` (each drawn block alone, with DRC and LVS), and `pending` (open items) |
-| `scripts/` | the capacitor-array netlist writer, the own rule check and the layout pictures |
+| `scripts/` | the capacitor-array netlist writer, the own rule check, the layout pictures, the curve plots and the offsets over the mismatch samples |
 | `tests/` | tests of the rule check, the measurement scripts and the model (`tests/cases/` draws their layouts and holds the decks of known signals) and the planted faults, one in the layout and two in circuits (`tests/faults/`) |
-| `doc/` | `datasheet.md`, `design_review.rst`, `design_notes.md`, `crossings.md`, the model's records (`records/`) and the pictures |
+| `doc/` | `datasheet.md`, `design_review.rst`, `design_notes.md`, `crossings.md`, `curves.md`, the model's records (`records/`), the layout pictures and the curves |
 
 ## Benches
 
