@@ -2,6 +2,7 @@ import json
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -23,18 +24,21 @@ def spectrum(path):
 
 def run(folder, header, netlist, temperature):
     """Runs the block decks and the channel deck at this corner and keeps their figures."""
-    channel, _ = simulate("channel", folder, header, netlist, minutes=12)
+    # The channel deck, the longest, runs beside the block decks, one ngspice process each.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        channel_run = pool.submit(simulate, "channel", folder, header, netlist, None, 12)
+        caps, _ = simulate("caparray", folder, header, netlist)
+        ota, _ = simulate("ota", folder, header, netlist)
+        currents, _ = simulate("inputs", folder, header, netlist, minutes=5)
+        released, _ = simulate("benches/pr_release.sp", folder, header, netlist)
+        vt100, = need(released, "vt_100hz", deck="pr_release")
+        chain100, _ = simulate("pseudores", Path(folder) / "tune_100hz", header, netlist, {"vt": vt100})
+        timer, _ = simulate("benches/wake_pulse.sp", folder, header, netlist)
+        channel, _ = channel_run.result()
     vt, settled, valid = need(channel, "vt_v", "settled", "band_valid", deck="channel")
     if settled != 1 or valid != 1:
         raise SimulationError(f"channel: no settled point with a valid band (settled {settled:g}, band {valid:g})")
-    caps, _ = simulate("caparray", folder, header, netlist)
-    ota, _ = simulate("ota", folder, header, netlist)
-    currents, _ = simulate("inputs", folder, header, netlist, minutes=5)
     chain, _ = simulate("pseudores", folder, header, netlist, {"vt": vt})
-    released, _ = simulate("benches/pr_release.sp", folder, header, netlist)
-    vt100, = need(released, "vt_100hz", deck="pr_release")
-    chain100, _ = simulate("pseudores", Path(folder) / "tune_100hz", header, netlist, {"vt": vt100})
-    timer, _ = simulate("benches/wake_pulse.sp", folder, header, netlist)
 
     parameters = {"temperature_k": temperature}
     for deck, figures, names in (

@@ -137,7 +137,7 @@ def linearity(runs):
         try:
             folder = corner_folder(runs, corner)
             _, model, _ = load(folder)
-            transfer = np.vstack([table(folder / "ota" / f"transfer_{side}.dat", 3)[:, 1:] for side in ("down", "up")])
+            transfer = table(folder / "ota" / "transfer.dat", 3)[:, 1:]
             chain_n = chain(folder / "pseudores")
             rows[corner] = [thd(model, transfer, chain_n, vpp / 2) for vpp in amplitudes]
         except (SimulationError, ValueError, KeyError) as error:

@@ -10,7 +10,13 @@ xdut inn inp gr out ib vdd 0 ota
 * A unity-gain follower closed through a 0 V source that injects the test signal, so the
 * open-loop gain is -v(out)/v(inn). The source's current is the current into inn, so the
 * same run gives the input admittance with inp held (current into inn is -i(vinject)).
-vinject inn out dc 0 ac 1
+vinject inn ramp dc 0 ac 1
+
+* OUTPUT RAMP
+* Zero in the DC and AC analyses. In the transient it walks out from vdd/2 down past the
+* bottom rail and then up past the top one, slowly enough that the Miller capacitors need
+* under 1 uV of input.
+vramp ramp out pwl(0 0 20m 0 120m 0.7 320m -0.7)
 
 * START POINT
 * The nodesets of the OTA's own block bench; the DC solve often fails from ngspice's start.
@@ -54,20 +60,12 @@ let a0_db = db(gain_1)
 echo "a0_db = $&a0_db"
 
 * STATIC TRANSFER
-* The loop source's DC value walks out across the supply while the loop stays closed, so
-* v(inp) - v(inn) is the input that each output level needs, rails included. Tight
-* tolerances, since that input is microvolts.
-* Each half starts from the follower's point, since a solve with out at a rail fails at slow.
-option reltol=1e-7 vntol=1e-10
-dc vinject 0 0.7 0.005
+* v(inp) - v(inn) is the input that each output level needs, rails included, read on the
+* rising ramp. A DC sweep of the loop source stopped near a rail at fast.
+tran 20u 320m 120m 20u
 let input = v(inp) - v(inn)
 let output = v(out)
-wrdata transfer_down.dat input output
-dc vinject 0 -0.7 -0.005
-let input = v(inp) - v(inn)
-let output = v(out)
-wrdata transfer_up.dat input output
-option reltol=1e-4 vntol=1e-6
+wrdata transfer.dat input output
 
 * INPUT NOISE
 alter @vinject[acmag] = 0
