@@ -41,8 +41,8 @@ The plan was reviewed before design work by readers who had only the specificati
      - The balanced network cancels the release step only at the moment of release, since xp settles about 100 times slower than xn.
      - serious
      - Each half budgeted alone, and the steady value taken from the settled operating point with en high.
-     - ``wake``, ``pr_release`` (row ``release_charge_match``)
-     - The release charges of the two halves differ by 0.78 to 0.88 fC on the extracted block (0.4 mV on C2). Wake figures in the README.
+     - ``wake``, ``pr_release`` (row ``release_charge_match``), ``model`` (residue with both time constants)
+     - The release charges of the two halves differ by 0.78 to 0.88 fC on the extracted block (0.4 mV on C2). Wake figures in the README. The model's residue, from the release charges, tau_n = C2/gn, tau_p = (C1 + C2 + Cin)/gp and the kT/C noise of both inputs, is 2.21, 2.04 and 2.50 mV at tt, slow and fast against 3.19, 5.21 and 3.83 mV in ``wake``; it leaves out the settling error on xn at release.
    * - 6
      - With the tune at the on rail no band exists, so a tune bench that looks for fL there cannot run.
      - serious

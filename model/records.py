@@ -35,9 +35,9 @@ def ngspice_init(runs):
 
 def provenance(runs):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc/records"], cwd=ROOT,
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", "model", "benches", "ip", "layout"], cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
-    state = f"commit {commit or 'unknown'}" + (" with uncommitted changes" if dirty else "")
+    state = f"commit {commit or 'unknown'}" + (" with uncommitted changes to the model, benches or circuits" if dirty else "")
     return (f"Made on {datetime.date.today().isoformat()} from {state} by the model, with parameters from "
             f"the block decks of the model bench at tt, slow and fast (`signoff sim signoff/neuroamp.toml model`, "
             f"run folders in `{Path(runs).relative_to(ROOT) if Path(runs).is_relative_to(ROOT) else runs}`): "

@@ -59,7 +59,7 @@ The table is the specification table of `.ci/run` on a clean clone of commit ef5
 | supply rejection at 1 kHz | at least 50 | 68.073 | dB | fast | 68.073 | 68.415 | met on the schematic |
 | supply current, enabled and settled, bench bias current excluded | at most 18 | 10.978 | uA | tt | 10.978 | 10.978 | met on the schematic |
 | phase margin of the channel's feedback loop, 10 pF load, enabled after wake | at least 60 | 99.348 | deg | fast | 99.348 | 102.12 | met on the schematic |
-| model's integrated input noise against the transistors, absolute difference | at most 1.5 |  | dB |  |  |  | not measured |
+| model's integrated input noise against the transistors, absolute difference | at most 1.5 | 0.1667 | dB | fast | 0.1535 | 0.1667 | met on the schematic |
 | phase margin of the feedback loop with the reset gates on, as during the wake pulse | at least 45 | 52.45 | deg | fast | 52.45 | 68.691 | met on the schematic |
 | pseudo-resistor current departure from its small-signal line over +-0.4 V at the 1 Hz tune | at most 7.5 | 3.3219 | pA | slow | 3.3219 | 3.3219 | met |
 | tail current source VDS - VDSAT with the input common mode at vref | at least 0.05 |  | V |  |  |  | not measured |
@@ -67,6 +67,7 @@ The table is the specification table of `.ci/run` on a clean clone of commit ef5
 | net DC current into the non-inverting input from the amplifier and the cancellation at the 1 Hz tune, against the plan's 1.5 pA budget | at least -1.5, at most 1.5 | 0.18899 | pA | fast | 0.049646 | 0.18899 | met on the schematic |
 | largest move of out, xn, xp and gr in 10 s from the AC bench's operating point, which must be the enabled equilibrium | at most 1 | 64.556 | mV | tt | 33.754 | 64.556 | missed on the schematic |
 | output departure from 1 ms after enable, after a supply ramp from zero and after 100 ms with enable low, low cutoff at 100 Hz | at most 10 | 1.2256 | mV | fast | 0.2096 | 1.2256 | met on the schematic |
+| upper -3 dB cutoff that the model predicts from the OTA block's open-loop gain and the feedback factor, 10 pF load | at least 7500 | 12533 | Hz | slow | 12533 | 12815 | met on the schematic |
 
 A row has a value in this table only when every corner gave one. The figures that the run printed at each corner (extracted ota, pseudores and caparray):
 
@@ -87,6 +88,10 @@ A row has a value in this table only when every corner gave one. The figures tha
 | net current into xn, xp (pA) | 0.12, 0.10 | 0.31, 0.05 | 0.34, 0.19 | `leakage` |
 | drift in 10 s from the settled point (mV) | 64.6 | 37.2 | 33.8 | `ac` |
 | start-up residue (mV) | 0.24 | 0.21 | 1.23 | `startup` |
+| model against channel: noise (uVrms) | 4.78 / 4.69 | 4.39 / 4.31 | 5.77 / 5.66 | `model` |
+| model against channel: fH (kHz) | 12.81 / 13.29 | 12.53 / 13.18 | 12.63 / 12.99 | `model` |
+| model against channel: fL at the 1 Hz tune (Hz) | 1.14 / 1.00 | 1.01 / 0.98 | 2.23 / 1.02 | `model` |
+| model's wake residue (mV) | 2.21 | 2.04 | 2.50 | `model` |
 
 All 30 mismatch samples of the wake bench gave a figure, 2.67 to 4.94 mV, with pulses of 322 to 361 us. In 7 of the 104 reloads of a settled point the first try missed and the second, at reltol 2e-3, converged (`benches/lib/settle`).
 
@@ -171,6 +176,8 @@ These tools and the kit are part of the machine image. `.ci/run` installs make, 
 
 Every figure at the enabled equilibrium comes from `benches/lib/settle`: a transient that starts from ngspice's fallback point with en low for 0.5 ms (neither the disabled nor the reset state converges in DC), so that the hold gates set the inputs, and then wakes the channel and runs through its release with 2 us steps, a one-second transient from its end, then the deck reloaded with the node voltages as nodesets, so that Newton converges near the equilibrium instead of at ngspice's 10 us fallback. The design notes explain why, and where it still fails.
 
+The channel's configuration plants two circuit faults, each in a copy of the project (`tests/faults/`): both Miller capacitors of the OTA drawn at about 6 pF instead of 3 pF, which halves the gain-bandwidth and which the model's `model_fh` row catches, and a copy sink on xp with three units instead of four, which the `gate_current_xn` row catches. The capacitor array's configuration plants a layout fault that LVS catches.
+
 The tone benches (`function`, `thd`) take amplitude and distortion from `benches/lib/tone`, a least-squares fit of offset, slope and the first nine harmonics together over whole periods. `make check` runs it on a deck of ideal sources (`tests/cases/tone.sp`) with known answers.
 
 ## Changes from the published design
@@ -190,4 +197,4 @@ In the clean-clone run named under Results every specification row that has a be
 - Every bench starts from ngspice's transient fallback, as signoff notes: no state of the channel converges in DC from ngspice's own start. The figures at the enabled equilibrium come from the settled transients and the reload, and count only with a valid band; the function bench's tone gain is taken 4 to 6 ms after an enable that follows 100 us of en low from the fallback point.
 - The wake timer's trip still slews minimum devices rail to rail, kicks rst and rstb past the rails, and needs 2 us steps around it: with longer steps across it ngspice stopped with NaN solutions.
 - With both inputs held at vref, the cancellation leaves -7.3 pA in each input at ff, 1.08 V and 70 C (`make crossings`, see the crossings note), against the plan's 1.5 pA. In the channel the inputs settle where the current is small.
-- The Python model, the planted circuit faults and the datasheet are not built yet.
+- The model agrees with the channel's noise within 0.15 to 0.17 dB, but puts fL at fast at 2.2 Hz against the channel's 1.02 Hz, since its input-current deck with both inputs on ideal sources meets the cancellation miss above. The datasheet and the design notes give the details.

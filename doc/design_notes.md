@@ -123,7 +123,8 @@ The model (`model/`) computes the channel from its equations, with parameters fr
 - **The input-current deck read the amplifier's own voltage noise as current noise.** With xn on the follower, the amplifier's input noise reaches xn and drives current through the input capacitance into the ammeter, which grows with frequency. The noise analysis now opens the loop at AC through 1 TH and holds xn at AC ground through 1 F, from the settled point (out moves by under 0.001 mV).
 - **Each input's current noise is mostly the replica's, copied to both inputs.** The noise-equivalent current into each input is 472 pA at tt, but the copies are correlated and cancel at the output, which sees i(xp) - i(xn): 148 pA at tt, 61 pA at slow and 405 pA at fast (`inputs` deck). The model takes the spectrum of that difference.
 - **The input-current deck stopped at slow with a NaN solution** 22 us after sleep fell, at leakcomp's hold timer trip, with 2 us steps. The crossing deck with the same circuit passed, with the elements in another order. The first settling transient of this deck takes 1 us steps.
-- **The OTA's static transfer failed at slow when its sweep started with out at a rail.** Each half of the sweep now starts from the follower's point.
+- **A DC sweep of the OTA's static transfer stopped near a rail**, first at slow when it started with out at the rail, then at fast with the planted Miller fault, where the bench gave no figure instead of catching the fault. The transfer now comes from a slow transient ramp of the follower's loop source (0.7 V in 100 ms, under 1 uV of Miller input), which runs through both rails.
+- **The model bench took 4 to 6 minutes a corner in CI**, the channel deck and the block decks one after the other, and with its planted fault the run passed 30 minutes (34 min). The channel deck now runs beside the block decks, for about 2 minutes a corner.
 - **Open: the model's fL at fast is 2.2 Hz against the channel's 1.02 Hz.** With both inputs on ideal sources at vref the block deck puts -4.7 pA into each input at fast (0.34 and 0.19 pA in the channel's `leakage` bench), and the chain's slope at that current is twice its slope at zero. This is the cancellation miss at ff of the crossings note (`crossing_leakcomp`).
 - The model's fH is 3 to 5 % below the channel's. The model takes the OTA's open-loop gain from its follower deck with 10 pF on out and treats the output as ideal, so the loading of out by the feedback network differs from the channel's. The difference was not traced further, since no row compares the two.
 

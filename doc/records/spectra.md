@@ -1,6 +1,6 @@
 # Input-referred noise spectra
 
-Made on 2026-12-26 from commit e187cef with uncommitted changes by the model, with parameters from the block decks of the model bench at tt, slow and fast (`signoff sim signoff/neuroamp.toml model`, run folders in `build/records`): extracted ota, pseudores and caparray, schematics of leakcomp, bias and wake.
+Made on 2026-12-26 from commit da28dc9 with uncommitted changes by the model, with parameters from the block decks of the model bench at tt, slow and fast (`signoff sim signoff/neuroamp.toml model`, run folders in `build/records`): extracted ota, pseudores and caparray, schematics of leakcomp, bias and wake.
 
 Input-referred noise density (nV/sqrt(Hz)) with the inputs AC-grounded, from the model at three tunes, and the channel's own .noise at its 1 Hz tune (model bench's channel deck, transistors). The model's tunes come from the xn chain's conductance against vt at zero current, and its chains carry the block decks' net input current.
 
@@ -9,12 +9,12 @@ Input-referred noise density (nV/sqrt(Hz)) with the inputs AC-grounded, from the
 | frequency (Hz) | model, fL 1 Hz | model, fL 10 Hz | model, fL 100 Hz | channel, fL 1 Hz |
 |---|---|---|---|---|
 | vt (V) | 0.331 | 0.497 | 0.705 | 0.329 |
-| 0.1 | 2.38e+06 | 2.38e+06 | 2.38e+06 | 1.31e+05 |
-| 0.2 | 4.24e+05 | 4.24e+05 | 4.25e+05 | 5e+04 |
-| 0.5 | 4.56e+04 | 4.58e+04 | 4.7e+04 | 1.53e+04 |
-| 1 | 1.04e+04 | 1.06e+04 | 1.17e+04 | 6.71e+03 |
-| 2 | 3.57e+03 | 3.7e+03 | 4.47e+03 | 3.17e+03 |
-| 5 | 1.34e+03 | 1.4e+03 | 1.71e+03 | 1.3e+03 |
+| 0.1 | 1.48e+05 | 1.49e+05 | 1.64e+05 | 1.31e+05 |
+| 0.2 | 5.58e+04 | 5.67e+04 | 6.4e+04 | 5e+04 |
+| 0.5 | 1.66e+04 | 1.71e+04 | 2.01e+04 | 1.53e+04 |
+| 1 | 7.15e+03 | 7.42e+03 | 9.01e+03 | 6.71e+03 |
+| 2 | 3.31e+03 | 3.46e+03 | 4.26e+03 | 3.17e+03 |
+| 5 | 1.34e+03 | 1.39e+03 | 1.71e+03 | 1.3e+03 |
 | 10 | 733 | 759 | 904 | 722 |
 | 20 | 432 | 443 | 506 | 430 |
 | 50 | 238 | 241 | 260 | 239 |
@@ -33,13 +33,13 @@ Input-referred noise density (nV/sqrt(Hz)) with the inputs AC-grounded, from the
 | frequency (Hz) | model, fL 1 Hz | model, fL 10 Hz | model, fL 100 Hz | channel, fL 1 Hz |
 |---|---|---|---|---|
 | vt (V) | 0.394 | 0.544 | 0.690 | 0.393 |
-| 0.1 | 1.93e+06 | 1.93e+06 | 1.93e+06 | 6.28e+04 |
-| 0.2 | 3.43e+05 | 3.43e+05 | 3.44e+05 | 2.49e+04 |
-| 0.5 | 3.58e+04 | 3.59e+04 | 3.73e+04 | 8.14e+03 |
-| 1 | 7.4e+03 | 7.61e+03 | 8.93e+03 | 3.83e+03 |
-| 2 | 2.33e+03 | 2.49e+03 | 3.38e+03 | 1.96e+03 |
-| 5 | 942 | 1.01e+03 | 1.35e+03 | 912 |
-| 10 | 565 | 591 | 741 | 558 |
+| 0.1 | 7.61e+04 | 7.85e+04 | 1.01e+05 | 6.28e+04 |
+| 0.2 | 2.94e+04 | 3.08e+04 | 4.13e+04 | 2.49e+04 |
+| 0.5 | 9.17e+03 | 9.84e+03 | 1.39e+04 | 8.14e+03 |
+| 1 | 4.16e+03 | 4.52e+03 | 6.51e+03 | 3.83e+03 |
+| 2 | 2.06e+03 | 2.24e+03 | 3.2e+03 | 1.96e+03 |
+| 5 | 935 | 999 | 1.34e+03 | 912 |
+| 10 | 564 | 591 | 741 | 558 |
 | 20 | 363 | 373 | 435 | 362 |
 | 50 | 216 | 219 | 236 | 217 |
 | 100 | 151 | 152 | 159 | 152 |
@@ -57,12 +57,12 @@ Input-referred noise density (nV/sqrt(Hz)) with the inputs AC-grounded, from the
 | frequency (Hz) | model, fL 1 Hz | model, fL 10 Hz | model, fL 100 Hz | channel, fL 1 Hz |
 |---|---|---|---|---|
 | vt (V) | 0.049 | 0.276 | 0.815 | 0.049 |
-| 0.1 | 2.55e+06 | 2.55e+06 | 2.55e+06 | 1.66e+05 |
-| 0.2 | 4.57e+05 | 4.57e+05 | 4.58e+05 | 6.84e+04 |
-| 0.5 | 5.22e+04 | 5.23e+04 | 5.38e+04 | 2.32e+04 |
-| 1 | 1.41e+04 | 1.43e+04 | 1.55e+04 | 1.09e+04 |
-| 2 | 5.69e+03 | 5.79e+03 | 6.49e+03 | 5.29e+03 |
-| 5 | 2.19e+03 | 2.23e+03 | 2.52e+03 | 2.13e+03 |
+| 0.1 | 1.99e+05 | 2e+05 | 2.15e+05 | 1.66e+05 |
+| 0.2 | 7.9e+04 | 7.97e+04 | 8.67e+04 | 6.84e+04 |
+| 0.5 | 2.55e+04 | 2.58e+04 | 2.86e+04 | 2.32e+04 |
+| 1 | 1.16e+04 | 1.18e+04 | 1.32e+04 | 1.09e+04 |
+| 2 | 5.51e+03 | 5.61e+03 | 6.33e+03 | 5.29e+03 |
+| 5 | 2.19e+03 | 2.23e+03 | 2.51e+03 | 2.13e+03 |
 | 10 | 1.13e+03 | 1.15e+03 | 1.29e+03 | 1.11e+03 |
 | 20 | 614 | 623 | 687 | 608 |
 | 50 | 299 | 302 | 323 | 298 |
