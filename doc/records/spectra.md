@@ -1,6 +1,6 @@
 # Input-referred noise spectra
 
-Made on 2026-12-26 from commit da28dc9 with uncommitted changes by the model, with parameters from the block decks of the model bench at tt, slow and fast (`signoff sim signoff/neuroamp.toml model`, run folders in `build/records`): extracted ota, pseudores and caparray, schematics of leakcomp, bias and wake.
+Made on 2026-12-26 from commit a14b1fd by the model, with parameters from the block decks of the model bench at tt, slow and fast (`signoff sim signoff/neuroamp.toml model`, run folders in `build/records`): extracted ota, pseudores and caparray, schematics of leakcomp, bias and wake.
 
 Input-referred noise density (nV/sqrt(Hz)) with the inputs AC-grounded, from the model at three tunes, and the channel's own .noise at its 1 Hz tune (model bench's channel deck, transistors). The model's tunes come from the xn chain's conductance against vt at zero current, and its chains carry the block decks' net input current.
 
