@@ -158,7 +158,7 @@ The three layouts, each drawn by `scripts/layout_png.py` from `make gds`:
 ## Records
 
 The records that are too long for CI come from the model, with its parameters from one run of the model bench at tt, slow and fast, and are written by `make records` into `records/`, each naming its run:
-- linearity: THD against output amplitude from 0.1 to 1 Vpp at 1 kHz. The model gives 0.026 %, 0.028 % and 0.042 % at 0.8 Vpp at tt, slow and fast, and at slow it rises to 0.41 % at 1 Vpp, where the output stage reaches the rail. The channel's `thd` bench gives 0.026 % at slow.
+- linearity: THD against output amplitude from 0.1 to 1 Vpp at 1 kHz. The model gives 0.026 %, 0.027 % and 0.042 % at 0.8 Vpp at tt, slow and fast, and at slow it rises to 0.40 % at 1 Vpp, where the output stage reaches the rail. The channel's `thd` bench gives 0.026 % at slow.
 - spectra: the input-referred density from 0.1 Hz to 20 kHz at fL of 1, 10 and 100 Hz, beside the channel's own spectrum at 1 Hz.
 - tuning: fL against vt. fL = 1 Hz at vt = 0.331, 0.394 and 0.049 V and 300 Hz at 0.799, 0.774 and 0.913 V at tt, slow and fast.
 - duty: the residue over a hundred cycles of 10 ms awake and 90 ms asleep. It is the same in every cycle within 0.01 mV, because en low clears both inputs and both C2 each time.
