@@ -129,6 +129,27 @@ make records # the model's records: linearity, spectra, tuning and duty, into do
 
 `make bench BENCH=wake CORNER=slow` runs one bench at one corner. `make crossings` runs each block's shortest bench at tt and at the corner crossings, outside CI, with the configurations in `crossings/`, and writes its logs to `build/crossings/`. `make curves` runs the decks in `curves/` through `signoff sim`, outside CI, into `build/curves/`, and `scripts/curves.py` draws `doc/gain.png`, `noise.png`, `wake.png` and `tuning.png` from those runs (see the curves note). `make gds` builds the three layouts into `build/gds/`, `make rules` measures LU.b and the wide-metal spacings on them with `scripts/layout_rules.py`, and `make check` runs that script's tests and those of the measurement scripts in `benches/lib/` with known answers, on decks of ideal sources and, for `tune_spare`, on the spare pseudo-resistor with the kit's tt models. `make check` also runs the model's tests (`tests/test_model.py`), which need numpy and scipy. `make linearity`, `make spectra`, `make tuning` and `make duty` write the model's records into `doc/records/`, each naming the run that made it and listing its failures; all four share one run of the model bench at tt, slow and fast in `build/records/`. `make` writes `build/ip/caparray.spice` from `scripts/caparray.py`, and sign-off checks that the committed `ip/caparray.spice` equals it.
 
+## Simulating the channel
+
+A plain deck of the channel, with its netlists, the kit's corner and `.option method=gear reltol=1e-4`, gets no operating point with en high. Newton, gmin stepping and source stepping all fail at every corner, and ngspice then goes on from the end of a short transient of its own, which it reports only in its log. That point is far from the enabled one. Nodesets inside the IP did not get the point either (see the design notes, Operating point and benches).
+
+To reach the enabled point, a deck must settle the channel as our benches do:
+
+1. Use the options of the sign-off configuration, `.option method=gear reltol=1e-4 abstol=1e-12 gmin=1e-15 rshunt=1e15 trtol=1`.
+2. Give the deck a parameter `start` that holds en low for the first 0.5 ms when it is 1, and a parameter `vt` for the tune pins, as `benches/fixture.spice` does.
+3. Name the deck `run.sp` and run ngspice in its folder, with `benches/` reachable from there, since the settle script builds each stage from the part of `run.sp` above `.control`.
+4. In `.control`, set `vtune` (or call `benches/lib/tune_spare` with `target` set to the low cutoff in Hz), `settle_time = 1` and `settle_step = 10m`, and call `benches/lib/settle`.
+
+The script runs 1.5 ms from ngspice's fallback point with 2 us steps (en low for 0.5 ms, then the wake and its release), then one second from the end of that with steps of up to 10 ms, and reloads the deck with the final node voltages as nodesets at reltol = 1e-3 and itl1 = 1000. If out then lands more than 0.15 V from the end of the transient, it reloads again at reltol 2e-3, 5e-4 and 3e-3. Every later `op`, `ac` or `noise` starts from these nodesets. The `plain_op` bench runs exactly this after its own `op` and prints the gain at 1 kHz from it as `settle_gain_db`:
+
+| corner | own `op` | xn, xp, gr, out from vref (mV) | settle_gain_db (dB) | fL after the settle (Hz) | reload |
+|---|---|---|---|---|---|
+| tt | fell back | -392, -410, -352, -548 | 39.96 | 1.09 | reltol 1e-3 |
+| slow | fell back | -463, -59, -16, +539 | 39.96 | 0.99 | reltol 2e-3, after a miss at 1e-3 |
+| fast | fell back | -467, -481, -393, -492 | 39.96 | 1.01 | reltol 2e-3, after a miss at 1e-3 |
+
+The figures come from one `signoff sim` of `plain_op` at the three corners with the blocks of commit ecf80d6 (extracted ota, pseudores and caparray, schematics of leakcomp, bias and wake), which took 3.8 minutes with two runs at a time. The row `plain_op` takes its gain only from the direct `op`, so it stays pending.
+
 ## Tools
 
 - ngspice 45 with the kit's OSDI models, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
@@ -169,6 +190,7 @@ These tools and the kit are part of the machine image. `.ci/run` installs make, 
 | gate_current_xn, gate_current_xp | `leakage` | net DC current into each input with and without cancellation, the chains' inner currents and the cutoff floors |
 | headroom_tail | `headroom` | VDS - VDSAT of every amplifier device that must stay saturated, fL at 1 Hz |
 | startup_residue | `startup` | supply ramped from zero, then en; the pair's share of the tail at release and the departure from 1 ms; a second wake after 100 ms |
+| plain_op | `plain_op` | `op` from ngspice's own start at the 1 Hz tune, told from ngspice's fallback by the levels of the enabled point, then AC at 1 kHz; then the settle and the same AC, printed as `settle_gain_db` |
 | pr_nonlinear | `pr_iv` | pseudo-resistor at its 1 Hz tune, current departure over +-0.4 V with either end swept |
 | model_noise, model_fh | `model` | command bench (`python3 -m model.bench`): the block decks of `benches/model/`, `pr_release` and `wake_pulse` fill the model at the corner, and the channel's own `.noise` at its 1 Hz tune is the transistor figure; prints the model's noise, gain, fL, fH and residue beside the channel's |
 | (block rows) | `ota_follower`, `pr_range`, `pr_release`, `cap_ratio` | the drawn blocks alone, on their extraction |
@@ -194,7 +216,7 @@ This is the revised channel: C1 = 200 pF, eight-section pseudo-resistors, gate-c
 
 In the clean-clone run named under Results every specification row that has a bench is met at every corner where it is judged, and the wake row on all 30 mismatch samples, except the tail headroom, which has no figure (the headroom bench cannot read the extracted amplifier's devices, a `tool:` item). The stretch noise goal of 4 uVrms is missed (4.31 to 5.66 uVrms). What is still open, each written up in the design notes:
 - At the 1 Hz tune the settled point drifts by 34 to 65 mV in 10 s (own row `op_drift`, limit 1 mV); at the 100 Hz tune by 0.55 to 1.74 mV (wake, psrr and stability benches).
-- Every bench starts from ngspice's transient fallback, as signoff notes: no state of the channel converges in DC from ngspice's own start. The figures at the enabled equilibrium come from the settled transients and the reload, and count only with a valid band; the function bench's tone gain is taken 4 to 6 ms after an enable that follows 100 us of en low from the fallback point.
+- Every bench starts from ngspice's transient fallback, as signoff notes: no state of the channel converges in DC from ngspice's own start, and a user's deck must settle the channel as described under Simulating the channel (own row `plain_op`, pending). The figures at the enabled equilibrium come from the settled transients and the reload, and count only with a valid band; the function bench's tone gain is taken 4 to 6 ms after an enable that follows 100 us of en low from the fallback point.
 - The wake timer's trip still slews minimum devices rail to rail, kicks rst and rstb past the rails, and needs 2 us steps around it: with longer steps across it ngspice stopped with NaN solutions.
 - With both inputs held at vref, the cancellation leaves -7.3 pA in each input at ff, 1.08 V and 70 C (`make crossings`, see the crossings note), against the plan's 1.5 pA. In the channel the inputs settle where the current is small.
 - The model agrees with the channel's noise within 0.15 to 0.17 dB, but puts fL at fast at 2.2 Hz against the channel's 1.02 Hz, since its input-current deck with both inputs on ideal sources meets the cancellation miss above. The datasheet and the design notes give the details.
