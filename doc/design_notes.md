@@ -67,7 +67,7 @@ With cancellation the net current into xn and xp is -1.15/-0.85 pA at tt, -0.45/
 - Nodesets at design levels inside the IP, the same at every corner: xn, xp, out and gr at 0.6 V (vref at 1.2 V), the wake lines and leakcomp's hold timer in their tripped states, rs at 0.3 V (one NMOS gate-source voltage below vref), sg and the gr amplifier's stage one at 0.25 V, its tail at 0.95 V, and in the amplifier tail at 0.9 V, dc and gn at 0.35 V and gp at 0.85 V. Newton, gmin and source stepping still failed at all three corners. The fallback left xn 329, 463 and 457 mV below vref and a gain at 1 kHz of -13.3, -69.6 and +13.7 dB at tt, slow and fast (`signoff sim` of `plain_op`, extracted ota, pseudores and caparray). The nodesets were taken out again.
 - Nodesets on every node at its value at the end of the settle's one-second transient (504 nodes), the most that nodesets can give, in the plain deck at tt and at slow. Newton still failed at reltol = 1e-4, also with itl1 = 1000. At tt it converged only with reltol = 1e-3 and itl1 = 1000 together, and with either alone it failed, with and without the configuration's gmin and rshunt (scratch runs, extracted blocks).
 
-So Newton fails next to the point, not on its way there. Started from the settled transient's end, with out within 40 mV of the point that the reload finds, it needs more than 100 iterations to meet reltol = 1e-3 and does not meet 1e-4 within 1000. A likely cause, not traced: at the 1 Hz tune 1 fA into xn moves out by 80 uV, more than the 60 uV that reltol = 1e-4 allows between iterations at 0.6 V, so the device currents at xn would have to agree from one iteration to the next within a femtoampere. A circuit that only keeps leakcomp's loop inside its range during the solve would not change this, and was not tried. Until a cure is found, the README (Simulating the channel) gives users the settle procedure, and `plain_op` runs it after its own `op` and prints its gain as `settle_gain_db`, 39.96 dB at tt, slow and fast with fL of 1.09, 0.99 and 1.01 Hz (`signoff sim` of `plain_op`, extracted ota, pseudores and caparray).
+So Newton fails next to the point, not on its way there. Started from the settled transient's end, with out within 40 mV of the point that the reload finds, it needs more than 100 iterations to meet reltol = 1e-3 and does not meet 1e-4 within 1000. A likely cause, not traced: at the 1 Hz tune 1 fA into xn moves out by 80 uV, more than the 60 uV that reltol = 1e-4 allows between iterations at 0.6 V, so the device currents at xn would have to agree from one iteration to the next within a femtoampere. The resistance matters: in the same plain deck at tt with the tune at 1.0 V, source stepping found the point from ngspice's own start, and at the 100 Hz tune with nodesets on every node from a settled transient there, true gmin stepping found it, while at the 1 Hz tune nothing did (scratch runs, extracted blocks). A circuit that only keeps leakcomp's loop inside its range during the solve would not change this, and was not tried. Until a cure is found, the README (Simulating the channel) gives users the settle procedure, and `plain_op` runs it after its own `op` and prints its gain as `settle_gain_db`, 39.96 dB at tt, slow and fast with fL of 1.09, 0.99 and 1.01 Hz (`signoff sim` of `plain_op`, extracted ota, pseudores and caparray).
 
 **Transients through the release stopped with "timestep too small" at node vref.** A 100 pF decoupling capacitor on the reference pin got the first transients through. With the revised reset the stop came back at every corner, at the instant the wake Schmitt trigger regenerates, and it moved with any small change of the circuit. reltol = 1e-4 and a shunt of 1e15 Ohm on every node (`rshunt`, 0.6 fA at mid-supply, well below every current budget) get the supply transient through at tt, slow and fast in scratch runs of the channel (schematic). A larger gmin, a larger itl4, trap integration or breakpoints every 5 us did not help on their own. Steps above 5 us through the release still stop, and 5 us steps stopped too in many mismatch samples, so transients through a release now take 2 us steps (see the NaN solutions below).
 
