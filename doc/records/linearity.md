@@ -1,6 +1,6 @@
 # THD against output amplitude
 
-Made on 2026-12-26 from commit ca9a264 by the model, with parameters from the block decks of the model bench at tt, slow and fast (`signoff sim signoff/neuroamp.toml model`, run folders in `build/records`): extracted ota, pseudores and caparray, schematics of leakcomp, bias and wake.
+Made on 2026-12-26 from commit a14b1fd by the model, with parameters from the block decks of the model bench at tt, slow and fast (`signoff sim signoff/neuroamp.toml model`, run folders in `build/records`): extracted ota, pseudores and caparray, schematics of leakcomp, bias and wake.
 
 THD of a 1 kHz tone against its output amplitude, fL at 1 Hz, 10 pF load, harmonics 2 to 9.
 

@@ -1,6 +1,6 @@
 # Low cutoff against the tune voltage
 
-Made on 2026-12-26 from commit ca9a264 by the model, with parameters from the block decks of the model bench at tt, slow and fast (`signoff sim signoff/neuroamp.toml model`, run folders in `build/records`): extracted ota, pseudores and caparray, schematics of leakcomp, bias and wake.
+Made on 2026-12-26 from commit a14b1fd by the model, with parameters from the block decks of the model bench at tt, slow and fast (`signoff sim signoff/neuroamp.toml model`, run folders in `build/records`): extracted ota, pseudores and caparray, schematics of leakcomp, bias and wake.
 
 fL against the tune voltage (vtune_n = vt, vtune_p = vdd - vt), from each chain's small-signal conductance at zero current. The net input current is left out here, so the lowest fL reads below what the channel reaches.
 
