@@ -44,7 +44,7 @@ The input-referred noise is the amplifier's input noise times (C1 + C2 + Cin)/C1
 
 While en is low every mirror is off, both pseudo-resistors and the xp reset gate are driven hard on, the leakcomp sinks are clamped off, and hold gates keep xn, xp and gr at vref. Both C2 are shorted, so each wake starts from the same state.
 
-When en rises the bias starts, the amplifier settles as a follower with xp held at vref, and xn follows through its own chain in reset (a few megohms) with the loop closed. xn has no reset gate of its own, since a low-resistance gate across C2 puts a pole at 1/(2 pi R C1) inside the loop's crossover. leakcomp's hold timer releases gr about 19 us after en (14 to 26 us over the corners), and its loop settles inside the pulse. At the end of the pulse (322 to 361 us) the drivers release both pseudo-resistors and the reset gate together. The charges that the release puts on xn and xp are alike and cancel at the output to within the difference of the two halves, and the xn half then settles with R C2 (1.6 ms at the 100 Hz tune).
+When en rises the bias starts, the amplifier settles as a follower with xp held at vref, and xn follows through its own chain in reset (a few megohms) with the loop closed. xn has no reset gate of its own, since a low-resistance gate across C2 puts a pole at 1/(2 pi R C1) inside the loop's crossover. leakcomp's hold timer releases gr about 16 us after en, and its loop settles inside the pulse. At the end of the pulse (322 to 361 us) the drivers release both pseudo-resistors and the reset gate together. The charges that the release puts on xn and xp are alike and cancel at the output to within the difference of the two halves, and the xn half then settles with R C2 (1.6 ms at the 100 Hz tune).
 
 The residue that the specification holds is the output's largest departure from its steady enabled value from 1 ms after enable, with fL at 100 Hz. It is the release step that is left after 1 ms plus three sigma of the noise frozen on both inputs when the gates open.
 
