@@ -150,13 +150,13 @@ The plan was reviewed before design work by readers who had only the specificati
      - serious
      - The IP carries what Newton needs: a circuit whose point it finds, or nodesets inside its subcircuits.
      - ``plain_op`` (op, then AC at 1 kHz) at every corner, with an own row of 39 to 41 dB
-     - Not built. Every bench still takes its point from the settle (transient, then a reload with nodesets), and signoff notes the fallback for each.
+     - Built, and still open: ngspice's own ``op`` falls back to its transient at tt, slow and fast (xn 392 to 467 mV below vref), with design-level nodesets in the IP and without (``plain_op``, pending, attempt 2 of 3). The README's section on simulating the channel gives the settle procedure, which ``plain_op`` also runs, for 39.96 dB at every corner.
    * - 16
      - A plain transient with 5 us steps stops with a NaN solution where the wake timer trips, since the kit's PSP103 has no Newton limiting. Two mismatch samples stopped there with 2 us steps, and the trip kicks rst and rstb past the rails.
      - serious
      - Trips in which no node slews rail to rail in nanoseconds, for example a differential pair on the timer ramp that steers the drivers' currents.
      - ``wake`` with 5 us steps, every corner and all 30 samples
-     - Not redesigned. The wake bench takes 2 us steps from 280 to 424 us after each enable and up to 20 us elsewhere, and every corner and all 30 samples finish, with residues of 3.19 to 5.21 mV at the corners and 2.67 to 4.94 mV on the samples. rst and rstb still pass the rails by 81 to 152 and 48 to 114 mV at the trip (``make crossings``, wake schematic).
+     - The wake timer is not redesigned. A current-steered trip of leakcomp's hold timer ran through with steps up to 20 us in block runs, but in the channel's CI run with it the wake timer's trip stopped ``tune`` at fast and wake sample 14 with NaN solutions, so it was left out (design notes). The wake bench takes 2 us steps from 280 to 424 us after each enable and up to 20 us elsewhere, and every corner and all 30 samples finish, with residues of 3.19 to 5.21 mV at the corners and 2.67 to 4.94 mV on the samples. rst and rstb still pass the rails by 81 to 152 and 48 to 114 mV at the trip (``make crossings``, wake schematic).
    * - 17
      - At the 1 Hz tune the reloaded point sits tens of millivolts from where a transient settles, so ``op_drift`` reads the reload's tolerance.
      - minor

@@ -41,7 +41,7 @@ The benches drive the two tune pins together, vtune_n = vt and vtune_p = vdd - v
 
 ## Results
 
-The table is the specification table of `.ci/run` on a clean clone of commit ef56bed on 2026-12-26, with an empty HOME. Its test step took 1384 s on 8 cores, of which the channel's spec check took 1288 s. The channel configuration ended in SIGNOFF OPEN, with every failing row on the pending list. The channel's rows simulate the extraction of ota, pseudores and caparray and the schematics of leakcomp, bias and wake; signoff calls such a figure "on the schematic" while any block is undrawn. After the run only documents and the reasons of the pending list changed.
+The table is the specification table of `.ci/run` on a clean clone of commit ecf80d6 on 2026-12-26, with an empty HOME. Its test step took 3021 s on 8 cores that other simulation runs shared (load 10 to 13), of which the channel's spec check took 2644 s and its faults check 229 s; an earlier run of the same benches with the model bench's decks one after another took 2039 s. The channel configuration ended in SIGNOFF OPEN, with every failing row on the pending list, and both planted circuit faults were caught. The channel's rows simulate the extraction of ota, pseudores and caparray and the schematics of leakcomp, bias and wake; signoff calls such a figure "on the schematic" while any block is undrawn. After the run the `plain_op` bench and its pending row were added (see Simulating the channel), and documents changed.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -93,7 +93,7 @@ A row has a value in this table only when every corner gave one. The figures tha
 | model against channel: fL at the 1 Hz tune (Hz) | 1.14 / 1.00 | 1.01 / 0.98 | 2.23 / 1.02 | `model` |
 | model's wake residue (mV) | 2.21 | 2.04 | 2.50 | `model` |
 
-All 30 mismatch samples of the wake bench gave a figure, 2.67 to 4.94 mV, with pulses of 322 to 361 us. In 7 of the 104 reloads of a settled point the first try missed and the second, at reltol 2e-3, converged (`benches/lib/settle`).
+All 30 mismatch samples of the wake bench gave a figure, 2.67 to 4.94 mV, with pulses of 322 to 361 us.
 
 The blocks' own configurations (extracted layout) ran in the same CI run: `ota` and `pseudores` ended in SIGNOFF PASS, and `caparray` in SIGNOFF OPEN on the kit's recommended MIM area rule only.
 

@@ -122,6 +122,8 @@ So Newton fails next to the point, not on its way there. Started from the settle
 
 **The wake bench took two thirds of the simulation time of a CI run.** Its 33 runs (three corners and 30 samples) each spent most of their time in the 12 ms two-wake transient, held to 2 us steps everywhere because 5 us steps across the timer's trip had stopped with NaN solutions. Breakpoints every 2 us over the whole 0.75 ms after each enable cost more than they saved, since ngspice shortens the step after every breakpoint (6025 against 7919 timepoints, 77 against 83 s at tt); the same marks in the settle's first transient were tried once and dropped for that reason. Breakpoints every 2 us from 280 to 424 us after each rising edge of en, around the trip (pulse 322 to 360 us over the corners and samples), with steps of up to 20 us elsewhere, take 3266 timepoints and 60 s; most of them now lie in the first 250 us after each edge of en, where the step control itself asks for them (scratch runs of the transient at tt, extracted blocks). In a run of the bench over its three corners and 30 samples every run finished, samples 16 and 29 included, which had stopped at a trip with 2 us steps throughout; the trip itself is unchanged, so its NaN stops are not explained (`signoff sim` of the wake bench, extracted blocks).
 
+**Open: a current-steered hold trip in leakcomp moved the wake timer's NaN stops.** A PMOS pair on the hold timer's ramp that steers fixed currents onto holdb and hold, instead of two minimum inverters, ran the model's input-current deck through at every corner with first steps of 1 to 20 us, and kept the leakage, wake and start-up rows (block and channel runs of `signoff sim`). In the channel's CI run with it, the first settling transient of `tune` at fast and of wake sample 14 stopped with a NaN solution at about 0.82 ms, where the wake timer trips, although both had run through before. The new devices change the mismatch draws and the solver's path, and the wake timer's trip is the NaN source that is left. The trip was left out of the channel until the wake timer's trip is redesigned too, and the model's input-current deck keeps its 1 us first steps.
+
 ## Model
 
 The model (`model/`) computes the channel from its equations, with parameters from block decks run by the `model` bench at each corner. Its noise agrees with the channel's `.noise` within 0.15 to 0.17 dB at tt, slow and fast (model bench, `signoff sim` at the three corners, extracted core).
