@@ -41,7 +41,7 @@ The benches drive the two tune pins together, vtune_n = vt and vtune_p = vdd - v
 
 ## Results
 
-The table is the specification table of `.ci/run` on a clean clone of commit ecf80d6 on 2026-12-26, with an empty HOME. Its test step took 3021 s on 8 cores that other simulation runs shared (load 10 to 13), of which the channel's spec check took 2644 s and its faults check 229 s; an earlier run of the same benches with the model bench's decks one after another took 2039 s. The channel configuration ended in SIGNOFF OPEN, with every failing row on the pending list, and both planted circuit faults were caught. The channel's rows simulate the extraction of ota, pseudores and caparray and the schematics of leakcomp, bias and wake; signoff calls such a figure "on the schematic" while any block is undrawn. After the run the `plain_op` bench and its pending row were added (see Simulating the channel), and documents changed.
+The table is the specification table of `.ci/run` on a clean clone of commit d86f966 on 2026-12-26, with an empty HOME and no other runs on the machine. Its test step took 1776 s on 8 cores, of which the channel's spec check took 1490 s and its faults check 156 s. The channel configuration ended in SIGNOFF OPEN, with every failing row on the pending list, and both planted circuit faults were caught. The channel's rows simulate the extraction of ota, pseudores and caparray and the schematics of leakcomp, bias and wake; signoff calls such a figure "on the schematic" while any block is undrawn. After the run only documents and the reasons of the pending list changed.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -67,6 +67,7 @@ The table is the specification table of `.ci/run` on a clean clone of commit ecf
 | net DC current into the non-inverting input from the amplifier and the cancellation at the 1 Hz tune, against the plan's 1.5 pA budget | at least -1.5, at most 1.5 | 0.18899 | pA | fast | 0.049646 | 0.18899 | met on the schematic |
 | largest move of out, xn, xp and gr in 10 s from the AC bench's operating point, which must be the enabled equilibrium | at most 1 | 64.556 | mV | tt | 33.754 | 64.556 | missed on the schematic |
 | output departure from 1 ms after enable, after a supply ramp from zero and after 100 ms with enable low, low cutoff at 100 Hz | at most 10 | 1.2256 | mV | fast | 0.2096 | 1.2256 | met on the schematic |
+| midband gain at 1 kHz from the operating point that ngspice finds from its own start in a plain deck, fL near 1 Hz | at least 39, at most 41 |  | dB |  |  |  | not measured |
 | upper -3 dB cutoff that the model predicts from the OTA block's open-loop gain and the feedback factor, 10 pF load | at least 7500 | 12533 | Hz | slow | 12533 | 12815 | met on the schematic |
 
 A row has a value in this table only when every corner gave one. The figures that the run printed at each corner (extracted ota, pseudores and caparray):
