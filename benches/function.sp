@@ -23,8 +23,7 @@ alterparam vt=$vtune
 alterparam en0=0
 reset
 save v(out) v(in) v(inref)
-* 2 us steps through the wake timer's trip: with 5 us steps ngspice stopped there with a NaN solution.
-tran 2u 6m 0 2u
+tran 5u 6m 0 5u
 linearize v(out) v(in) v(inref)
 set tone_freq = 1k
 set tone_from = 4m

@@ -17,8 +17,8 @@ xcap in inref xn xp out vref 0 caparray
 xpr xnpr outpr xppr vrefpr vtune_n vtune_p ibpr rst rstb sleep sleepb vdd 0 pseudores
 xota xnota xpota gr out ibota vdd 0 ota
 xlc xnlc xplc gr vref iblc sleep vdd 0 leakcomp
-xbias ibias en ibota ibpr iblc ibwk vdd 0 bias
-xwake en ibwk rst rstb sleep sleepb vdd 0 wake
+xbias ibias en ibota ibpr iblc ibwk ibtrip vdd 0 bias
+xwake en ibwk ibtrip vref rst rstb sleep sleepb vdd 0 wake
 vgn xn xnota dc 0
 vgp xp xpota dc 0
 vsn xn xnlc dc 0

@@ -25,8 +25,9 @@ xcap in inref xn xp out vref 0 caparray
 xpr xn out xp vref vtune_n vtune_p ibpr rst rstb sleep sleepb vdd 0 pseudores
 xota xn xp gr drive ibota vdd 0 ota
 xlc xn xp gr vref iblc sleep vdd 0 leakcomp
-xbias ibias en ibota ibpr iblc ibwk vdd 0 bias
+xbias ibias en ibota ibpr iblc ibwk ibtrip vdd 0 bias
 vwk ibwk 0 dc 0
+vtr ibtrip 0 dc 0
 vprobe drive out dc 0 ac 0
 iprobe 0 drive dc 0 ac 0
 

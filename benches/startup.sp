@@ -27,13 +27,6 @@ xeref inref bath electrode off=0
 xdut in inref out vref ibias en vtune_n vtune_p vdd 0 channel
 cload out 0 10p
 
-* STEP MARKS AT THE TRIPS
-* Breakpoints every 2 us from 0.15 to 0.75 ms after each rising edge of en, where the wake
-* timer trips: with the transient's 20 us steps ngspice stopped there with a NaN solution.
-* The marks drive nothing.
-vmark1 mark1 0 pulse(0 1 1.15m 2u 2u 2u 8u 75)
-vmark2 mark2 0 pulse(0 1 107.15m 2u 2u 2u 8u 75)
-
 .control
 set num_threads=1
 

@@ -23,9 +23,7 @@ alterparam vt=$vtune
 alterparam en0=0
 reset
 save i(vsupply)
-* 2 us steps through the wake timer's trip, as in the function bench, which stopped there with a
-* NaN solution with 5 us steps.
-tran 2u 11.1m 0 2u
+tran 5u 11.1m 0 10u
 meas tran iavg avg i(vsupply) from=10.1m to=11.1m
 let idd_ua = -1e6*iavg
 echo "idd_ua = $&idd_ua"

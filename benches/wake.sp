@@ -17,14 +17,6 @@ xeref inref bath electrode off=0
 xdut in inref out vref ibias en vtune_n vtune_p vdd 0 channel
 cload out 0 10p
 
-* STEP MARKS AT THE TRIPS
-* Breakpoints every 2 us from 280 to 424 us after each rising edge of en, around the wake
-* timer's trip (pulse 322 to 361 us over the corners and samples): a step of 5 us or more across
-* the trip stopped ngspice with a NaN solution. Elsewhere the steps may reach 20 us. The marks
-* drive nothing.
-vmark1 mark1 0 pulse(0 1 1.28m 2u 2u 2u 8u 18)
-vmark2 mark2 0 pulse(0 1 8.28m 2u 2u 2u 8u 18)
-
 * RESET-STATE HOLD FOR THE SAMPLED NOISE
 * With hold = 1 this sink keeps the wake timer low, so the channel sits enabled with the
 * reset gates on, as during the pulse. It is an open circuit in the transient.
@@ -63,7 +55,7 @@ alterparam vt=$vtune
 alterparam en0=0
 reset
 save v(out) v(xdut.xn) v(xdut.xp) v(xdut.rst) v(xdut.rstb) v(vref) v(vdd)
-tran 2u 12m 0 20u
+tran 5u 12m 0 10u
 * A transient that stopped gives no figure: the measures would read their presets.
 let tend = time[length(time) - 1]
 if tend ge 11.99e-3

@@ -7,7 +7,8 @@ vsupply vdd 0 {vdd}
 vens ens 0 pwl(0 0 100u 0 101u {vdd})
 ren ens en 10k
 iwake vdd ibwk dc 5n
-xdut en ibwk rst rstb sleep sleepb vdd 0 wake
+itrip ibtrip 0 dc 100n
+xdut en ibwk ibtrip vref rst rstb sleep sleepb vdd 0 wake
 
 * LOAD
 * The pseudo-resistor block at the 100 Hz tune of tt, with the channel's wire loads.
@@ -28,9 +29,8 @@ xwslpb sleepb 0 cparasitic c=6f
 set num_threads=1
 
 * EN LOW AT T = 0, THEN ONE WAKE
-* 2 us steps through the trip, as in the channel benches.
 save v(en) v(rst) v(rstb) v(vdd)
-tran 0.1u 1m 0 2u
+tran 0.1u 1m 0 5u
 let tend = time[length(time) - 1]
 if tend ge 0.999e-3
   set release_from = 100u

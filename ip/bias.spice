@@ -1,4 +1,4 @@
-.subckt bias ibias en ibota ibpr iblc ibwk vdd vss
+.subckt bias ibias en ibota ibpr iblc ibwk ibtrip vdd vss
 
 * ENABLE INVERTER
 xenp enb en vdd vdd sg13_lv_pmos w=0.15u l=0.13u $ minimum, drives three gates
@@ -26,6 +26,10 @@ xprt ibpr nbias dpr vss sg13_lv_nmos w=5u l=1u $ one cascode unit
 * CANCELLATION BIAS 100 NA
 xlcb dlc nbias vss vss sg13_lv_nmos w=0.5u l=20u $ one unit
 xlct iblc nbias dlc vss sg13_lv_nmos w=5u l=1u $ one cascode unit
+
+* WAKE TRIP BIAS 100 NA
+* No cascode: the trip pair's tail sits about 0.15 V above vss at slow, below the cascode's knee.
+xtrb ibtrip nbias vss vss sg13_lv_nmos w=0.5u l=20u $ one unit
 
 * WAKE TIMER BIAS 5 NA
 xfdb dfeed nbias vss vss sg13_lv_nmos w=0.5u l=20u $ one unit feeds the PMOS diode

@@ -9,8 +9,8 @@ xota xn xp gr out ibota vdd vss ota
 xlc xn xp gr vref iblc sleep vdd vss leakcomp
 
 * BIAS AND WAKE
-xbias ibias en ibota ibpr iblc ibwk vdd vss bias
-xwake en ibwk rst rstb sleep sleepb vdd vss wake
+xbias ibias en ibota ibpr iblc ibwk ibtrip vdd vss bias
+xwake en ibwk ibtrip vref rst rstb sleep sleepb vdd vss wake
 
 * WIRE LOADS BETWEEN BLOCKS
 xwxn xn vss cparasitic c=4f

@@ -47,17 +47,33 @@ xsp3 xp sg rs vss sg13_lv_nmos w=1u l=2u
 xsp4 xp sg rs vss sg13_lv_nmos w=1u l=2u
 
 * HOLD TIMER
-* hold stays high while sleep is high and for about 15 us after it falls. gr is released
-* by hold, not by the reset gates, so the loop settles inside the wake pulse while xn and xp
-* are still held. The delay lets the amplifier tail start first, since the replica's gate
-* capacitance would otherwise kick gr by a few hundred mV after release.
+* hold stays high while sleep is high and for about 19 us after it falls at tt (14 to 26 us
+* over the corners). gr is released by hold, not by the reset gates, so the loop settles
+* inside the wake pulse while xn and xp are still held. The delay lets the amplifier tail
+* start first, since the replica's gate capacitance would otherwise kick gr by a few hundred
+* mV after release.
 xptm tm ib vdd vdd sg13_lv_pmos w=0.2u l=4u ; 5 nA
-xctm tm vss cap_cmim w=11.5u l=11.5u ; 0.2 pF
+xctm tm vss cap_cmim w=10u l=10u ; 0.15 pF, reaches vref about 16 us after sleep falls at tt
 xntm tm sleep vss vss sg13_lv_nmos w=0.3u l=0.13u
-xphd hold tm vdd vdd sg13_lv_pmos w=0.3u l=1u ; long against the crowbar current of the slow input
-xnhd hold tm vss vss sg13_lv_nmos w=0.3u l=1u
-xphb holdb hold vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xnhb holdb hold vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* HOLD TRIP
+* The tm ramp drives no inverter. A minimum inverter slewed rail to rail in nanoseconds on
+* it, and since the kit's PSP103 has no Newton limiting, transients stopped there with NaN
+* solutions. A pair steers its tail off holdb as tm passes vref, and fixed currents then
+* ramp holdb up and hold down on their own capacitors at 0.3 to 0.9 V/us. hold falls only
+* once holdb has turned xpk off, so the clamp opens last. The bias is off while sleep is
+* high, and xnslp and xpk then hold both lines.
+xpst st ib vdd vdd sg13_lv_pmos w=0.8u l=4u ; 20 nA
+xpta ca tm st vdd sg13_lv_pmos w=1u l=1u ; pair in subthreshold, steers over about 0.2 V of tm
+xptb vss vref st vdd sg13_lv_pmos w=1u l=1u ; matches xpta
+xnca ca ca vss vss sg13_lv_nmos w=0.3u l=4u ; long, so ca moves slowly as its current dies
+xnhb holdb ca vss vss sg13_lv_nmos w=0.3u l=4u ; 20 nA down while tm is below vref
+xphb holdb ib vdd vdd sg13_lv_pmos w=0.4u l=4u ; 10 nA up
+xnslp holdb sleep vss vss sg13_lv_nmos w=0.15u l=1u ; small, only needs to beat leakage
+xpk hold holdb vdd vdd sg13_lv_pmos w=0.15u l=1u ; small, outruns the 10 nA only while holdb is low
+xnhd hold nb vss vss sg13_lv_nmos w=0.4u l=4u ; 10 nA down
+xchb holdb vss cap_cmim w=4.1u l=4.1u ; 25 fF
+xchd hold vss cap_cmim w=4.1u l=4.1u ; 25 fF
 
 * SINK CLAMP AND GR RESET
 * The sinks start slightly weak when the clamp opens. A shortfall is made up by the replica

@@ -1,4 +1,4 @@
-.subckt wake en ibwk rst rstb sleep sleepb vdd vss
+.subckt wake en ibwk ibtrip vref rst rstb sleep sleepb vdd vss
 
 * ENABLE INVERTER
 xenp enb en vdd vdd sg13_lv_pmos w=0.15u l=0.13u $ minimum, drives two gates
@@ -16,46 +16,62 @@ xsln3 sleep sleepb vss vss sg13_lv_nmos w=0.3u l=0.13u
 * The clear switch is a stack of two minimum-length devices. Longer NMOS leak
 * more here (halo implants), and a single device at ff and 70 C takes nA from
 * the 5 nA timer current.
-xct ibwk vss cap_cmim w=39.5u l=39.5u $ 2.3 pF sets the pulse with 5 nA
+xct ibwk vss cap_cmim w=41.6u l=41.6u $ 2.6 pF reaches vref about 310 us after en with 5 nA
 xclra ibwk enb clear vss sg13_lv_nmos w=0.15u l=0.13u $ stacked for low leakage
 xclrb clear enb vss vss sg13_lv_nmos w=0.15u l=0.13u $ stacked for low leakage
-xlat ibwk sb vdd vdd sg13_lv_pmos w=0.15u l=1u $ pulls the timer to vdd after the trip, weaker than the clear stack
 
-* SCHMITT INVERTER
-xsp1 sp ibwk vdd vdd sg13_lv_pmos w=0.6u l=0.5u $ small gate area for leakage
-xsp2 sb ibwk sp vdd sg13_lv_pmos w=0.6u l=0.5u $ small gate area for leakage
-xsp3 sp sb vss vdd sg13_lv_pmos w=0.3u l=0.5u $ falling threshold only, noncritical
-xsn1 sn ibwk vss vss sg13_lv_nmos w=0.3u l=0.5u $ with xsn3 sets the rising threshold near 0.6 vdd
-xsn2 sb ibwk sn vss sg13_lv_nmos w=0.3u l=0.5u $ same as xsn1
-xsn3 sn sb vdd vss sg13_lv_nmos w=0.3u l=0.5u $ feedback, equal to xsn1
+* TRIP
+* No node of the trip slews rail to rail in nanoseconds. An inverter on the slow ramp did,
+* and since the kit's PSP103 has no Newton limiting, transients stopped there with NaN
+* solutions. A pair compares the ramp with vref and steers the 100 nA of ibtrip from the
+* reference half to the ramp half over about 0.1 V of ramp, that is some tens of microseconds.
+* Copies of the two halves then charge and discharge the Miller nodes of the reset drivers,
+* so rst and rstb ramp at a current and not at a gate's edge.
+xta da ibwk ibtrip vss sg13_lv_nmos w=2u l=1u $ wide, keeps ibtrip above its sink's knee at slow
+xtb db vref ibtrip vss sg13_lv_nmos w=2u l=1u $ matches xta
+xpla da da vdd vdd sg13_lv_pmos w=2u l=8u $ ramp half, 100 nA after the trip
+xplb db db vdd vdd sg13_lv_pmos w=2u l=8u $ reference half, 100 nA during the pulse
 
-* INVERTER
-xinp s sb vdd vdd sg13_lv_pmos w=0.15u l=0.13u $ minimum
-xinn s sb vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum
+* HALF COPIES
+* Every copy is 1/8 um or a multiple, long against drain-voltage effects, and each output
+* carries about half its diode's current.
+xrfb nbd db vdd vdd sg13_lv_pmos w=1u l=8u
+xndb nbd nbd vss vss sg13_lv_nmos w=1u l=8u
+xrfa nad da vdd vdd sg13_lv_pmos w=1u l=8u
+xnda nad nad vss vss sg13_lv_nmos w=1u l=8u
 
 * RST DRIVER
-* Pull-downs are Miller integrators. A long PMOS charges the gate node, and the
-* output ramps at that current over the MIM capacitor. A long NMOS with its gate
-* at vdd would leak tens of nA through the thin oxide at ff and 70 C.
-xrsp rst s vdd vdd sg13_lv_pmos w=0.15u l=8u $ 1 pF in about 2.5 us
+* The reference half holds rst high during the pulse. After the trip the ramp half charges
+* grst, and rst falls at that current over the Miller capacitor.
+xrsu rst db vdd vdd sg13_lv_pmos w=1u l=8u $ holds rst high during the pulse
 xrsn rst grst vss vss sg13_lv_nmos w=0.3u l=0.13u $ small gate area for leakage
 xrsc grst rst cap_cmim w=11.5u l=11.5u $ 0.2 pF Miller capacitor, bottom plate on the driven side
-xrgp grst sb vdd vdd sg13_lv_pmos w=0.15u l=65u $ about 60 nA into the Miller capacitor
-xrgn grst sb vss vss sg13_lv_nmos w=0.15u l=2u $ slow enough for xrsn to hold rst
+xrgu grst da vdd vdd sg13_lv_pmos w=1.5u l=8u $ wider than xrgd, so grst turns at a lower ramp than grstb, see below
+xrgd grst nbd vss vss sg13_lv_nmos w=1u l=8u $ holds grst low during the pulse
 
 * RSTB DRIVER
-* The mirror image of the rst driver, so that both gates of each reset switch ramp at the
-* same rate and from the same instant.
-xrbn rstb sb vss vss sg13_lv_nmos w=0.15u l=8u $ holds rstb low during the pulse
+* The mirror image of the rst driver. rstb must not rise before rst falls: with rst still high,
+* the pseudo-resistor sections pushed rstb up to 0.2 V past vdd at the end of its ramp at slow
+* and fast. The wide PMOS copies make each Miller node turn at a lower ramp for rst than for
+* rstb, so rstb follows rst by a few microseconds at every crossing.
+xrbd rstb nbd vss vss sg13_lv_nmos w=1u l=8u $ holds rstb low during the pulse
 xrbp rstb grstb vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ small gate area for leakage
 xrbc grstb rstb cap_cmim w=11.5u l=11.5u $ 0.2 pF Miller capacitor, bottom plate on the driven side
-xrbgn grstb s vss vss sg13_lv_nmos w=0.15u l=230u $ sinks about the xrgp current, so rst and rstb ramp together
-xrbgp grstb s vdd vdd sg13_lv_pmos w=0.15u l=2u $ slow enough for xrbp to hold rstb
+xrbgd grstb nad vss vss sg13_lv_nmos w=1u l=8u $ ramps rstb up
+xrbgu grstb db vdd vdd sg13_lv_pmos w=1.5u l=8u $ holds grstb high during the pulse, wide as xrgu
+
+* DISABLED STATE
+* With en low the bias is off and no mirror carries current, so these switches hold the
+* reset lines on and their Miller nodes off.
+xrsh rst en vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xrgh grst enb vss vss sg13_lv_nmos w=0.15u l=0.13u
+xrbh rstb enb vss vss sg13_lv_nmos w=0.15u l=0.13u
+xrbgh grstb en vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 
 * WIRE LOADS
 xwen enb vss cparasitic c=2f
-xwsb sb vss cparasitic c=3f
-xws s vss cparasitic c=3f
 xwgr grst vss cparasitic c=1f
 xwgb grstb vss cparasitic c=1f
+xwda da vss cparasitic c=1f
+xwdb db vss cparasitic c=1f
 .ends

@@ -59,9 +59,6 @@ set wr_vecnames
 * leaves gr unsettled with the sinks off, so the point comes from a settled transient.
 set settle_time = 20m
 set settle_step = 100u
-* 1 us steps through the hold timer's trip after sleep falls: at slow, 2 us steps stopped
-* there with a NaN solution.
-set settle_start_step = 1u
 benches/lib/settle
 
 * DC CURRENTS INTO EACH INPUT
