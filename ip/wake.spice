@@ -16,7 +16,7 @@ xsln3 sleep sleepb vss vss sg13_lv_nmos w=0.3u l=0.13u
 * The clear switch is a stack of two minimum-length devices. Longer NMOS leak
 * more here (halo implants), and a single device at ff and 70 C takes nA from
 * the 5 nA timer current.
-xct ibwk vss cap_cmim w=41.6u l=41.6u $ 2.6 pF reaches vref about 310 us after en with 5 nA
+xct ibwk vss cap_cmim w=43.2u l=43.2u $ 2.8 pF reaches vref about 335 us after en with 5 nA
 xclra ibwk enb clear vss sg13_lv_nmos w=0.15u l=0.13u $ stacked for low leakage
 xclrb clear enb vss vss sg13_lv_nmos w=0.15u l=0.13u $ stacked for low leakage
 

@@ -18,7 +18,7 @@ The architecture is that of "Planar Microelectrode Array with CMOS Standard Proc
  inref o----||----+-----------+---------||---------+
             C1                +---[ PR, 8 sections ]+----o vref
                               +---[ reset gate ]----+
- ibias o--[ bias ]--> OTA 1 uA, pseudo-resistor 100 nA, leakcomp 100 nA, wake timer 5 nA
+ ibias o--[ bias ]--> OTA 1 uA, pseudo-resistor 100 nA, leakcomp 100 nA, wake timer 5 nA and trip 100 nA
  en    o--[ wake ]--> rst, rstb: PR gates and xp reset gate hard on while en is low and for the pulse; sleep, sleepb: en low
  vtune_n, vtune_p o--> pseudo-resistor gate offsets
 ```

@@ -13,7 +13,7 @@ Note that ss_cold differs from CI's slow corner only in its passives, because sl
 
 ## Runs
 
-`make crossings` runs one configuration a block from `crossings/`, each with the corner table above and tt. Every figure below comes from one such run of the committed sources, at signoff's fixed seed and without mismatch. The target took 6 minutes on 2 cores. It ends with an error, because the leakcomp configuration fails (see Misses below).
+`make crossings` runs one configuration a block from `crossings/`, each with the corner table above and tt. Every figure below comes from one such run of the committed sources, at signoff's fixed seed and without mismatch. The last run took under 15 minutes on a machine shared with other runs. It ends with an error, because the leakcomp configuration fails (see Misses below).
 
 | configuration | bench | netlist | verdict |
 |---|---|---|---|
@@ -77,16 +77,16 @@ Only the cap corner moves the array. The bottom-plate capacitance is the extract
 
 ## Wake one-shot
 
-The deck drives en through 10 kOhm with a 1 us edge at 100 us, feeds 5 nA into ibwk from vdd, and loads rst, rstb, sleep and sleepb with the pseudo-resistor block and the channel's wire loads, for 1 ms with steps of at most 2 us. The pulse runs from en rising through vdd/2 at the pin to rst falling through vdd/2. The skew is the time from that fall to rstb rising through vdd/2 (negative when rstb leads). The deck takes these figures from `benches/lib/release`, which `make check` runs on a deck of ideal sources with known edges and kicks. All figures come from `make crossings`, `crossings/wake.toml`, wake schematic with the extracted pseudo-resistors as load.
+The deck drives en through 10 kOhm with a 1 us edge at 100 us, feeds 5 nA into ibwk from vdd and sinks 100 nA from ibtrip, ties vref to vdd/2, and loads rst, rstb, sleep and sleepb with the pseudo-resistor block and the channel's wire loads, for 1 ms with steps of at most 5 us. The pulse runs from en rising through vdd/2 at the pin to rst falling through vdd/2. The skew is the time from that fall to rstb rising through vdd/2 (negative when rstb leads). The deck takes these figures from `benches/lib/release`, which `make check` runs on a deck of ideal sources with known edges and kicks. All figures come from `make crossings`, `crossings/wake.toml`, wake schematic with the extracted pseudo-resistors as load.
 
 | figure | tt | ss_cold | ff_hot_low | ss_passives_bcs | ff_passives_wcs | limit | met |
 |---|---|---|---|---|---|---|---|
-| pulse (us) | 345.1 | 322.1 | 300.2 | 290.8 | 398.6 | 250 to 450 (budget) | yes |
-| release skew (us) | -0.10 | -0.42 | -0.11 | -0.35 | 0.44 | none | |
-| rst above vdd at the trip (mV) | 126 | 152 | 81 | 144 | 96 | none | |
-| rstb below vss at the trip (mV) | 88 | 114 | 48 | 107 | 55 | none | |
+| pulse (us) | 346.1 | 312.3 | 315.3 | 281.3 | 422.7 | 250 to 450 (budget) | yes |
+| release skew (us) | 5.83 | 7.52 | 4.90 | 6.75 | 3.82 | none | |
+| rst above vdd (mV) | 7.6 | 12.3 | 0.0 | 12.2 | 0.0 | none | |
+| rstb below vss (mV) | 7.5 | 13.5 | 5.5 | 13.8 | 6.4 | none | |
 
-rst never went below vss and rstb never above vdd. Both extremes in the table come 1.3 to 2.6 us before rst crosses vdd/2, when the timer trips. rst was high and rstb low before the edge, and both ended at their rails, at every crossing. The timer capacitor sets the spread, so the two passive crossings give the shortest and the longest pulse.
+rst never went below vss and rstb never above vdd. rst was high and rstb low before the edge, and both ended at their rails, at every crossing. The timer capacitor sets the spread, so the two passive crossings give the shortest and the longest pulse. rstb follows rst by design, since with rstb up while rst was still high the pseudo-resistor sections pushed rstb past vdd (design notes, Bias and wake).
 
 ## Bias
 
@@ -98,10 +98,14 @@ The deck feeds 1 uA into ibias and holds every output at vdd/2, with en high and
 | ibpr, en high (nA) | 100.5 | 100.4 | 100.2 | 100.4 | 100.4 | 100 |
 | iblc, en high (nA) | 100.5 | 100.4 | 100.2 | 100.4 | 100.4 | 100 |
 | ibwk, en high (nA) | 5.06 | 5.04 | 5.05 | 5.04 | 5.07 | 5 |
+| ibtrip, en high (nA) | 108.0 | 108.3 | 105.8 | 108.3 | 107.3 | 100 |
 | ibota, en low (pA) | 279 | 19.6 | 4475 | 19.6 | 4499 | 0 |
 | ibpr, en low (pA) | 27.9 | 1.96 | 448 | 1.96 | 450 | 0 |
 | iblc, en low (pA) | 27.9 | 1.96 | 448 | 1.96 | 450 | 0 |
 | ibwk, en low (pA) | 0.29 | 0.03 | 9.2 | 0.03 | 9.4 | 0 |
+| ibtrip, en low (pA) | 32.9 | 2.28 | 514 | 2.28 | 530 | 0 |
+
+ibtrip is one mirror unit without the cascode, because the trip pair's tail sits below the cascode's knee at slow, so at vdd/2 it reads 6 to 8 % above 100 nA. The trip needs only a tail current, and its timing does not depend on its value.
 
 ## Gate-current cancellation
 
@@ -109,10 +113,10 @@ The deck holds xp on a vref source and runs the extracted OTA as a follower, so 
 
 | figure | tt | ss_cold | ff_hot_low | ss_passives_bcs | ff_passives_wcs | limit | met |
 |---|---|---|---|---|---|---|---|
-| net current into xn (pA) | -0.67 | -0.03 | -7.25 | -0.04 | -4.97 | -1.5 to 1.5 | no at ff_hot_low and ff_passives_wcs |
-| net current into xp (pA) | -1.04 | -0.24 | -7.27 | -0.25 | -5.13 | -1.5 to 1.5 | no at ff_hot_low and ff_passives_wcs |
+| net current into xn (pA) | -0.68 | -0.06 | -7.35 | -0.06 | -4.94 | -1.5 to 1.5 | no at ff_hot_low and ff_passives_wcs |
+| net current into xp (pA) | -1.06 | -0.26 | -7.38 | -0.27 | -5.10 | -1.5 to 1.5 | no at ff_hot_low and ff_passives_wcs |
 | pair gate current into xn (pA) | 26.1 | 13.9 | 44.3 | 13.9 | 21.1 | none | |
-| sink current from xn (pA) | 26.8 | 14.0 | 51.5 | 14.0 | 26.1 | none | |
+| sink current from xn (pA) | 26.8 | 14.0 | 51.6 | 14.0 | 26.0 | none | |
 | gr minus vref (mV) | -0.09 | 0.09 | -2.29 | 0.09 | -1.69 | none | |
 | xn minus vref (mV) | 0.10 | 0.08 | 0.10 | 0.08 | 0.11 | none | |
 
@@ -139,11 +143,11 @@ The OTA contains passives, so no crossing repeats a CI corner. Its GBW at the cr
 
 ## Misses and weak points
 
-- **Net input current at ff.** With the inputs at vref, the net current into xn and xp is -7.25 and -7.27 pA at ff_hot_low and -4.97 and -5.13 pA at ff_passives_wcs, against the 1.5 pA budget. The sinks take more than the pair's gate current (51.5 against 44.3 pA at ff_hot_low). At ff and 70 C the gr amplifier holds gr 1.7 to 2.3 mV below vref, where it holds it within 0.1 mV at tt and ss, and its first-stage mirror runs with unequal drains (0.17 V against 0.28 to 0.32 V). The sinks copy a replica biased from gr while the pair sits at vref, and in the scratch runs above the net current moves by about 1.8 pA per mV of input level. The channel's leakage bench, where the inputs are free, was not run at ff_hot_low.
+- **Net input current at ff.** With the inputs at vref, the net current into xn and xp is -7.35 and -7.38 pA at ff_hot_low and -4.94 and -5.10 pA at ff_passives_wcs, against the 1.5 pA budget. The sinks take more than the pair's gate current (51.6 against 44.3 pA at ff_hot_low). At ff and 70 C the gr amplifier holds gr 1.7 to 2.3 mV below vref, where it holds it within 0.1 mV at tt and ss, and its first-stage mirror runs with unequal drains (0.17 V against 0.28 to 0.32 V). The sinks copy a replica biased from gr while the pair sits at vref, and in the scratch runs above the net current moves by about 1.8 pA per mV of input level. The channel's leakage bench, where the inputs are free, was not run at ff_hot_low.
 - **Pseudo-resistor departure at ff.** The departure is 38.3 pA at ff_hot_low and 15.4 pA at ff_passives_wcs, against the 7.5 pA budget, which binds at slow process only because the THD row is specified there. Both crossings tune within 23 and 61 mV of the low rail, and over the five runs the departure grows as the tune nears that rail.
 - **Little tune range at ff and low supply.** At ff_hot_low the pseudo-resistor reaches only 105 GOhm with the tune pins at their rails, so the lowest cutoff on 2 pF is 0.76 Hz before any net input current lowers it further. The channel's tune bench was not run there.
 - **Follower margin with passives at bcs.** The OTA's follower margin falls to 46.6 deg at ss_passives_bcs and 54.9 deg at ss_cold, against 64.5 deg at CI's slow corner. The bench has no limit, and the channel's stability bench was not run at the crossings.
-- **rst and rstb pass the rails at the trip.** rst rises 81 to 152 mV above vdd and rstb falls 48 to 114 mV below vss at every crossing and at tt. No row holds it. It is the open item of the design notes (Bias and wake).
+- **rst and rstb passed the rails at the trip.** Before the trip was redesigned, rst rose 81 to 152 mV above vdd and rstb fell 48 to 114 mV below vss at every crossing. With the current-steered trip the largest excursions are 12 and 14 mV, at ss_cold and ss_passives_bcs.
 - **Bias outputs leak with en low.** At ff and 70 C the disabled mirrors pass 4.5 nA on ibota, 0.45 nA on ibpr and iblc and 9 pA on ibwk, at both supplies. No row holds it. It is the open item of the design notes (Bias and wake).
 
 The capacitor array met every figure at every crossing, and so did the amplifier's GBW, the pseudo-resistor rows and the wake pulse.

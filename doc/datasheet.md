@@ -16,7 +16,7 @@ One recording channel of a duty-cycled in-vitro microelectrode array chip, on IH
  inref o----||----+-----------+---------||---------+
             C1                +---[ PR, 8 sections ]+----o vref
                               +---[ reset gate ]----+
- ibias o--[ bias ]--> OTA 1 uA, pseudo-resistor 100 nA, leakcomp 100 nA, wake timer 5 nA
+ ibias o--[ bias ]--> OTA 1 uA, pseudo-resistor 100 nA, leakcomp 100 nA, wake timer 5 nA and trip 100 nA
  en    o--[ wake ]--> rst, rstb: PR gates and xp reset gate hard on while en is low and for the pulse
  vtune_n, vtune_p o--> pseudo-resistor gate offsets
 ```
@@ -30,7 +30,7 @@ The architecture is that of "Planar Microelectrode Array with CMOS Standard Proc
 | `caparray` | 2 x C1 and 2 x C2 from one 2 pF `cap_cmim` unit, common-centroid, with a ring of dummies | extracted layout |
 | `leakcomp` | amplifier that holds the replica's gate gr at vref, its sense sink, four-unit copy sinks on xn and xp, gr reset and hold timer | schematic with wire loads |
 | `bias` | NMOS input diode on ibias and the mirrors of every block, all off while en is low | schematic with wire loads |
-| `wake` | one-shot timed by a `cap_cmim` charged from the bias, and the drivers of rst and rstb | schematic with wire loads |
+| `wake` | one-shot timed by a `cap_cmim` charged from the bias, a current-steering pair that compares its ramp with vref, and the drivers of rst and rstb | schematic with wire loads |
 
 The thin-oxide input pair leaks tens of pA of gate current into the teraohm input nodes. Three measures answer it. C1 and C2 are scaled up 20 times from the published 10 pF and 100 fF, so the shot noise on C1 and the cutoff floor on C2 fall. Each pseudo-resistor has eight sections, which halves the floor again. The `leakcomp` block measures the gate current of a replica device that shares the pair's tail and drain voltage and sinks the same current, scaled up, from both inputs, so the net current into each input is a fraction of a picoampere at every corner.
 
@@ -44,7 +44,7 @@ The input-referred noise is the amplifier's input noise times (C1 + C2 + Cin)/C1
 
 While en is low every mirror is off, both pseudo-resistors and the xp reset gate are driven hard on, the leakcomp sinks are clamped off, and hold gates keep xn, xp and gr at vref. Both C2 are shorted, so each wake starts from the same state.
 
-When en rises the bias starts, the amplifier settles as a follower with xp held at vref, and xn follows through its own chain in reset (a few megohms) with the loop closed. xn has no reset gate of its own, since a low-resistance gate across C2 puts a pole at 1/(2 pi R C1) inside the loop's crossover. leakcomp's hold timer releases gr about 16 us after en, and its loop settles inside the pulse. At the end of the pulse (322 to 361 us) the drivers release both pseudo-resistors and the reset gate together. The charges that the release puts on xn and xp are alike and cancel at the output to within the difference of the two halves, and the xn half then settles with R C2 (1.6 ms at the 100 Hz tune).
+When en rises the bias starts, the amplifier settles as a follower with xp held at vref, and xn follows through its own chain in reset (a few megohms) with the loop closed. xn has no reset gate of its own, since a low-resistance gate across C2 puts a pole at 1/(2 pi R C1) inside the loop's crossover. leakcomp's hold timer releases gr about 16 us after en, and its loop settles inside the pulse. At the end of the pulse, when the timer ramp passes vref, the drivers ramp rst down and then rstb up a few microseconds later, at currents copied from the trip pair, and release both pseudo-resistors and the reset gate. The charges that the release puts on xn and xp are alike and cancel at the output to within the difference of the two halves, and the xn half then settles with R C2 (1.6 ms at the 100 Hz tune).
 
 The residue that the specification holds is the output's largest departure from its steady enabled value from 1 ms after enable, with fL at 100 Hz. It is the release step that is left after 1 ms plus three sigma of the noise frozen on both inputs when the gates open.
 
@@ -170,4 +170,4 @@ Every item still open is listed in `signoff/pending`, which CI prints. Those tha
 - the tail headroom has no figure on the extracted amplifier (a `tool:` item);
 - the MIM area rule MIM.gR;
 - leakcomp, bias and wake are not drawn, and the net input current has no rows under mismatch yet;
-- the channel does not yet find its operating point in a user's plain deck, and the wake timer's trip needs short steps.
+- the channel does not yet find its operating point in a user's plain deck.

@@ -22,6 +22,35 @@ Each entry is a failure we met on the way, with its cause and the fix or the rea
 
 **Releasing gr with sleep kicked it by -280 and +60 mV at tt.** The OTA tail starts after en and couples through the replica's gate capacitance. A small hold timer inside leakcomp (5 nA into 0.2 pF) releases gr and the sink clamp about 16 us after en. The loop then settles 86, 121 and 200 us after en at tt, slow and fast, inside the shortest wake pulse.
 
+**The hold timer's inverters stopped transients with NaN solutions.** Two minimum inverters on the tm ramp switched hold and holdb rail to rail in nanoseconds, and since the kit's PSP103 has no Newton limiting, a transient could stop there. The input-current deck of the `model` bench stopped at slow with 2 us steps, 22.5 us after sleep fell, with "timestep too small" at ibota and every node NaN (`signoff sim` of the model bench at slow, schematic leakcomp with the extracted OTA). The inverters are gone. A PMOS pair compares tm with vref and steers a 20 nA tail off holdb; a 10 nA source then ramps holdb up on 25 fF, and once holdb has turned off the small pull-up xpk, a 10 nA sink ramps hold down on another 25 fF. The PMOS reset gate therefore opens first and the sink clamp last. The bias is off while sleep is high, so a small switch on sleep holds holdb low and xpk holds hold high. The pair adds 20 nA to the supply current once the timer has tripped.
+
+After sleep falls none of the nodes tm, st, ca, holdb, hold, sg, y, d, rs, nb and ib moves faster than 1.3 V/us. hold falls at 0.37 to 0.89 V/us and holdb rises at 0.31 to 0.41 V/us, and sg, which moves by about 0.25 V, reaches 1.23 V/us at fast (scratch runs of the crossing deck's circuit at tt, slow and fast with 50 ns steps, schematic leakcomp with the extracted OTA).
+
+The delay was set by the capacitor on tm, with the gr excursion after the release as the measure (scratch runs of the leakage bench's channel from en low with 2 us steps, schematic leakcomp, bias and wake with the extracted blocks):
+
+| tm capacitor | release after en, tt / slow / fast | gr after release, tt | slow | fast |
+|---|---|---|---|---|
+| inverters, 0.2 pF | 15.5 / 23.4 / 9.4 us | -0.18 to 0.88 mV | -5.53 to -0.11 mV | -1.91 to 0.64 mV |
+| 0.1 pF | 13.9 / 18.9 / 10.5 us | -0.21 to 0.67 mV | -5.99 to -0.36 mV | -1.91 to 0.49 mV |
+| 0.13 pF | 16.9 / 23.1 / 12.5 us | -0.18 to 0.73 mV | -5.62 to -0.32 mV | -1.91 to 0.69 mV |
+| 0.15 pF (kept) | 19.0 / 26.1 / 13.7 us | -0.18 to 0.75 mV | -5.35 to -0.09 mV | -1.91 to 0.61 mV |
+| 0.2 pF | slow only: 33.0 us | not run | -4.92 to -0.07 mV | not run |
+
+The dip at slow shrinks as the release moves later, which points at the sinks starting while the amplifier's bias still settles. Twice the hold sink (20 nA) with 0.1 pF left it at -6.00 mV. With 0.15 pF every excursion is within that of the inverters, and the release still leaves the loop about 310 us of the 324 us pulse at fast.
+
+With the new trip the input-current deck ran through at tt, slow and fast with the first settling transient's largest step at 1, 2, 3, 4, 5, 10 and 20 us. The same deck with the inverters stopped at slow with 20 and 4 us steps, 16 and 21 us after sleep fell, near the trip, though not with 2 us steps in this form (scratch runs of the deck as the model bench composes it, schematic leakcomp with the extracted OTA). The net current into xn moved by up to 0.12 pA from one step size to another with either trip, which is the tolerance of the reloaded point.
+
+The channel's figures with the new trip (`signoff sim` of each bench at tt, slow and fast, no mismatch samples, schematic leakcomp, bias and wake with the extracted blocks):
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| net current into xn / xp, `leakage` | 0.17 / 0.10 pA | -0.09 / 0.04 pA | 0.27 / 0.19 pA |
+| wake residue, `wake` | 3.05 mV | 5.26 mV | 4.39 mV |
+| start-up residue, `startup` | 0.21 mV | 0.35 mV | 1.26 mV |
+| loop pulse, `wake` | 342 us | 354 us | 324 us |
+
+The wake residue at fast rose from 3.83 mV, but not through the release: in runs of the unchanged and the changed channel the output in the first window reads 658.58 to 660.02 mV and 658.56 to 660.03 mV, while the steady value that the residue is taken against came out of its reload at 659.43 and 659.98 mV. That is the reload's tolerance (op_drift 1.5 mV), not the trip. The leakage bench at tt reads 0.12 pA into xn on the unchanged channel and 0.17 pA on the changed one, with the drop across the xn chain at 0.29 and -11.95 mV, again two reloaded points. The start-up residue at slow (0.21 mV unchanged, 0.35 mV changed) differs the same way: the output's extremes agree within 0.03 mV and the steady values within 0.14 mV. In the leakcomp crossing deck (`signoff run` of its configuration, as `make crossings` runs it) the rows are missed at ff as before, -7.35 and -7.38 pA at ff, 1.08 V, 70 C and -4.84 and -5.07 pA at ff, 1.32 V, 70 C with passives at wcs (-7.25, -7.27, -4.97 and -5.13 pA with the inverters).
+
 **The gr amplifier's second stage could not turn off at fast.** A 4/4 um NMOS carried 100 nA at VGS = 84 mV. It is 1.1/8 um now.
 
 With cancellation the net current into xn and xp is -1.15/-0.85 pA at tt, -0.45/-0.35 pA at slow and -1.19/-0.36 pA at fast, against 29, 15 and 10 pA of gate current (OTA and leakcomp block runs, schematic). The rst, rstb and sleepb pins of the first cut were never used and are gone from the port list.
@@ -56,7 +85,8 @@ With cancellation the net current into xn and xp is -1.15/-0.85 pA at tt, -0.45/
 
 - **The timer stalled at fast and the long NMOS drivers leaked through their gates.** Fixed in the first channel (stacked 0.13 um clear switch, Miller-integrator drivers).
 - **rstb released 0.8 to 2.5 us before rst**, because rstb was pulled up directly while rst ramped on a Miller capacitor. The rstb driver is now the mirror image of the rst driver (Miller PMOS pull-up, 0.15/230 um NMOS sink), and the skew is -0.36 to +0.46 us at the three corners (block run, schematic) and -0.42 to +0.44 us at tt and the crossings (`make crossings`, schematic, loaded by the extracted pseudo-resistors).
-- **Open: the reset drivers kick their lines past the rails when the timer trips.** The long current devices that set the ramps (xrgp 0.15/65 um, xrbgn 0.15/230 um) switch with the Schmitt outputs, and their channel charge lands on the Miller nodes: grst goes to -0.35 V and grstb to 2.08 V within 10 ns, rst first drops 0.28 V and then overshoots to 1.5 V, and rstb dips to -0.19 V (scratch run of the channel at tt, schematic). Drain junctions forward-bias on both lines. Splitting each long device into a long device with a static gate and a short switch did not remove the kick, and a trial with four times the Miller capacitance and twice the current stopped at the trip without a figure. The fix is a driver whose current comes from a mirror of the bias, with a short switch; it needs a bias port on the wake block.
+- **The reset drivers kicked their lines past the rails when the timer tripped, and transients stopped there.** The trip was a Schmitt inverter and a minimum inverter on the timer ramp, and the drivers' long current devices switched with them. Their channel charge landed on the Miller nodes, so rst rose 81 to 152 mV above vdd and rstb fell 48 to 114 mV below vss at the crossings, and the inverters slewed rail to rail in nanoseconds, where ngspice stopped with NaN solutions (see Operating point and benches). The trip is now a current-steering pair. An NMOS pair compares the ramp with vref and steers a 100 nA tail, a new bias output (ibtrip), from the reference half to the ramp half. Copies of the two halves hold rst high, rstb low and both Miller nodes off during the pulse, and after the trip they charge grst and discharge grstb, so both lines ramp at a copied current. Nothing in the block moves faster than its copied currents allow. With the trip at vref instead of about 0.6 vdd, the timer capacitor went from 2.3 to 2.8 pF, which centres the pulse in its 250 to 450 us budget over the crossings. With en low the bias is off, so four minimum switches on en and enb hold the lines. The block draws about 200 nA more once the timer has tripped.
+- **With L = 4 um copies the NMOS copies came out about 30 % strong, and rstb led rst by up to 14 us.** Each Miller node turns where its rising current passes its falling one. For grst the rising current is a PMOS copy and for grstb an NMOS copy, so any difference between the two kinds of copy moves the two edges apart, and it moved with the corner (rstb 8.7 us ahead at tt, 5.9 at ss_cold and 13.8 at ff_passives_wcs; scratch runs of the wake_pulse deck, schematic). With rstb up while rst was still high, the pseudo-resistor sections pushed rstb 75 to 216 mV above vdd at the top of its ramp at ff and ss, and they did not with capacitors in their place. The copies are 8 um long now, and the two PMOS copies that turn the Miller nodes are 1.5 times as wide as the rest, so grst turns at a lower ramp than grstb and rstb follows rst by 3.5 to 7.0 us at tt and the crossings (scratch runs of the same deck). The skew does not reach the output, since both halves of the channel are released by the same two lines.
 - **Open: the disabled mirrors pass 4.5 nA on ibota at ff and 70 C** (0.45 nA on ibpr and iblc). The long NMOS mirror devices conduct at VGS = 0.
 
 ## Operating point and benches
@@ -130,7 +160,7 @@ The model (`model/`) computes the channel from its equations, with parameters fr
 
 - **The input-current deck read the amplifier's own voltage noise as current noise.** With xn on the follower, the amplifier's input noise reaches xn and drives current through the input capacitance into the ammeter, which grows with frequency. The noise analysis now opens the loop at AC through 1 TH and holds xn at AC ground through 1 F, from the settled point (out moves by under 0.001 mV).
 - **Each input's current noise is mostly the replica's, copied to both inputs.** The noise-equivalent current into each input is 472 pA at tt, but the copies are correlated and cancel at the output, which sees i(xp) - i(xn): 148 pA at tt, 61 pA at slow and 405 pA at fast (`inputs` deck). The model takes the spectrum of that difference.
-- **The input-current deck stopped at slow with a NaN solution** 22 us after sleep fell, at leakcomp's hold timer trip, with 2 us steps. The crossing deck with the same circuit passed, with the elements in another order. The first settling transient of this deck takes 1 us steps.
+- **The input-current deck stopped at slow with a NaN solution** 22 us after sleep fell, at leakcomp's hold timer trip, with 2 us steps. The crossing deck with the same circuit passed, with the elements in another order. The deck took 1 us steps in its first settling transient until the trip was redesigned (see Gate-current cancellation). It then took the settle's 2 us steps (5 us since the wake trip was redesigned too), and the model bench ran at tt, slow and fast (`signoff sim` of the model bench, 357 s for the three corners one at a time, schematic leakcomp with the extracted blocks). The input currents are -0.76 / -1.06 pA at tt, -0.02 / -0.25 pA at slow and -4.77 / -4.94 pA at fast, with 148, 61 and 405 pA in the output's noise-equivalent current.
 - **A DC sweep of the OTA's static transfer stopped near a rail**, first at slow when it started with out at the rail, then at fast with the planted Miller fault, where the bench gave no figure instead of catching the fault. The transfer now comes from a slow transient ramp of the follower's loop source (0.7 V in 100 ms, under 1 uV of Miller input), which runs through both rails.
 - **The model bench took 4 to 6 minutes a corner in CI**, the channel deck and the block decks one after the other, and with its planted fault the run passed 30 minutes (34 min). The channel deck now runs beside the block decks, for about 2 minutes a corner.
 - **Open: the model's fL at fast is 2.2 Hz against the channel's 1.02 Hz.** With both inputs on ideal sources at vref the block deck puts -4.7 pA into each input at fast (0.34 and 0.19 pA in the channel's `leakage` bench), and the chain's slope at that current is twice its slope at zero. This is the cancellation miss at ff of the crossings note (`crossing_leakcomp`).
