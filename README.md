@@ -132,7 +132,7 @@ make records # the model's records: linearity, spectra, tuning and duty, into do
 
 ## Simulating the channel
 
-A plain deck of the channel, with its netlists, the kit's corner and `.option method=gear reltol=1e-4`, gets no operating point with en high. Newton, gmin stepping and source stepping all fail at every corner, and ngspice then goes on from the end of a short transient of its own, which it reports only in its log. That point is far from the enabled one. Nodesets inside the IP did not get the point either (see the design notes, Operating point and benches).
+A plain deck of the channel, with its netlists, the kit's corner and `.option method=gear reltol=1e-4`, gets no operating point with en high. Newton, gmin stepping and source stepping all fail at every corner, and ngspice then goes on from the end of a short transient of its own, which it reports only in its log. That point is far from the enabled one. At the 1 Hz tune the solve needs the current into xn and xp to about a femtoampere, while the kit's standard MOSFET card and the series resistor of its MIM units leave it resolved only to tens or hundreds of femtoamperes, so nodesets inside the IP did not get the point either (see the design notes, Operating point and benches).
 
 To reach the enabled point, a deck must settle the channel as our benches do:
 

@@ -93,11 +93,27 @@ With cancellation the net current into xn and xp is -1.15/-0.85 pA at tt, -0.45/
 
 **The enabled channel does not converge in DC from ngspice's own start.** Direct Newton, gmin stepping and source stepping all fail, and ngspice falls back to a 10 us transient that leaves xn and xp far from their equilibrium. The built-in pseudo-transient (`optran`) stopped with "timestep too small" from any start we gave it. What works (`benches/lib/settle`): a first transient starts from the fallback's nodes with en low, so the hold gates set the inputs, and runs through a wake and its release with 2 us steps (an earlier form started in the reset state, held by a bench-only sink on the wake timer; see below). A second transient starts from its end state, given as `.ic` and held for its own operating point, and runs for one second with 10 ms steps. The deck is then reloaded with the final node values as nodesets and reltol = 1e-3, and Newton converges directly. Each stage is a fresh copy of the bench, so the script works the same whatever circuit the deck holds.
 
-**Open: a plain deck gets no operating point from ngspice's own start.** A deck with the channel's netlists, the kit's corner and `.option method=gear reltol=1e-4`, with en high and the 1 Hz tune, falls back to ngspice's transient at tt, slow and fast. The `plain_op` bench tells that fallback from a direct solve by the levels of the enabled point (hold timer run out, xn and xp within 100 mV of vref and 1 mV of each other, gr within 5 mV of vref, out within 300 mV). ngspice expands a `.nodeset` written inside a subcircuit to every instance, so the IP could carry its own start. We tried twice:
+**Open: a plain deck gets no operating point from ngspice's own start.** A deck with the channel's netlists, the kit's corner and `.option method=gear reltol=1e-4`, with en high and the 1 Hz tune, falls back to ngspice's transient at tt, slow and fast. The `plain_op` bench tells that fallback from a direct solve by the levels of the enabled point (hold timer run out, xn and xp within 100 mV of vref and 1 mV of each other, gr within 5 mV of vref, out within 300 mV). ngspice expands a `.nodeset` written inside a subcircuit to every instance, so the IP could carry its own start. The first two attempts were nodesets:
 - Nodesets at design levels inside the IP, the same at every corner: xn, xp, out and gr at 0.6 V (vref at 1.2 V), the wake lines and leakcomp's hold timer in their tripped states, rs at 0.3 V (one NMOS gate-source voltage below vref), sg and the gr amplifier's stage one at 0.25 V, its tail at 0.95 V, and in the amplifier tail at 0.9 V, dc and gn at 0.35 V and gp at 0.85 V. Newton, gmin and source stepping still failed at all three corners. The fallback left xn 329, 463 and 457 mV below vref and a gain at 1 kHz of -13.3, -69.6 and +13.7 dB at tt, slow and fast (`signoff sim` of `plain_op`, extracted ota, pseudores and caparray). The nodesets were taken out again.
 - Nodesets on every node at its value at the end of the settle's one-second transient (504 nodes), the most that nodesets can give, in the plain deck at tt and at slow. Newton still failed at reltol = 1e-4, also with itl1 = 1000. At tt it converged only with reltol = 1e-3 and itl1 = 1000 together, and with either alone it failed, with and without the configuration's gmin and rshunt (scratch runs, extracted blocks).
 
-So Newton fails next to the point, not on its way there. Started from the settled transient's end, with out within 40 mV of the point that the reload finds, it needs more than 100 iterations to meet reltol = 1e-3 and does not meet 1e-4 within 1000. A likely cause, not traced: at the 1 Hz tune 1 fA into xn moves out by 80 uV, more than the 60 uV that reltol = 1e-4 allows between iterations at 0.6 V, so the device currents at xn would have to agree from one iteration to the next within a femtoampere. The resistance matters: in the same plain deck at tt with the tune at 1.0 V, source stepping found the point from ngspice's own start, and at the 100 Hz tune with nodesets on every node from a settled transient there, true gmin stepping found it, while at the 1 Hz tune nothing did (scratch runs, extracted blocks). A circuit that only keeps leakcomp's loop inside its range during the solve would not change this, and was not tried. Until a cure is found, the README (Simulating the channel) gives users the settle procedure, and `plain_op` runs it after its own `op` and prints its gain as `settle_gain_db`, 39.96 dB at tt, slow and fast with fL of 1.09, 0.99 and 1.01 Hz (`signoff sim` of `plain_op`, extracted ota, pseudores and caparray).
+So Newton fails next to the point, not on its way there. Started from the settled transient's end, with out within 40 mV of the point that the reload finds, it needs more than 100 iterations to meet reltol = 1e-3 and does not meet 1e-4 within 1000. The cause, traced in the third attempt below: at the 1 Hz tune 1 fA into xn moves out by 80 uV, more than the 60 uV that reltol = 1e-4 allows between iterations at 0.6 V, so the device currents at xn would have to agree from one iteration to the next within a femtoampere. The resistance matters: in the same plain deck at tt with the tune at 1.0 V, source stepping found the point from ngspice's own start, and at the 100 Hz tune with nodesets on every node from a settled transient there, true gmin stepping found it, while at the 1 Hz tune nothing did (scratch runs, extracted blocks). A circuit that only keeps leakcomp's loop inside its range during the solve would not change this, and was not tried. Until a cure is found, the README (Simulating the channel) gives users the settle procedure, and `plain_op` runs it after its own `op` and prints its gain as `settle_gain_db`, 39.96 dB at tt, slow and fast with fL of 1.09, 0.99 and 1.01 Hz (`signoff sim` of `plain_op`, extracted ota, pseudores and caparray).
+
+A third attempt looked for the loop that Newton loses before changing the IP, in scratch decks of the plain deck at tt (extracted ota, pseudores and caparray, schematic leakcomp, bias and wake, the sign-off options). Leakcomp's loop is not the cause. With gr and the copy sinks' gate on ideal sources at their solved levels, the channel still fell back from its own start at the 1 Hz tune. The loop does make Newton's work harder: at vt = 0.665 V, from nodesets on all 504 nodes at the channel's solved point, Newton converged in 66 iterations without the loop and not within 100 with it, where true gmin stepping then found the point. What Newton loses is the current into the teraohm nodes, which two parts of the kit's models leave resolved far more coarsely than the femtoampere that reltol = 1e-4 needs at the 1 Hz tune:
+
+- The standard PSP card (rfmode = 0) has no gate resistance (rshg and rgo are zero). It resolves the gate current of one 200/3 um PMOS in 40 fingers in steps of 57 fA, and that of the same pair drawn as 40 instances of 5/3 um, as the extracted OTA has it, jumps by up to 0.75 pA between 0.1 mV steps of a DC sweep of the gate. With the RF card (rfmode = 1), or with the standard card given the RF card's rshg = 3 and rgo = 40, the same sweep falls smoothly by 36 fA a step. With 80 GOhm from the 40 gates to 0.6 V, direct Newton failed at reltol = 1e-4 even from a nodeset at the solution (dynamic gmin stepping found it), and it converged in 7 iterations with 800 MOhm or with the RF card.
+- Each MIM unit has a 55 mOhm series resistor to an internal node, and the caparray puts 101 units (18 S each) on each of xn and xp. A node held by 80 GOhm with 101 such units and 1 pA into it solved 1.5 mV away from the same deck with 55 Ohm in each unit, whose DC point is the same, an error of about 18 fA in one linear solve. Both figures come from scratch decks of ideal sources with the kit's tt models.
+
+With these models changed in scratch decks of the channel (extracted blocks), as a test of the cause only:
+
+| models in the scratch deck | vt = 0.665 V at tt, from a solved point | 1 Hz tune, from ngspice's own start |
+|---|---|---|
+| the kit's | Newton fails within 100 iterations, true gmin stepping finds it; out spreads 0.26 mV over five solves | falls back at tt |
+| MIM units with 55 Ohm | 14 iterations | tune steps from 0.665 V with itl1 = 1000 stop at 0.37 V |
+| RF card on every MOSFET | | falls back at tt |
+| both | | converges by source stepping at tt (xn -1.3, out +3.3 mV from vref) and fast (xn -2.7, out -2.6 mV), falls back at slow |
+
+Neither model can be changed inside the IP without weakening it. The pair and the pseudo-resistor followers are ordinary devices, which the extraction gives the standard card, and the MIM's series resistor is on the top plate, which the caparray puts on xn and xp, since the bottom plate carries 1.24 pF to the substrate (on in). Nodesets cannot help while Newton does not converge from the solved point itself, and with the kit's models the tune stepped down from 1.0 V with itl1 = 1000, each step from the last point's nodesets, stopped at 0.534 V at tt, so there was no exact point at the 1 Hz tune to take nodesets from. A `.nodeset` value can be an expression of parameters but not of node voltages, so it cannot follow vref either. No change was made to the IP, and `plain_op` stays pending: the `signoff sim` runs of `plain_op` at tt, slow and fast on commit b86b340 (extracted ota, pseudores and caparray) fell back with the levels and `settle_gain_db` of the README's table. The same resolution is a likely cause of the reload's spread and of the open drift at the 1 Hz tune (0.1 pA of solver error is 8 mV at out); this was not traced. Note also that `rshunt` puts 1e15 Ohm on each of the 101 internal MIM nodes of xn and of xp, about 60 fA at 0.6 V on each input, which the per-node figure below understates.
 
 **Transients through the release stopped with "timestep too small" at node vref.** A 100 pF decoupling capacitor on the reference pin got the first transients through. With the revised reset the stop came back at every corner, at the instant the wake Schmitt trigger regenerates, and it moved with any small change of the circuit. reltol = 1e-4 and a shunt of 1e15 Ohm on every node (`rshunt`, 0.6 fA at mid-supply, well below every current budget) get the supply transient through at tt, slow and fast in scratch runs of the channel (schematic). A larger gmin, a larger itl4, trap integration or breakpoints every 5 us did not help on their own. Steps above 5 us through the release still stop, and 5 us steps stopped too in many mismatch samples, so transients through a release now take 2 us steps (see the NaN solutions below).
 
