@@ -14,11 +14,6 @@ xeref inref bath electrode off=0
 xdut in inref out vref ibias en vtune_n vtune_p vdd 0 channel
 cload out 0 10p
 
-* STEP MARKS AT THE TRIP
-* Breakpoints every 2 us from 280 to 424 us after en rises, as in the wake bench: a step of
-* 5 us or more across the wake timer's trip stopped ngspice with a NaN solution.
-vmark mark 0 pulse(0 1 1.28m 2u 2u 2u 8u 18)
-
 .control
 set num_threads=1
 set wr_singlescale
@@ -35,7 +30,7 @@ alterparam vt=$vtune
 alterparam en0=0
 reset
 save v(out) v(en) v(xdut.rst) v(xdut.rstb) v(xdut.xn) v(xdut.xp)
-tran 2u 7m 0 20u
+tran 5u 7m 0 10u
 let tend = time[length(time) - 1]
 if tend ge 6.99e-3
   let out_v = v(out)

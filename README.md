@@ -141,7 +141,7 @@ To reach the enabled point, a deck must settle the channel as our benches do:
 3. Name the deck `run.sp` and run ngspice in its folder, with `benches/` reachable from there, since the settle script builds each stage from the part of `run.sp` above `.control`.
 4. In `.control`, set `vtune` (or call `benches/lib/tune_spare` with `target` set to the low cutoff in Hz), `settle_time = 1` and `settle_step = 10m`, and call `benches/lib/settle`.
 
-The script runs 1.5 ms from ngspice's fallback point with 2 us steps (en low for 0.5 ms, then the wake and its release), then one second from the end of that with steps of up to 10 ms, and reloads the deck with the final node voltages as nodesets at reltol = 1e-3 and itl1 = 1000. If out then lands more than 0.15 V from the end of the transient, it reloads again at reltol 2e-3, 5e-4 and 3e-3. Every later `op`, `ac` or `noise` starts from these nodesets. The `plain_op` bench runs exactly this after its own `op` and prints the gain at 1 kHz from it as `settle_gain_db`:
+The script runs 1.5 ms from ngspice's fallback point with 5 us steps (en low for 0.5 ms, then the wake and its release), then one second from the end of that with steps of up to 10 ms, and reloads the deck with the final node voltages as nodesets at reltol = 1e-3 and itl1 = 1000. If out then lands more than 0.15 V from the end of the transient, or any node more than 0.5 V from its own, it reloads again at reltol 2e-3, 5e-4 and 3e-3. Every later `op`, `ac` or `noise` starts from these nodesets. The `plain_op` bench runs exactly this after its own `op` and prints the gain at 1 kHz from it as `settle_gain_db`:
 
 | corner | own `op` | xn, xp, gr, out from vref (mV) | settle_gain_db (dB) | fL after the settle (Hz) | reload |
 |---|---|---|---|---|---|
@@ -183,7 +183,7 @@ These tools and the kit are part of the machine image. `.ci/run` installs make, 
 | gain, upper_cutoff, op_drift | `ac` | AC at the settled equilibrium with fL at 1 Hz; then 10 s of transient from that point |
 | tune_low, tune_high | `tune` | channel fL where the spare pseudo-resistor puts it at 0.7 Hz and at 400 Hz |
 | noise, noise_stretch | `noise` | `.noise` from 10 Hz to 5 kHz, inputs at vref, fL at 1 Hz; the share of each device group and each input's igs and igd |
-| wake, wake_mismatch | `wake` | 1 ms with en low, then two wakes with fL at 100 Hz against the settled enabled value, plus three sigma of the noise of the charges frozen at release; 2 us steps around each trip of the wake timer, up to 20 us elsewhere |
+| wake, wake_mismatch | `wake` | 1 ms with en low, then two wakes with fL at 100 Hz against the settled enabled value, plus three sigma of the noise of the charges frozen at release; steps of up to 10 us throughout |
 | thd | `thd` | 1 kHz tone for 0.8 Vpp at the output from the settled equilibrium, last three of five periods |
 | psrr | `psrr` | AC gain from the input and from vdd at 1 kHz |
 | supply_current | `supply` | mean vdd current over 1 ms, 10 ms after enable |
@@ -197,7 +197,7 @@ These tools and the kit are part of the machine image. `.ci/run` installs make, 
 | (block rows) | `ota_follower`, `pr_range`, `pr_release`, `cap_ratio` | the drawn blocks alone, on their extraction |
 | (crossings) | `wake_pulse`, `bias_mirror`, `leakcomp_net` | the undrawn blocks alone at the corner crossings: wake pulse, release skew and swing past the rails; bias currents with en high and low; net current into each input with the inputs at vref |
 
-Every figure at the enabled equilibrium comes from `benches/lib/settle`: a transient that starts from ngspice's fallback point with en low for 0.5 ms (neither the disabled nor the reset state converges in DC), so that the hold gates set the inputs, and then wakes the channel and runs through its release with 2 us steps, a one-second transient from its end, then the deck reloaded with the node voltages as nodesets, so that Newton converges near the equilibrium instead of at ngspice's 10 us fallback. The design notes explain why, and where it still fails.
+Every figure at the enabled equilibrium comes from `benches/lib/settle`: a transient that starts from ngspice's fallback point with en low for 0.5 ms (neither the disabled nor the reset state converges in DC), so that the hold gates set the inputs, and then wakes the channel and runs through its release with 5 us steps, a one-second transient from its end, then the deck reloaded with the node voltages as nodesets, so that Newton converges near the equilibrium instead of at ngspice's 10 us fallback. The design notes explain why, and where it still fails.
 
 The channel's configuration plants two circuit faults, each in a copy of the project (`tests/faults/`): both Miller capacitors of the OTA drawn at about 6 pF instead of 3 pF, which halves the gain-bandwidth and which the model's `model_fh` row catches, and a copy sink on xp with three units instead of four, which the `gate_current_xn` row catches. The capacitor array's configuration plants a layout fault that LVS catches.
 
