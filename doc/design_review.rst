@@ -18,7 +18,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - fatal
      - C1 = 200 pF and C2 = 2 pF, eight sections, net-current cancellation, pair 200/3 um with its drains below the gates.
      - ``leakage``, ``noise`` (group shares)
-     - The net currents into xn and xp are 0.12 and 0.10 pA at tt, 0.31 and 0.05 pA at slow and 0.34 and 0.19 pA at fast (met), and the cutoff floor falls from 4.4 to 7.8 Hz without cancellation to 0.004 to 0.08 Hz with it (``leakage``). A latched state of the cancellation loop in four mismatch samples is fixed by a limit on the sink gates (design notes). Noise, see finding 7.
+     - The net currents into xn and xp are 0.29 and 0.10 pA at tt, -0.09 and 0.05 pA at slow and 0.27 and 0.19 pA at fast (met), and the cutoff floor falls from 2.9 to 8.0 Hz without cancellation to 0.005 to 0.27 Hz with it (``leakage``), except on xn at slow, where the bench reads 1.5 Hz because the reload at reltol 2e-3 leaves the xn chain's two end currents 4.5 pA apart, against -0.04 pA of inner current in the pseudores block. The lowest cutoff that the tune reaches at slow is 0.69 Hz (``tune``). A latched state of the cancellation loop in four mismatch samples is fixed by a limit on the sink gates (design notes). Noise, see finding 7.
    * - 2
      - Pseudo-resistor sections that share their gates act as one device and clamp the output near 0.25 V.
      - fatal
@@ -82,7 +82,7 @@ The plan was reviewed before design work by readers who had only the specificati
    * - 12
      - The replica's gate can be pulled down but not up, so the pair is starved after power-up.
      - serious
-     - gr is reset to vref by a gate that a hold timer inside leakcomp releases 16 us after en, so the loop settles during the pulse.
+     - gr is reset to vref by a gate that a hold timer inside leakcomp releases about 19 us after en at tt (14 to 26 us over the corners, design notes), so the loop settles during the pulse.
      - ``startup`` (``tail_share_pct``)
      - gr settles 86, 121 and 200 us after en at tt, slow and fast (block run). Start-up figures in the README.
    * - 13
@@ -126,7 +126,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - serious
      - None needed at the pulse lengths built (324 to 354 us), as long as the xn error at release stays small.
      - ``wake`` (``pulse_us``, ``xn_err_mv``)
-     - Pulse 342, 354 and 324 us at tt, slow and fast with xn within 0.46, 0.05 and 4.0 mV of out before release, and wake residue 3.19, 5.21 and 3.83 mV (met); at fast the error is the chains' own gate current, not settling. All 30 mismatch samples give 2.67 to 4.94 mV (met).
+     - Pulse 343, 341 and 343 us at tt, slow and fast with xn within 0.36, 0.02 and 3.3 mV of out before release, and wake residue 3.17, 5.16 and 3.53 mV (met); at fast the error is the chains' own gate current, not settling. All 30 mismatch samples give 2.66 to 4.86 mV (met).
    * - R6
      - While the xp gate is still on, it drains part of the chain's release charge on xp but not on xn, so the halves no longer cancel.
      - serious
@@ -150,25 +150,25 @@ The plan was reviewed before design work by readers who had only the specificati
      - serious
      - The IP carries what Newton needs: a circuit whose point it finds, or nodesets inside its subcircuits.
      - ``plain_op`` (op, then AC at 1 kHz) at every corner, with an own row of 39 to 41 dB
-     - Built, and still open: ngspice's own ``op`` falls back to its transient at tt, slow and fast (xn 392 to 467 mV below vref), with design-level nodesets in the IP and without (``plain_op``, pending, attempt 2 of 3). The README's section on simulating the channel gives the settle procedure, which ``plain_op`` also runs, for 39.96 dB at every corner.
+     - Built, and still open after three attempts: ngspice's own ``op`` falls back to its transient at tt, slow and fast (xn 341 to 458 mV below vref in ``plain_op``), with design-level nodesets in the IP and without. The third attempt traced the cause to the solver's resolution of the current into xn and xp, which the kit's standard MOSFET card (no gate resistance) and the MIM units' series resistor leave at tens to hundreds of femtoamperes where the 1 Hz tune needs about one (design notes, scratch runs). The README's section on simulating the channel gives the settle procedure, which ``plain_op`` also runs, for 39.96 dB at every corner (``plain_op`` pending).
    * - 16
      - A plain transient with 5 us steps stops with a NaN solution where the wake timer trips, since the kit's PSP103 has no Newton limiting. Two mismatch samples stopped there with 2 us steps, and the trip kicks rst and rstb past the rails.
      - serious
      - Trips in which no node slews rail to rail in nanoseconds, for example a differential pair on the timer ramp that steers the drivers' currents.
      - ``wake`` with 5 us steps, every corner and all 30 samples
-     - The wake timer is not redesigned. A current-steered trip of leakcomp's hold timer ran through with steps up to 20 us in block runs, but in the channel's CI run with it the wake timer's trip stopped ``tune`` at fast and wake sample 14 with NaN solutions, so it was left out (design notes). The wake bench takes 2 us steps from 280 to 424 us after each enable and up to 20 us elsewhere, and every corner and all 30 samples finish, with residues of 3.19 to 5.21 mV at the corners and 2.67 to 4.94 mV on the samples. rst and rstb still pass the rails by 81 to 152 and 48 to 114 mV at the trip (``make crossings``, wake schematic).
+     - Fixed. The wake timer and leakcomp's hold timer each trip by a pair on the ramp that steers copied currents into the drivers' Miller nodes, and no node of either block moves faster than 1.6 V/us after the enable edge (scratch runs, schematic). The wake bench takes steps of up to 10 us without marks and the settle's first transient 5 us steps, and every corner and all 30 samples finish, with residues of 3.17 to 5.16 mV at the corners and 2.66 to 4.86 mV on the samples. rst and rstb now pass the rails by at most 12 and 14 mV, against 81 to 152 and 48 to 114 mV before, and rstb follows rst by 3.8 to 7.5 us (``make crossings``, wake schematic).
    * - 17
      - At the 1 Hz tune the reloaded point sits tens of millivolts from where a transient settles, so ``op_drift`` reads the reload's tolerance.
      - minor
      - Figures from ``op`` once finding 15 is fixed. Until then ``op_drift`` keeps its 1 mV and its pending reason says what it reads.
      - ``ac`` ``op_drift_mv`` at every corner
-     - Still open: ``op_drift`` reads 64.6, 37.2 and 33.8 mV at tt, slow and fast (pending), and 0.55 to 1.74 mV at the 100 Hz tune in ``wake``, ``psrr`` and ``stability``.
+     - Still open: ``op_drift`` reads 31.9, 21.7 and 24.3 mV at tt, slow and fast (pending), and 0.74 to 1.66 mV at the 100 Hz tune in ``wake``, ``psrr`` and ``stability``. At slow the reload fell back to ngspice's transient with out only 0.07 to 0.09 V off and the timers in their reset states, which the settle's check now catches by comparing every node (design notes).
    * - 18
      - The tone analysis subtracts a line fitted to the tone itself. Over whole periods a sine's fitted slope is not zero, so a pure sine reads 5.3 % THD and the fundamental about 7 % low.
      - serious
      - One analysis script for the tone benches, ``benches/lib/tone``, fitting offset, slope and the first nine harmonics together, with a test deck of known signals.
      - ``tests/cases/tone.sp`` in ``make check``; ``thd`` at slow
-     - In a run of the deck it read under 1e-11 % on a pure sine, 1.000 % with 1 % of third harmonic, the amplitude of a sine on a ramp within 5 ppm, and gave no figure without a tone or with a missing signal; ``make check`` holds these bounds. ``thd`` at slow reads 0.026 % at 0.80 Vpp with fL at 0.99 Hz from the same run (met), in 199 s, where the bench had passed its 15-minute time-out while its tone was on during the settle.
+     - In a run of the deck it read under 1e-11 % on a pure sine, 1.000 % with 1 % of third harmonic, the amplitude of a sine on a ramp within 5 ppm, and gave no figure without a tone or with a missing signal; ``make check`` holds these bounds. ``thd`` at slow read 0.026 % at 0.80 Vpp with fL at 0.99 Hz from the same run (met) in 199 s, where the bench had passed its 15-minute time-out while its tone was on during the settle. In the clean-clone run named in the README it reads 0.025 % at 0.80 Vpp with fL at 1.00 Hz.
    * - 19
      - Under mismatch the net current into xn spreads -1.6 to +2.0 pA at slow and -1.9 to +3.2 pA at fast, and flows through the feedback chain. out then sits up to 318 mV from xn at slow, where 0.8 Vpp leaves 0.14 V to each rail.
      - serious

@@ -41,32 +41,32 @@ The benches drive the two tune pins together, vtune_n = vt and vtune_p = vdd - v
 
 ## Results
 
-The table is the specification table of `.ci/run` on a clean clone of commit d86f966 on 2026-12-26, with an empty HOME and no other runs on the machine. Its test step took 1776 s on 8 cores, of which the channel's spec check took 1490 s and its faults check 156 s. The channel configuration ended in SIGNOFF OPEN, with every failing row on the pending list, and both planted circuit faults were caught. The channel's rows simulate the extraction of ota, pseudores and caparray and the schematics of leakcomp, bias and wake; signoff calls such a figure "on the schematic" while any block is undrawn. After the run only documents and the reasons of the pending list changed.
+The table is the specification table of `.ci/run` on a clean clone of commit 5e993c2 on 2026-12-26, with an empty HOME and no other runs on the machine. Its test step took 1583 s on 8 cores, of which the channel's spec check took 1290 s and its faults check 172 s. The channel configuration ended in SIGNOFF OPEN, with every failing row on the pending list, and both planted circuit faults were caught. The channel's rows simulate the extraction of ota, pseudores and caparray and the schematics of leakcomp, bias and wake; signoff calls such a figure "on the schematic" while any block is undrawn. After the run only documents and the reasons of the pending list changed.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | 1 kHz tone gain in a transient from enable, whole channel on transistors, typical corner | at least 39, at most 41 | 40.117 | dB | tt | 40.117 | 40.117 | met on the schematic |
-| 1 kHz tone gain in a transient from enable, whole channel on transistors | at least 39, at most 41 | 40.132 | dB | fast | 40.081 | 40.132 | met on the schematic |
-| midband gain at 1 kHz, 10 pF load | at least 39, at most 41 | 39.956 | dB | fast | 39.956 | 39.96 | met on the schematic |
-| upper -3 dB cutoff, 10 pF load | at least 7500 | 12801 | Hz | fast | 12801 | 13078 | met on the schematic |
-| lowest low cutoff that the tune pins reach within the supply | at most 1 | 0.76948 | Hz | fast | 0.67714 | 0.76948 | met on the schematic |
-| highest low cutoff that the tune pins reach within the supply | at least 300 | 392.8 | Hz | slow | 392.8 | 395.88 | met on the schematic |
-| input-referred noise 10 Hz to 5 kHz, input AC-grounded, low cutoff at 1 Hz | at most 6 | 5.6565 | uVrms | fast | 4.3103 | 5.6565 | met on the schematic |
-| input-referred noise 10 Hz to 5 kHz, stretch | at most 4 | 5.6565 | uVrms | fast | 4.3103 | 5.6565 | missed on the schematic (stretch) |
-| largest output departure from the steady enabled value from 1 ms after enable, low cutoff at 100 Hz | at most 10 | 5.2078 | mV | slow | 3.1909 | 5.2078 | met on the schematic |
-| wake residue under mismatch, every sample | at most 10 | 4.9435 | mV | tt sample 26 | 2.6682 | 4.9435 | met on the schematic |
-| THD at 0.8 Vpp output and 1 kHz, low cutoff at 1 Hz | at most 1 | 0.026081 | % | slow | 0.026081 | 0.026081 | met on the schematic |
-| supply rejection at 1 kHz | at least 50 | 68.073 | dB | fast | 68.073 | 68.415 | met on the schematic |
-| supply current, enabled and settled, bench bias current excluded | at most 18 | 10.978 | uA | tt | 10.978 | 10.978 | met on the schematic |
-| phase margin of the channel's feedback loop, 10 pF load, enabled after wake | at least 60 | 99.348 | deg | fast | 99.348 | 102.12 | met on the schematic |
-| model's integrated input noise against the transistors, absolute difference | at most 1.5 | 0.1667 | dB | fast | 0.1535 | 0.1667 | met on the schematic |
-| phase margin of the feedback loop with the reset gates on, as during the wake pulse | at least 45 | 52.45 | deg | fast | 52.45 | 68.691 | met on the schematic |
+| 1 kHz tone gain in a transient from enable, whole channel on transistors | at least 39, at most 41 | 40.132 | dB | fast | 40.082 | 40.132 | met on the schematic |
+| midband gain at 1 kHz, 10 pF load | at least 39, at most 41 | 39.956 | dB | slow | 39.956 | 39.959 | met on the schematic |
+| upper -3 dB cutoff, 10 pF load | at least 7500 | 12802 | Hz | fast | 12802 | 13069 | met on the schematic |
+| lowest low cutoff that the tune pins reach within the supply | at most 1 | 0.71675 | Hz | tt | 0.68978 | 0.71675 | met on the schematic |
+| highest low cutoff that the tune pins reach within the supply | at least 300 | 392.95 | Hz | slow | 392.95 | 395.72 | met on the schematic |
+| input-referred noise 10 Hz to 5 kHz, input AC-grounded, low cutoff at 1 Hz | at most 6 | 5.6579 | uVrms | fast | 4.3085 | 5.6579 | met on the schematic |
+| input-referred noise 10 Hz to 5 kHz, stretch | at most 4 | 5.6579 | uVrms | fast | 4.3085 | 5.6579 | missed on the schematic (stretch) |
+| largest output departure from the steady enabled value from 1 ms after enable, low cutoff at 100 Hz | at most 10 | 5.1637 | mV | slow | 3.1659 | 5.1637 | met on the schematic |
+| wake residue under mismatch, every sample | at most 10 | 4.8618 | mV | tt sample 18 | 2.6645 | 4.8618 | met on the schematic |
+| THD at 0.8 Vpp output and 1 kHz, low cutoff at 1 Hz | at most 1 | 0.024814 | % | slow | 0.024814 | 0.024814 | met on the schematic |
+| supply rejection at 1 kHz | at least 50 | 68.132 | dB | fast | 68.132 | 68.355 | met on the schematic |
+| supply current, enabled and settled, bench bias current excluded | at most 18 | 11.144 | uA | tt | 11.144 | 11.144 | met on the schematic |
+| phase margin of the channel's feedback loop, 10 pF load, enabled after wake | at least 60 | 99.35 | deg | fast | 99.35 | 102.13 | met on the schematic |
+| model's integrated input noise against the transistors, absolute difference | at most 1.5 | 0.1651 | dB | fast | 0.1537 | 0.1651 | met on the schematic |
+| phase margin of the feedback loop with the reset gates on, as during the wake pulse | at least 45 | 52.449 | deg | fast | 52.449 | 68.69 | met on the schematic |
 | pseudo-resistor current departure from its small-signal line over +-0.4 V at the 1 Hz tune | at most 7.5 | 3.3219 | pA | slow | 3.3219 | 3.3219 | met |
 | tail current source VDS - VDSAT with the input common mode at vref | at least 0.05 |  | V |  |  |  | not measured |
-| net DC current into the inverting input from the amplifier and the cancellation at the 1 Hz tune, against the plan's 1.5 pA budget | at least -1.5, at most 1.5 | 0.34025 | pA | fast | 0.12063 | 0.34025 | met on the schematic |
-| net DC current into the non-inverting input from the amplifier and the cancellation at the 1 Hz tune, against the plan's 1.5 pA budget | at least -1.5, at most 1.5 | 0.18899 | pA | fast | 0.049646 | 0.18899 | met on the schematic |
-| largest move of out, xn, xp and gr in 10 s from the AC bench's operating point, which must be the enabled equilibrium | at most 1 | 64.556 | mV | tt | 33.754 | 64.556 | missed on the schematic |
-| output departure from 1 ms after enable, after a supply ramp from zero and after 100 ms with enable low, low cutoff at 100 Hz | at most 10 | 1.2256 | mV | fast | 0.2096 | 1.2256 | met on the schematic |
+| net DC current into the inverting input from the amplifier and the cancellation at the 1 Hz tune, against the plan's 1.5 pA budget | at least -1.5, at most 1.5 | 0.29117 | pA | tt | -0.092826 | 0.29117 | met on the schematic |
+| net DC current into the non-inverting input from the amplifier and the cancellation at the 1 Hz tune, against the plan's 1.5 pA budget | at least -1.5, at most 1.5 | 0.18794 | pA | fast | 0.045532 | 0.18794 | met on the schematic |
+| largest move of out, xn, xp and gr in 10 s from the AC bench's operating point, which must be the enabled equilibrium | at most 1 | 31.878 | mV | tt | 21.699 | 31.878 | missed on the schematic |
+| output departure from 1 ms after enable, after a supply ramp from zero and after 100 ms with enable low, low cutoff at 100 Hz | at most 10 | 1.2224 | mV | fast | 0.0447 | 1.2224 | met on the schematic |
 | midband gain at 1 kHz from the operating point that ngspice finds from its own start in a plain deck, fL near 1 Hz | at least 39, at most 41 |  | dB |  |  |  | not measured |
 | upper -3 dB cutoff that the model predicts from the OTA block's open-loop gain and the feedback factor, 10 pF load | at least 7500 | 12533 | Hz | slow | 12533 | 12815 | met on the schematic |
 
@@ -76,25 +76,25 @@ A row has a value in this table only when every corner gave one. The figures tha
 |---|---|---|---|---|
 | function gain (dB) | 40.12 | 40.08 | 40.13 | `function` |
 | midband gain (dB) | 39.96 | 39.96 | 39.96 | `ac` |
-| upper cutoff (kHz) | 13.08 | 12.96 | 12.80 | `ac` |
-| fL at the 0.7 Hz tune (Hz) | 0.677 | 0.691 | 0.769 | `tune` |
-| fL at the 400 Hz tune (Hz) | 395.2 | 392.8 | 395.9 | `tune` |
-| input noise (uVrms), at fL | 4.69, at 1.00 Hz | 4.31, at 0.98 Hz | 5.66, at 1.02 Hz | `noise` |
-| wake residue (mV) | 3.19: departure 0.70, three sigma of 0.83 mV rms; pulse 342 us | 5.21: departure 3.17, three sigma of 0.68; pulse 354 us | 3.83: departure 0.85, three sigma of 0.99; pulse 324 us | `wake` |
-| THD at 0.80 Vpp (%), at fL | | 0.026, at 0.99 Hz | | `thd` |
+| upper cutoff (kHz) | 13.07 | 12.94 | 12.80 | `ac` |
+| fL at the 0.7 Hz tune (Hz) | 0.717 | 0.690 | 0.713 | `tune` |
+| fL at the 400 Hz tune (Hz) | 395.4 | 393.0 | 395.7 | `tune` |
+| input noise (uVrms), at fL | 4.69, at 1.00 Hz | 4.31, at 1.03 Hz | 5.66, at 0.99 Hz | `noise` |
+| wake residue (mV) | 3.17: departure 0.68, three sigma of 0.83 mV rms; pulse 343 us | 5.16: departure 3.12, three sigma of 0.68; pulse 341 us | 3.53: departure 0.56, three sigma of 0.99; pulse 343 us | `wake` |
+| THD at 0.80 Vpp (%), at fL | | 0.025, at 1.00 Hz | | `thd` |
 | PSRR at 1 kHz (dB) | 68.4 | 68.2 | 68.1 | `psrr` |
-| supply current (uA) | 10.98 | | | `supply` |
+| supply current (uA) | 11.14 | | | `supply` |
 | phase margin, released (deg) | 101.0 | 102.1 | 99.3 | `stability` |
 | phase margin, reset state (deg) | 59.1 | 68.7 | 52.4 | `stability` |
-| net current into xn, xp (pA) | 0.12, 0.10 | 0.31, 0.05 | 0.34, 0.19 | `leakage` |
-| drift in 10 s from the settled point (mV) | 64.6 | 37.2 | 33.8 | `ac` |
-| start-up residue (mV) | 0.24 | 0.21 | 1.23 | `startup` |
+| net current into xn, xp (pA) | 0.29, 0.10 | -0.09, 0.05 | 0.27, 0.19 | `leakage` |
+| drift in 10 s from the settled point (mV) | 31.9 | 21.7 | 24.3 | `ac` |
+| start-up residue (mV) | 0.28 | 0.04 | 1.22 | `startup` |
 | model against channel: noise (uVrms) | 4.78 / 4.69 | 4.39 / 4.31 | 5.77 / 5.66 | `model` |
-| model against channel: fH (kHz) | 12.81 / 13.29 | 12.53 / 13.18 | 12.63 / 12.99 | `model` |
-| model against channel: fL at the 1 Hz tune (Hz) | 1.14 / 1.00 | 1.01 / 0.98 | 2.23 / 1.02 | `model` |
+| model against channel: fH (kHz) | 12.81 / 13.29 | 12.53 / 13.20 | 12.63 / 12.98 | `model` |
+| model against channel: fL at the 1 Hz tune (Hz) | 1.14 / 1.00 | 1.01 / 1.03 | 2.32 / 0.99 | `model` |
 | model's wake residue (mV) | 2.21 | 2.04 | 2.50 | `model` |
 
-All 30 mismatch samples of the wake bench gave a figure, 2.67 to 4.94 mV, with pulses of 322 to 361 us.
+All 30 mismatch samples of the wake bench gave a figure, 2.66 to 4.86 mV, with pulses of 323 to 367 us and rstb 3.0 to 8.3 us after rst.
 
 The blocks' own configurations (extracted layout) ran in the same CI run: `ota` and `pseudores` ended in SIGNOFF PASS, and `caparray` in SIGNOFF OPEN on the kit's recommended MIM area rule only.
 
@@ -145,11 +145,11 @@ The script runs 1.5 ms from ngspice's fallback point with 5 us steps (en low for
 
 | corner | own `op` | xn, xp, gr, out from vref (mV) | settle_gain_db (dB) | fL after the settle (Hz) | reload |
 |---|---|---|---|---|---|
-| tt | fell back | -392, -410, -352, -548 | 39.96 | 1.09 | reltol 1e-3 |
-| slow | fell back | -463, -59, -16, +539 | 39.96 | 0.99 | reltol 2e-3, after a miss at 1e-3 |
-| fast | fell back | -467, -481, -393, -492 | 39.96 | 1.01 | reltol 2e-3, after a miss at 1e-3 |
+| tt | fell back | -341, -358, +2, -562 | 39.96 | 1.04 | reltol 1e-3 |
+| slow | fell back | -458, -156, +4, -105 | 39.96 | 1.00 | reltol 2e-3, after a miss at 1e-3 |
+| fast | fell back | -435, -443, -1, -503 | 39.96 | 0.99 | reltol 2e-3, after a miss at 1e-3 |
 
-The figures come from one `signoff sim` of `plain_op` at the three corners with the blocks of commit ecf80d6 (extracted ota, pseudores and caparray, schematics of leakcomp, bias and wake), which took 3.8 minutes with two runs at a time. The row `plain_op` takes its gain only from the direct `op`, so it stays pending.
+The figures come from the `plain_op` runs of the clean-clone run named under Results (extracted ota, pseudores and caparray, schematics of leakcomp, bias and wake). The row `plain_op` takes its gain only from the direct `op`, so it stays pending.
 
 ## Tools
 
@@ -215,9 +215,8 @@ The tone benches (`function`, `thd`) take amplitude and distortion from `benches
 
 This is the revised channel: C1 = 200 pF, eight-section pseudo-resistors, gate-current cancellation, and the amplifier, pseudo-resistors and capacitor array drawn, DRC-clean (but for MIM.gR) and LVS-matched, with every channel row simulating their extraction. The open rows and the parts not built yet are in `signoff/pending`, which CI prints.
 
-In the clean-clone run named under Results every specification row that has a bench is met at every corner where it is judged, and the wake row on all 30 mismatch samples, except the tail headroom, which has no figure (the headroom bench cannot read the extracted amplifier's devices, a `tool:` item). The stretch noise goal of 4 uVrms is missed (4.31 to 5.66 uVrms). What is still open, each written up in the design notes:
-- At the 1 Hz tune the settled point drifts by 34 to 65 mV in 10 s (own row `op_drift`, limit 1 mV); at the 100 Hz tune by 0.55 to 1.74 mV (wake, psrr and stability benches).
+In the clean-clone run named under Results every specification row that has a bench is met at every corner where it is judged, and the wake row on all 30 mismatch samples, except the tail headroom, which has no figure (the headroom bench cannot read the extracted amplifier's devices, a `tool:` item). The stretch noise goal of 4 uVrms is missed (4.31 to 5.66 uVrms). The wake timer and leakcomp's hold timer trip by steering currents with a differential pair on their ramps, so no node slews rail to rail and every transient runs through each wake with steps of 5 us or more (10 us in the wake bench), at every corner and on all 30 samples. What is still open, each written up in the design notes:
+- At the 1 Hz tune the settled point drifts by 22 to 32 mV in 10 s (own row `op_drift`, limit 1 mV); at the 100 Hz tune by 0.74 to 1.66 mV (wake, psrr and stability benches).
 - Every bench starts from ngspice's transient fallback, as signoff notes: no state of the channel converges in DC from ngspice's own start, and a user's deck must settle the channel as described under Simulating the channel (own row `plain_op`, pending). The figures at the enabled equilibrium come from the settled transients and the reload, and count only with a valid band; the function bench's tone gain is taken 4 to 6 ms after an enable that follows 100 us of en low from the fallback point.
-- The wake timer's trip still slews minimum devices rail to rail, kicks rst and rstb past the rails, and needs 2 us steps around it: with longer steps across it ngspice stopped with NaN solutions.
 - With both inputs held at vref, the cancellation leaves -7.3 pA in each input at ff, 1.08 V and 70 C (`make crossings`, see the crossings note), against the plan's 1.5 pA. In the channel the inputs settle where the current is small.
-- The model agrees with the channel's noise within 0.15 to 0.17 dB, but puts fL at fast at 2.2 Hz against the channel's 1.02 Hz, since its input-current deck with both inputs on ideal sources meets the cancellation miss above. The datasheet and the design notes give the details.
+- The model agrees with the channel's noise within 0.15 to 0.17 dB, but puts fL at fast at 2.3 Hz against the channel's 0.99 Hz, since its input-current deck with both inputs on ideal sources meets the cancellation miss above. The datasheet and the design notes give the details.

@@ -44,7 +44,7 @@ The input-referred noise is the amplifier's input noise times (C1 + C2 + Cin)/C1
 
 While en is low every mirror is off, both pseudo-resistors and the xp reset gate are driven hard on, the leakcomp sinks are clamped off, and hold gates keep xn, xp and gr at vref. Both C2 are shorted, so each wake starts from the same state.
 
-When en rises the bias starts, the amplifier settles as a follower with xp held at vref, and xn follows through its own chain in reset (a few megohms) with the loop closed. xn has no reset gate of its own, since a low-resistance gate across C2 puts a pole at 1/(2 pi R C1) inside the loop's crossover. leakcomp's hold timer releases gr about 16 us after en, and its loop settles inside the pulse. At the end of the pulse, when the timer ramp passes vref, the drivers ramp rst down and then rstb up a few microseconds later, at currents copied from the trip pair, and release both pseudo-resistors and the reset gate. The charges that the release puts on xn and xp are alike and cancel at the output to within the difference of the two halves, and the xn half then settles with R C2 (1.6 ms at the 100 Hz tune).
+When en rises the bias starts, the amplifier settles as a follower with xp held at vref, and xn follows through its own chain in reset (a few megohms) with the loop closed. xn has no reset gate of its own, since a low-resistance gate across C2 puts a pole at 1/(2 pi R C1) inside the loop's crossover. leakcomp's hold timer releases gr about 19 us after en (14 to 26 us over the corners), and its loop settles inside the pulse. At the end of the pulse, when the timer ramp passes vref, the drivers ramp rst down and then rstb up a few microseconds later, at currents copied from the trip pair, and release both pseudo-resistors and the reset gate. The charges that the release puts on xn and xp are alike and cancel at the output to within the difference of the two halves, and the xn half then settles with R C2 (1.6 ms at the 100 Hz tune).
 
 The residue that the specification holds is the output's largest departure from its steady enabled value from 1 ms after enable, with fL at 100 Hz. It is the release step that is left after 1 ms plus three sigma of the noise frozen on both inputs when the gates open.
 
@@ -82,26 +82,26 @@ Every figure below is taken under these conditions unless its row says otherwise
 
 ## Results
 
-The channel's figures come from the sign-off run of `.ci/run` on a clean clone of commit d86f966 (the run that the README's Results name), where every channel row simulates the extracted ota, pseudores and caparray and the schematics of leakcomp, bias and wake. The model's figures come from the `model` bench of the same run. The specification's limits are in the README's table.
+The channel's figures come from the sign-off run of `.ci/run` on a clean clone of commit 5e993c2 (the run that the README's Results name), where every channel row simulates the extracted ota, pseudores and caparray and the schematics of leakcomp, bias and wake. The model's figures come from the `model` bench of the same run. The specification's limits are in the README's table.
 
 | figure | tt | slow | fast | run | from |
 |---|---|---|---|---|---|
 | midband gain at 1 kHz (dB) | 39.96 | 39.96 | 39.96 | `ac` | extracted core |
 | gain of a 1 kHz tone after a wake (dB) | 40.12 | 40.08 | 40.13 | `function` | extracted core |
-| upper -3 dB cutoff (kHz) | 13.08 | 12.96 | 12.80 | `ac` | extracted core |
-| lowest low cutoff that the pins reach (Hz) | 0.677 | 0.691 | 0.769 | `tune` | extracted core |
-| highest low cutoff that the pins reach (Hz) | 395.2 | 392.8 | 395.9 | `tune` | extracted core |
+| upper -3 dB cutoff (kHz) | 13.07 | 12.94 | 12.80 | `ac` | extracted core |
+| lowest low cutoff that the pins reach (Hz) | 0.717 | 0.690 | 0.713 | `tune` | extracted core |
+| highest low cutoff that the pins reach (Hz) | 395.4 | 393.0 | 395.7 | `tune` | extracted core |
 | input noise, 10 Hz to 5 kHz, fL at 1 Hz (uVrms) | 4.69 | 4.31 | 5.66 | `noise` | extracted core |
-| wake residue, fL at 100 Hz (mV) | 3.19 | 5.21 | 3.83 | `wake` | extracted core |
-| wake residue over 30 mismatch samples at tt (mV) | 2.67 to 4.94 | | | `wake` | extracted core |
-| start-up residue after a supply ramp (mV) | 0.24 | 0.21 | 1.23 | `startup` | extracted core |
-| THD at 0.80 Vpp and 1 kHz, fL at 0.99 Hz (%) | | 0.026 | | `thd` | extracted core |
+| wake residue, fL at 100 Hz (mV) | 3.17 | 5.16 | 3.53 | `wake` | extracted core |
+| wake residue over 30 mismatch samples at tt (mV) | 2.66 to 4.86 | | | `wake` | extracted core |
+| start-up residue after a supply ramp (mV) | 0.28 | 0.04 | 1.22 | `startup` | extracted core |
+| THD at 0.80 Vpp and 1 kHz, fL at 1.00 Hz (%) | | 0.025 | | `thd` | extracted core |
 | PSRR at 1 kHz (dB) | 68.4 | 68.2 | 68.1 | `psrr` | extracted core |
-| supply current, bias current excluded (uA) | 10.98 | | | `supply` | extracted core |
+| supply current, bias current excluded (uA) | 11.14 | | | `supply` | extracted core |
 | phase margin, released (deg) | 101.0 | 102.1 | 99.3 | `stability` | extracted core |
 | phase margin, reset gates on (deg) | 59.1 | 68.7 | 52.4 | `stability` | extracted core |
-| net DC current into xn, xp (pA) | 0.12, 0.10 | 0.31, 0.05 | 0.34, 0.19 | `leakage` | extracted core |
-| drift in 10 s from the settled point, fL at 1 Hz (mV) | 64.6 | 37.2 | 33.8 | `ac` | extracted core, limit of the own row not met |
+| net DC current into xn, xp (pA) | 0.29, 0.10 | -0.09, 0.05 | 0.27, 0.19 | `leakage` | extracted core |
+| drift in 10 s from the settled point, fL at 1 Hz (mV) | 31.9 | 21.7 | 24.3 | `ac` | extracted core, limit of the own row not met |
 
 "Extracted core" means the extracted ota, pseudores and caparray with the schematics of leakcomp, bias and wake, which signoff reports as a figure on the schematic while any block is undrawn.
 
@@ -109,7 +109,7 @@ Further figures of the same run and of the drawn blocks:
 
 | figure | value | run | from |
 |---|---|---|---|
-| output offset at the 100 Hz tune, untrimmed, 30 mismatch samples at tt | -2.31 to +2.48 mV, mean -0.04 mV, sigma 1.25 mV | `wake`, read by `scripts/offsets.py` | extracted core |
+| output offset at the 100 Hz tune, untrimmed, 30 mismatch samples at tt | -2.50 to +2.64 mV, mean -0.13 mV, sigma 1.30 mV | `wake`, read by `scripts/offsets.py` | extracted core |
 | input capacitance that an electrode sees, at tt | C1 of 200.9 pF, with 1.54 pF of bottom plate to substrate on the pin | `cap_ratio` of `signoff/caparray.toml` | extracted caparray |
 | area of the drawn blocks | caparray 0.486 mm2, ota 0.146 mm2, pseudores 0.032 mm2 | `signoff/caparray.toml`, `ota.toml`, `pseudores.toml` | extracted layouts |
 | area of leakcomp, bias and wake | not drawn, no figure | | |
@@ -125,11 +125,11 @@ The model computes the channel from block decks run at the same corner (`model` 
 | input noise, 10 Hz to 5 kHz (uVrms) | 4.78 / 4.69 | 4.39 / 4.31 | 5.77 / 5.66 |
 | difference (dB) | 0.15 | 0.16 | 0.17 |
 | gain at 1 kHz (dB) | 39.96 / 39.96 | 39.96 / 39.96 | 39.96 / 39.96 |
-| fL at the 1 Hz tune (Hz) | 1.14 / 1.00 | 1.01 / 0.98 | 2.23 / 1.02 |
-| fH (kHz) | 12.81 / 13.29 | 12.53 / 13.18 | 12.63 / 12.99 |
-| wake residue (mV), channel from `wake` | 2.21 / 3.19 | 2.04 / 5.21 | 2.50 / 3.83 |
+| fL at the 1 Hz tune (Hz) | 1.14 / 1.00 | 1.01 / 1.03 | 2.32 / 0.99 |
+| fH (kHz) | 12.81 / 13.29 | 12.53 / 13.20 | 12.63 / 12.98 |
+| wake residue (mV), channel from `wake` | 2.21 / 3.17 | 2.04 / 5.16 | 2.50 / 3.53 |
 
-The model's noise splits into the amplifier (4.44, 4.27 and 4.79 uVrms at tt, slow and fast), the shot noise of the input currents (1.74, 1.02 and 3.18 uVrms) and each pseudo-resistor chain (0.19, 0.16 and 0.32 uVrms). The noise-equivalent current of i(xp) - i(xn), which is what reaches the output, is 148, 61 and 405 pA. The model's fL at fast is twice the channel's because the block deck, with both inputs on ideal sources at vref, puts -4.7 pA into each input, against 0.34 and 0.19 pA in the channel. Its residue is the release step left at 1 ms and the kT/C noise of both inputs' charges, and it leaves out the error that the settling of the OTA and of leakcomp leaves on xn at release, which the `wake` bench includes.
+The model's noise splits into the amplifier (4.44, 4.27 and 4.79 uVrms at tt, slow and fast), the shot noise of the input currents (1.74, 1.02 and 3.18 uVrms) and each pseudo-resistor chain (0.19, 0.16 and 0.32 uVrms). The noise-equivalent current of i(xp) - i(xn), which is what reaches the output, is 148, 61 and 405 pA. The model's fL at fast is twice the channel's because the block deck, with both inputs on ideal sources at vref, puts -4.9 and -5.0 pA into xn and xp, against 0.27 and 0.19 pA in the channel. Its residue is the release step left at 1 ms and the kT/C noise of both inputs' charges, and it leaves out the error that the settling of the OTA and of leakcomp leaves on xn at release, which the `wake` bench includes.
 
 ## Curves
 

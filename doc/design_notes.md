@@ -55,7 +55,7 @@ The wake residue at fast rose from 3.83 mV, but not through the release: in runs
 
 With cancellation the net current into xn and xp is -1.15/-0.85 pA at tt, -0.45/-0.35 pA at slow and -1.19/-0.36 pA at fast, against 29, 15 and 10 pA of gate current (OTA and leakcomp block runs, schematic). The rst, rstb and sleepb pins of the first cut were never used and are gone from the port list.
 
-**Open: with both inputs at vref the cancellation is too strong at ff and 70 C.** The net current into xn and xp is -7.3 pA at ff, 1.08 V, 70 C and -5.0 pA at ff, 1.32 V, 70 C with passives at wcs, where the gr amplifier leaves gr 1.7 to 2.3 mV below vref, and the net current moves by about 1.8 pA per mV of input level against gr (`make crossings` and scratch runs of its leakcomp deck, leakcomp schematic with the extracted OTA). In the channel the inputs settle where the current is small (0.34 and 0.19 pA at fast in the leakage bench of the clean-clone run named in the README). See the crossings note.
+**Open: with both inputs at vref the cancellation is too strong at ff and 70 C.** The net current into xn and xp is -7.3 pA at ff, 1.08 V, 70 C and -5.0 pA at ff, 1.32 V, 70 C with passives at wcs, where the gr amplifier leaves gr 1.7 to 2.3 mV below vref, and the net current moves by about 1.8 pA per mV of input level against gr (`make crossings` and scratch runs of its leakcomp deck, leakcomp schematic with the extracted OTA). In the channel the inputs settle where the current is small (0.27 and 0.19 pA at fast in the leakage bench of the clean-clone run named in the README). See the crossings note.
 
 ## Amplifier
 
@@ -91,7 +91,7 @@ With cancellation the net current into xn and xp is -1.15/-0.85 pA at tt, -0.45/
 
 ## Operating point and benches
 
-**The enabled channel does not converge in DC from ngspice's own start.** Direct Newton, gmin stepping and source stepping all fail, and ngspice falls back to a 10 us transient that leaves xn and xp far from their equilibrium. The built-in pseudo-transient (`optran`) stopped with "timestep too small" from any start we gave it. What works (`benches/lib/settle`): a first transient starts from the fallback's nodes with en low, so the hold gates set the inputs, and runs through a wake and its release with 2 us steps (an earlier form started in the reset state, held by a bench-only sink on the wake timer; see below). A second transient starts from its end state, given as `.ic` and held for its own operating point, and runs for one second with 10 ms steps. The deck is then reloaded with the final node values as nodesets and reltol = 1e-3, and Newton converges directly. Each stage is a fresh copy of the bench, so the script works the same whatever circuit the deck holds.
+**The enabled channel does not converge in DC from ngspice's own start.** Direct Newton, gmin stepping and source stepping all fail, and ngspice falls back to a 10 us transient that leaves xn and xp far from their equilibrium. The built-in pseudo-transient (`optran`) stopped with "timestep too small" from any start we gave it. What works (`benches/lib/settle`): a first transient starts from the fallback's nodes with en low, so the hold gates set the inputs, and runs through a wake and its release with 5 us steps (an earlier form started in the reset state, held by a bench-only sink on the wake timer; see below). A second transient starts from its end state, given as `.ic` and held for its own operating point, and runs for one second with 10 ms steps. The deck is then reloaded with the final node values as nodesets and reltol = 1e-3, and Newton converges directly. Each stage is a fresh copy of the bench, so the script works the same whatever circuit the deck holds.
 
 **Open: a plain deck gets no operating point from ngspice's own start.** A deck with the channel's netlists, the kit's corner and `.option method=gear reltol=1e-4`, with en high and the 1 Hz tune, falls back to ngspice's transient at tt, slow and fast. The `plain_op` bench tells that fallback from a direct solve by the levels of the enabled point (hold timer run out, xn and xp within 100 mV of vref and 1 mV of each other, gr within 5 mV of vref, out within 300 mV). ngspice expands a `.nodeset` written inside a subcircuit to every instance, so the IP could carry its own start. The first two attempts were nodesets:
 - Nodesets at design levels inside the IP, the same at every corner: xn, xp, out and gr at 0.6 V (vref at 1.2 V), the wake lines and leakcomp's hold timer in their tripped states, rs at 0.3 V (one NMOS gate-source voltage below vref), sg and the gr amplifier's stage one at 0.25 V, its tail at 0.95 V, and in the amplifier tail at 0.9 V, dc and gn at 0.35 V and gp at 0.85 V. Newton, gmin and source stepping still failed at all three corners. The fallback left xn 329, 463 and 457 mV below vref and a gain at 1 kHz of -13.3, -69.6 and +13.7 dB at tt, slow and fast (`signoff sim` of `plain_op`, extracted ota, pseudores and caparray). The nodesets were taken out again.
@@ -123,9 +123,11 @@ Neither model can be changed inside the IP without weakening it. The pair and th
 
 **The reload of the settled point fell back to the 10 us transient at the 1 Hz tune.** Direct Newton from the nodesets needed more than ngspice's 100 iterations (itl1), then gmin and source stepping lost the nodesets, and the fallback put out at the rail with rst high (ac bench at tt: no valid band). The reload now allows 1000 iterations, and Newton converges from the nodesets at reltol = 1e-3 (not at 1e-4), though not always: in a clean-clone run at the 1 Hz tune the reload fell back at slow in the ac, noise and tune benches, and at fast in the ac bench it landed on a point with out at 0.04 V and no gain. The settle now checks the reloaded point against the end of its transient and, if out is more than 0.15 V away, reloads with reltol 2e-3, then 5e-4, then 3e-3: in scratch runs at the three corners every such miss converged at 2e-3, and the ac, noise and tune benches gave their figures at every corner. The wake transient with steps of up to 20 or 50 us instead of 5 us still stopped at a release at every corner (scratch runs, extracted blocks), so the 5 us steps stayed; they are 2 us now (below).
 
+**At slow the reload fell back to ngspice's transient and the check let it through.** With both trips current-steered, the reload at reltol = 1e-3 fell back at slow in the ac, tune, leakage and thd benches, all at the 1 Hz tune, and landed with out only 0.07 to 0.09 V from the settled value, inside the 0.15 V that the check allowed, while the wake timer and leakcomp's hold timer sat in their reset states (a node 1.08 V from its settled value). The transients from that point then stopped at their first step with a NaN solution, so those benches gave no figure at slow and the planted sink fault could not be told from the clean channel (clean-clone run of the first commit with both trips, extracted blocks). The check now also compares every node of the reloaded point with the end of the settling transient (`benches/lib/settle_gap.awk`, with its test), and a node more than 0.5 V away is a miss. A converged reload differs by tens of millivolts (26 and 27 mV at slow in the ac and leakage benches), and the next try at reltol = 2e-3 converged in the ac, leakage and thd benches. In the tune bench's first settle 2e-3 put out at 0.02 V with a node 0.63 V off, also a miss, and 3e-3 converged (`signoff sim` of the four benches at slow, extracted blocks).
+
 **The noise sampled at release read six times its estimate, because the bench counted the electrode's noise.** The sampled output was (C1 + C2 + Cin)/C2 (v(xn) - v(xp)) - v(out), which holds the voltages of the input pins at the instant of release. 85 % of its power came from the 10 kOhm spreading resistances of the two electrode models, whose noise reaches the pins through C1 in series with the few picofarads at xn: their shares at the output, 2.5 and 1.4 mV rms, are about 25 and 14 uVrms at in and inref through the gain of 100. That noise is not frozen: it goes on after the release as the channel's input noise, which the noise row holds. What the release freezes is the charge on each input, so the bench now takes G (v(xn) - v(xp)) - A (v(in) - v(inref)) - (v(out) - v(vref)) with A the band peak and G = 1 + A. The sampled noise at tt fell from 4.22 to 0.82 mV rms (scratch run of the wake bench's sampled-noise step, extracted blocks).
 
-**Open: the stops with "timestep too small" at vref are NaN solutions.** At the stop of a mismatch sample (tt sample 4, first release) every node but the sources reads NaN, so some device evaluation returns NaN and the solve spreads it; vref is only the first node in ngspice's list. The stop comes at the same accepted timepoint (421.657 us) with itl4 = 100, so it is not a matter of Newton iterations, and no step size from there converges. Any small change moves it: gmin = 1e-14 or 1e-12, vntol = 1e-5, pivrel = 1, 1 nF on vref, the MIM units without their 55 mOhm series resistor, or ideal resistors for the OTA's three rppd devices each got sample 4 through its first release, but under every one of these changes that we ran on other samples (gmin = 1e-12, the MIM change, vntol, pivrel and the rppd change), sample 3, 6 or 16 still stopped at its first or second release (scratch runs of the wake bench, extracted blocks). Which device returns NaN is not found yet. About half of the 30 samples stop this way, and single runs at slow (tune, psrr, wake settle) stop in their settling transients. The wake bench's stops come at the wake timer's trip: the nominal deck at tt stopped at 1.338 ms with the Schmitt trigger's internal node sn mid-flip, and in a 30-sample run at tt every stop came at the first or second trip (1.32 to 1.35 ms, 8.32 to 8.33 ms) or in a settle (scratch runs, extracted blocks). ngspice's interface to the compiled device models evaluates them at the last Newton iterate, with no predicted start after a rejected step, so one diverged iterate, for example on a node of a few femtofarads whose devices switch, plausibly leaves every later try at NaN. Two circuit changes at the trip were tried and taken back: 20 fF on the Schmitt trigger's internal nodes (as ideal capacitors they got the nominal deck through both trips; as MIM capacitors the nominal deck stopped at its first trip again, and at least 12 of 30 samples stopped), and a trip chain without hysteresis (a stacked inverter and three inverters): 12 of the first 15 samples stopped, now 20 us before the release as the first inverter's output fell through 1 V. The tune bench's stop at slow (10.35 ms into its second settle) was a slew from a bad start, which the settle now avoids (below). What does help is a smaller step through the trip: the nominal deck at tt and samples 3, 4, 7, 9 and 13 of that run, each of which had stopped at a trip with 5 us steps, all ran through the wake bench's 12 ms transient with 1 us and with 2 us steps (scratch runs, extracted blocks; 160 to 190 s a run instead of about 100 s). The settle's first transient now takes 2 us steps, the wake bench's transient 2 us steps around each trip (below), and the start-up bench, whose 112 ms transient takes 20 us steps, has breakpoints every 2 us for 0.6 ms where each wake trips.
+**The stops with "timestep too small" at vref were NaN solutions.** At the stop of a mismatch sample (tt sample 4, first release) every node but the sources reads NaN, so some device evaluation returns NaN and the solve spreads it; vref is only the first node in ngspice's list. The stop comes at the same accepted timepoint (421.657 us) with itl4 = 100, so it is not a matter of Newton iterations, and no step size from there converges. Any small change moves it: gmin = 1e-14 or 1e-12, vntol = 1e-5, pivrel = 1, 1 nF on vref, the MIM units without their 55 mOhm series resistor, or ideal resistors for the OTA's three rppd devices each got sample 4 through its first release, but under every one of these changes that we ran on other samples (gmin = 1e-12, the MIM change, vntol, pivrel and the rppd change), sample 3, 6 or 16 still stopped at its first or second release (scratch runs of the wake bench, extracted blocks). Which device returns NaN is not found yet. About half of the 30 samples stop this way, and single runs at slow (tune, psrr, wake settle) stop in their settling transients. The wake bench's stops come at the wake timer's trip: the nominal deck at tt stopped at 1.338 ms with the Schmitt trigger's internal node sn mid-flip, and in a 30-sample run at tt every stop came at the first or second trip (1.32 to 1.35 ms, 8.32 to 8.33 ms) or in a settle (scratch runs, extracted blocks). ngspice's interface to the compiled device models evaluates them at the last Newton iterate, with no predicted start after a rejected step, so one diverged iterate, for example on a node of a few femtofarads whose devices switch, plausibly leaves every later try at NaN. Two circuit changes at the trip were tried and taken back: 20 fF on the Schmitt trigger's internal nodes (as ideal capacitors they got the nominal deck through both trips; as MIM capacitors the nominal deck stopped at its first trip again, and at least 12 of 30 samples stopped), and a trip chain without hysteresis (a stacked inverter and three inverters): 12 of the first 15 samples stopped, now 20 us before the release as the first inverter's output fell through 1 V. The tune bench's stop at slow (10.35 ms into its second settle) was a slew from a bad start, which the settle now avoids (below). What does help is a smaller step through the trip: the nominal deck at tt and samples 3, 4, 7, 9 and 13 of that run, each of which had stopped at a trip with 5 us steps, all ran through the wake bench's 12 ms transient with 1 us and with 2 us steps (scratch runs, extracted blocks; 160 to 190 s a run instead of about 100 s). The settle's first transient now takes 2 us steps, the wake bench's transient 2 us steps around each trip (below), and the start-up bench, whose 112 ms transient takes 20 us steps, has breakpoints every 2 us for 0.6 ms where each wake trips. Both timers now trip by steering currents with a pair on their ramps (Bias and wake, Gate-current cancellation), and nothing in either block slews faster than 1.6 V/us after the enable edge (scratch runs of the wake_pulse deck with 50 ns steps at tt, ss_cold and ff_passives_wcs, schematic). The settle's first transient takes 5 us steps, the wake and start-up benches steps of up to 10 and 20 us without marks, the supply bench steps of up to 10 us and the function bench 5 us steps. In the clean-clone run of commit 5e993c2 (named in the README) every bench at every corner and all 30 wake samples ran through without a NaN stop.
 
 **At slow the settle's release left out at the rail.** The settle's first transient started from ngspice's fallback point in the reset state with en high, held only by a bench sink on the timer, so xn began wherever the fallback had put it (0.07 V in the tune bench at slow). xn resets through its own chain, about 6 MOhm on 203 pF at slow (1.2 ms), longer than the 0.54 ms pulse, so the release left xn 130 mV below vref and out at the rail, and the second transient slewed back with millisecond steps until it stopped with a NaN solution. The first transient now starts with en low for 0.5 ms (a source in series with the en pin, only while a bench settles), so the hold gates set xn and xp to vref (about 46 us at slow) and the channel then wakes as it does for a user. With it the tune bench at slow gives a 0.754 Hz lowest cutoff and the ac bench at slow 39.96 dB and 12.96 kHz (scratch runs, extracted blocks), where both had given nothing.
 
@@ -133,13 +135,13 @@ Neither model can be changed inside the IP without weakening it. The pair and th
 
 **The first wake started from ngspice's fallback point.** The disabled channel does not converge in DC either, and the bench's transient began with only 100 us of en low, so the inputs need not have reached vref at the first enable. The transient now starts with 1 ms of en low, many times the hold gates' time constant (about 46 us at slow).
 
-**In some mismatch samples the cancellation loop latched with its sinks hard on.** xn_err_mv read -79 to -349 mV in samples 8, 16, 19 and 25 of the clean-clone run, and their residue 56 to 390 mV. At the release of gr by the hold timer the gr amplifier's first stage swung low, so sg went to the rail and every sink turned hard on. The copy sinks then drew microamperes from xn and xp, which the reset gates still held, into the shared raised source rs; its follower, biased at 25 nA, could only source, so rs rose to 0.599 V, next to gr, the sense sink could no longer pull gr below vref, and y never came back. The nominal channel at tt reproduces the latch with -5 or -10 mV forced in series with the gate of the gr amplifier's vref input (scratch runs of the wake transient, extracted blocks): out climbed to 0.72 V by the end of the pulse. A first fix, a wide NMOS diode from sg to rs, made it worse, since the diode poured the second stage's 100 nA pull-up into rs (rs and gr at 0.66 V). The fix: the same diode (`xcl`, 50/2 um, fifty times a sink unit) with the follower bias raised to 200 nA (`xnfolb` 8/4 um). sg can then rise only until the diode takes the 100 nA, so each sink unit carries at most about 2 nA, 18 nA in all, which the follower absorbs: rs stays near 0.30 V. With -10, -5, 0, +5 and +10 mV forced, gr settles 10 and 5 mV below, at, and 5 and 9 mV above vref, and out ends within 0.3 mV of vref at 1.5 ms (same scratch runs). In operation sg sits just below rs (0.25 V against 0.30 V at tt, same scratch runs), where the diode carries fifty times one sink's current out of the second stage's balance; that current was not measured, and it does not touch the sinks' match. The follower bias costs 175 nA more; the supply row reads 10.98 uA, against 10.47 uA before the change (clean-clone runs named in the README and in its previous release). In the 30 mismatch samples at tt after the fix (scratch run of the wake bench, extracted blocks; the added devices change every later draw, so these are other samples) no sample latched: xn_err_mv is 0.45 to 0.64 mV in every sample that reached the release.
+**In some mismatch samples the cancellation loop latched with its sinks hard on.** xn_err_mv read -79 to -349 mV in samples 8, 16, 19 and 25 of the clean-clone run, and their residue 56 to 390 mV. At the release of gr by the hold timer the gr amplifier's first stage swung low, so sg went to the rail and every sink turned hard on. The copy sinks then drew microamperes from xn and xp, which the reset gates still held, into the shared raised source rs; its follower, biased at 25 nA, could only source, so rs rose to 0.599 V, next to gr, the sense sink could no longer pull gr below vref, and y never came back. The nominal channel at tt reproduces the latch with -5 or -10 mV forced in series with the gate of the gr amplifier's vref input (scratch runs of the wake transient, extracted blocks): out climbed to 0.72 V by the end of the pulse. A first fix, a wide NMOS diode from sg to rs, made it worse, since the diode poured the second stage's 100 nA pull-up into rs (rs and gr at 0.66 V). The fix: the same diode (`xcl`, 50/2 um, fifty times a sink unit) with the follower bias raised to 200 nA (`xnfolb` 8/4 um). sg can then rise only until the diode takes the 100 nA, so each sink unit carries at most about 2 nA, 18 nA in all, which the follower absorbs: rs stays near 0.30 V. With -10, -5, 0, +5 and +10 mV forced, gr settles 10 and 5 mV below, at, and 5 and 9 mV above vref, and out ends within 0.3 mV of vref at 1.5 ms (same scratch runs). In operation sg sits just below rs (0.25 V against 0.30 V at tt, same scratch runs), where the diode carries fifty times one sink's current out of the second stage's balance; that current was not measured, and it does not touch the sinks' match. The follower bias costs 175 nA more; the supply row read 10.98 uA, against 10.47 uA before the change (clean-clone runs of commit d86f966 and of the release before it); with the current-steered trips it reads 11.14 uA (clean-clone run named in the README). In the 30 mismatch samples at tt after the fix (scratch run of the wake bench, extracted blocks; the added devices change every later draw, so these are other samples) no sample latched: xn_err_mv is 0.45 to 0.64 mV in every sample that reached the release.
 
 **The tune bench's second spare search stopped with "No internal deck available".** Both `alterparam` and `reset` fail on a circuit that has been reset before and is returned to by `remcirc`. The search now alters the spare's two tune sources in place (`alter`, no reload), gives only vtune, and leaves the caller's circuit alone; the benches that need vt on their own circuit set it and reset. The searches give the same vtune as before (0.705286 V at 100 Hz and 0.328674 V at 1 Hz at tt) in about half the time.
 
 **The reset state does not converge in DC either.** With the wake timer held low the direct solve, gmin and source stepping fail and ngspice falls back to its 10 us transient, with out at the rail and xn at 0.16 V (scratch run at tt with abstol 1e-12 and 1e-13). The settle script's first transient therefore starts from the fallback's nodes; the wake pulse (about 0.34 ms) is shorter than the reset time constant of xn (3.7 MOhm on about 203 pF, 0.75 ms), so the release leaves xn off its equilibrium and the second transient does the settling.
 
-**Open: at the 1 Hz tune the point drifts by tens of millivolts in 10 s.** In the leakage bench at tt the reloaded point moved out by -23 to +32 mV, while xn and xp moved together by -1.5 to +3 mV and gr held within 0.01 mV; the same transient with reltol = 1e-4 or 10 ms steps moved as much, and the reload at reltol = 1e-4 put out 6 mV from the reload at 1e-3 (scratch runs, extracted blocks). At this tune each input's DC level is its net current times about 80 GOhm, and the output's the sum of both, so 10 fA of net current is 0.8 mV on each input and 1.6 mV at out. A current tolerance of tens of femtoamperes in the solves then moves out by millivolts. Both inputs move together over seconds, as a source common to both, such as the shared sinks, would make them; this is not traced. With 5 s of settling instead of 1 s the ac bench at tt still drifted 22.7 mV (scratch run, extracted blocks). The op_drift row holds this point; at the 100 Hz tune the drift is 0.5 to 2.0 mV in the wake, psrr and stability benches (clean-clone run named in the README). After the settle change (en low first) the ac bench gives 22.5 and 38.9 mV at slow and fast and the noise bench 23.6 and 26.4 mV, while psrr and stability at the 100 Hz tune give 0.53 to 1.59 mV (scratch runs, extracted blocks). A 20 s second settling transient with 100 ms steps at the 1 Hz tune, to bring the nodesets nearer the equilibrium, had not finished after 20 minutes at slow in the tune and ac benches, and was stopped; so was the thd bench at slow with the 1 s settle, whose second transient crawled past signoff's 15-minute time-out. Whether the reloaded point is only tolerance-limited was tried in the ac bench at tt: a second solve from the first one's point (out 0.634 V, 39 mV from the settled transient) at reltol 1e-4, 3e-4 or 1e-5 landed on out at 0.07, 0.03 V or the fallback at the rail, each drifting by hundreds of millivolts (scratch runs, extracted blocks). A tighter solve is therefore no way to the equilibrium at this tune.
+**Open: at the 1 Hz tune the point drifts by tens of millivolts in 10 s.** In the leakage bench at tt the reloaded point moved out by -23 to +32 mV, while xn and xp moved together by -1.5 to +3 mV and gr held within 0.01 mV; the same transient with reltol = 1e-4 or 10 ms steps moved as much, and the reload at reltol = 1e-4 put out 6 mV from the reload at 1e-3 (scratch runs, extracted blocks). At this tune each input's DC level is its net current times about 80 GOhm, and the output's the sum of both, so 10 fA of net current is 0.8 mV on each input and 1.6 mV at out. A current tolerance of tens of femtoamperes in the solves then moves out by millivolts. Both inputs move together over seconds, as a source common to both, such as the shared sinks, would make them; this is not traced. With 5 s of settling instead of 1 s the ac bench at tt still drifted 22.7 mV (scratch run, extracted blocks). The op_drift row holds this point; at the 100 Hz tune the drift is 0.7 to 1.7 mV in the wake, psrr and stability benches (clean-clone run named in the README). After the settle change (en low first) the ac bench gives 22.5 and 38.9 mV at slow and fast and the noise bench 23.6 and 26.4 mV, while psrr and stability at the 100 Hz tune give 0.53 to 1.59 mV (scratch runs, extracted blocks). A 20 s second settling transient with 100 ms steps at the 1 Hz tune, to bring the nodesets nearer the equilibrium, had not finished after 20 minutes at slow in the tune and ac benches, and was stopped; so was the thd bench at slow with the 1 s settle, whose second transient crawled past signoff's 15-minute time-out. Whether the reloaded point is only tolerance-limited was tried in the ac bench at tt: a second solve from the first one's point (out 0.634 V, 39 mV from the settled transient) at reltol 1e-4, 3e-4 or 1e-5 landed on out at 0.07, 0.03 V or the fallback at the rail, each drifting by hundreds of millivolts (scratch runs, extracted blocks). A tighter solve is therefore no way to the equilibrium at this tune.
 
 **The noise and headroom benches voided every run on the extracted amplifier.** They read devices by their schematic names (`@n.xdut.xota.xpinn...`, and the per-device noise vectors for the group shares), and the extraction keeps none of them. The noise bench now prints only the total, and the group shares come from the amplifier's block run in an ideal C1/C2 network (schematic): at fast pair flicker 3.45, gate shot 3.54, class-AB bias 1.16, mirror load 1.87, pair thermal 1.77 and leakcomp 0.79 uVrms, 5.88 in all; at tt 3.32, 1.58, 1.04, 1.71, 1.55 and 1.16, 4.74 in all. The headroom bench is listed with a `tool:` reason, and the start-up bench prints the replica's gate against the inputs at release in place of the tail share.
 
@@ -166,9 +168,9 @@ Neither model can be changed inside the IP without weakening it. The pair and th
 
 **The tone analysis read percent-level distortion on a clean tone.** The thd and function benches subtracted a straight line fitted to the tone itself and then projected onto the harmonics. Over whole periods a sine's own fitted slope is not zero, so the subtracted line was a sawtooth with harmonics of several percent, and the fundamental came out about 7 % low. On the settled channel at slow it read 13.1 % at an apparent 0.68 Vpp, where the output swung 0.136 to 0.936 V. Both benches now call one script, `benches/lib/tone`, which fits offset, slope and the first nine harmonics together by least squares over whole periods. It reads 0.026 % at 0.80 Vpp on the same waveform, as an independent fit of the saved waveform did (scratch runs, extracted blocks). A deck of ideal sources (`tests/cases/tone.sp`, run by `make check`) holds it to a pure sine, 1 % of third harmonic, a sine on a ramp, no tone and a missing signal. The function gain at tt moved from 40.1148 to 40.1166 dB.
 
-**The wake bench took two thirds of the simulation time of a CI run.** Its 33 runs (three corners and 30 samples) each spent most of their time in the 12 ms two-wake transient, held to 2 us steps everywhere because 5 us steps across the timer's trip had stopped with NaN solutions. Breakpoints every 2 us over the whole 0.75 ms after each enable cost more than they saved, since ngspice shortens the step after every breakpoint (6025 against 7919 timepoints, 77 against 83 s at tt); the same marks in the settle's first transient were tried once and dropped for that reason. Breakpoints every 2 us from 280 to 424 us after each rising edge of en, around the trip (pulse 322 to 360 us over the corners and samples), with steps of up to 20 us elsewhere, take 3266 timepoints and 60 s; most of them now lie in the first 250 us after each edge of en, where the step control itself asks for them (scratch runs of the transient at tt, extracted blocks). In a run of the bench over its three corners and 30 samples every run finished, samples 16 and 29 included, which had stopped at a trip with 2 us steps throughout; the trip itself is unchanged, so its NaN stops are not explained (`signoff sim` of the wake bench, extracted blocks).
+**The wake bench took two thirds of the simulation time of a CI run.** Its 33 runs (three corners and 30 samples) each spent most of their time in the 12 ms two-wake transient, held to 2 us steps everywhere because 5 us steps across the timer's trip had stopped with NaN solutions. Breakpoints every 2 us over the whole 0.75 ms after each enable cost more than they saved, since ngspice shortens the step after every breakpoint (6025 against 7919 timepoints, 77 against 83 s at tt); the same marks in the settle's first transient were tried once and dropped for that reason. Breakpoints every 2 us from 280 to 424 us after each rising edge of en, around the trip (pulse 322 to 360 us over the corners and samples), with steps of up to 20 us elsewhere, take 3266 timepoints and 60 s; most of them now lie in the first 250 us after each edge of en, where the step control itself asks for them (scratch runs of the transient at tt, extracted blocks). In a run of the bench over its three corners and 30 samples every run finished, samples 16 and 29 included, which had stopped at a trip with 2 us steps throughout; the trip itself is unchanged, so its NaN stops are not explained (`signoff sim` of the wake bench, extracted blocks). With the current-steered trip the marks are gone, and the transient takes steps of up to 10 us: 3052 timepoints in 47 s at tt, where steps of up to 20 us took 2500 timepoints but 50 s (scratch runs of the transient at tt, extracted blocks). A wake run takes about 150 s in a CI run, and the wake bench is still about half of its simulation time (5066 of 10280 s of run time in the CI run of the first commit with both trips).
 
-**Open: a current-steered hold trip in leakcomp moved the wake timer's NaN stops.** A PMOS pair on the hold timer's ramp that steers fixed currents onto holdb and hold, instead of two minimum inverters, ran the model's input-current deck through at every corner with first steps of 1 to 20 us, and kept the leakage, wake and start-up rows (block and channel runs of `signoff sim`). In the channel's CI run with it, the first settling transient of `tune` at fast and of wake sample 14 stopped with a NaN solution at about 0.82 ms, where the wake timer trips, although both had run through before. The new devices change the mismatch draws and the solver's path, and the wake timer's trip is the NaN source that is left. The trip was left out of the channel until the wake timer's trip is redesigned too, and the model's input-current deck keeps its 1 us first steps.
+**A current-steered hold trip in leakcomp moved the wake timer's NaN stops.** A PMOS pair on the hold timer's ramp that steers fixed currents onto holdb and hold, instead of two minimum inverters, ran the model's input-current deck through at every corner with first steps of 1 to 20 us, and kept the leakage, wake and start-up rows (block and channel runs of `signoff sim`). In the channel's CI run with it, the first settling transient of `tune` at fast and of wake sample 14 stopped with a NaN solution at about 0.82 ms, where the wake timer trips, although both had run through before. The new devices change the mismatch draws and the solver's path, and the wake timer's trip is the NaN source that is left. The trip was left out of the channel until the wake timer's trip is redesigned too, and the model's input-current deck keeps its 1 us first steps. With the wake trip current-steered too, both trips are in the channel, and in the clean-clone run of commit 5e993c2 `tune` at fast and every wake sample ran through.
 
 ## Model
 
@@ -191,10 +193,12 @@ The model (`model/`) computes the channel from its equations, with parameters fr
 
 The first attempt at every row was the first channel (C1 = 30 pF, four sections, no cancellation), recorded in the README of that run. The second attempt is this channel: C1 = 200 pF, eight sections, cancellation, the reworked OTA and the equilibrium operating point. The figures of the second attempt are in the README of the previous release and in the design review.
 
-The third attempt is the revised reset: xn resets through its own chain, the benches settle from the reset state in two transients, the spare search reads the far end of a spare in a deck of its own, and the transients run with reltol = 1e-4, trtol = 1 and a 1e15 Ohm shunt on every node, with the hold PMOS wells on vdd. Its figures are those of the clean-clone run named in the README and in `signoff/pending`. Rows still missed after it stay pending with their best figure. For the own rows `op_drift` and `startup_residue` it is the second attempt.
+The third attempt is the revised reset: xn resets through its own chain, the benches settle from the reset state in two transients, the spare search reads the far end of a spare in a deck of its own, and the transients run with reltol = 1e-4, trtol = 1 and a 1e15 Ohm shunt on every node, with the hold PMOS wells on vdd. Its figures were those of the clean-clone run named in that release's README. Rows still missed after it stay pending with their best figure. For the own rows `op_drift` and `startup_residue` it is the second attempt.
 
 After the third attempt the rows stay pending with their best figures, but the benches were mended further, with no change to the circuit: abstol = 1e-12, the reload with up to 1000 Newton iterations, the spare search in place, the frozen-charge noise and the wake bench's noise sources only in the noise analysis. With them the function and noise rows are met at every corner, and gain, upper cutoff, both tune rows, PSRR, pm_wake, both gate-current rows and the wake row are met at tt or fast or both, while slow mostly stops with a NaN solution. For `op_drift` and `startup_residue` this was the third attempt: the drift at the 1 Hz tune stayed at 31 to 69 mV, and the start-up residue is 0.063 mV at tt while slow and fast stop with a NaN solution.
 
-A further round changed the circuit once and the benches three times: the limit on leakcomp's sink gates (latched state), the settle from en low through a real wake, 2 us steps through every trip of the wake timer, and the checked reload with a second reltol. In the clean-clone run of commit 2349ee7 (named in the README) gain, upper cutoff, both tune ends, the wake row, PSRR, both phase margins, both net input currents and the start-up residue are met at every corner, where most of them had no figure at slow before. Still missed: THD at slow (no figure, time-out in the settle), the wake row under mismatch (28 of 30 samples at 2.63 to 5.04 mV, two NaN stops at a trip), and `op_drift` at the 1 Hz tune (33.8 to 64.6 mV).
+A further round changed the circuit once and the benches three times: the limit on leakcomp's sink gates (latched state), the settle from en low through a real wake, 2 us steps through every trip of the wake timer, and the checked reload with a second reltol. In the clean-clone run of commit 2349ee7 (named in that release's README) gain, upper cutoff, both tune ends, the wake row, PSRR, both phase margins, both net input currents and the start-up residue are met at every corner, where most of them had no figure at slow before. Still missed: THD at slow (no figure, time-out in the settle), the wake row under mismatch (28 of 30 samples at 2.63 to 5.04 mV, two NaN stops at a trip), and `op_drift` at the 1 Hz tune (33.8 to 64.6 mV).
 
-The latest round changed no circuit, only benches: the tone analysis of the thd and function benches, the thd bench's settle without its tone, and the wake bench's steps (above). In the clean-clone run of commit ef56bed (named in the README) THD at slow is met at 0.026 % and the wake row is met on all 30 mismatch samples (2.67 to 4.94 mV), so both left the pending list. `op_drift` at the 1 Hz tune is still missed (33.8 to 64.6 mV) and stays pending after its third attempt.
+The next round changed no circuit, only benches: the tone analysis of the thd and function benches, the thd bench's settle without its tone, and the wake bench's steps (above). In the clean-clone run of commit ef56bed (named in that release's README) THD at slow is met at 0.026 % and the wake row is met on all 30 mismatch samples (2.67 to 4.94 mV), so both left the pending list. `op_drift` at the 1 Hz tune is still missed (33.8 to 64.6 mV) and stays pending after its third attempt.
+
+The round after that changed two circuits and the benches' steps: both timers trip by current steering, and every transient runs through each wake with steps of 5 us or more. In the clean-clone run of commit 5e993c2 (named in the README) every row that was met stays met, the wake row reads 3.17 to 5.16 mV at the corners and 2.66 to 4.86 mV on the 30 samples, and `op_drift` reads 21.7 to 31.9 mV, still missed after its third attempt. `plain_op` had its third attempt in this round, recorded under Operating point and benches, and stays pending with the settle procedure's 39.96 dB at every corner.
