@@ -156,7 +156,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - serious
      - Trips in which no node slews rail to rail in nanoseconds, for example a differential pair on the timer ramp that steers the drivers' currents.
      - ``wake`` with 5 us steps, every corner and all 30 samples
-     - Fixed. The wake timer and leakcomp's hold timer each trip by a pair on the ramp that steers copied currents into the drivers' Miller nodes, and no node of either block moves faster than 1.6 V/us after the enable edge (scratch runs, schematic). The wake bench takes steps of up to 10 us without marks and the settle's first transient 5 us steps, and every corner and all 30 samples finish, with residues of 3.17 to 5.16 mV at the corners and 2.66 to 4.86 mV on the samples. rst and rstb now pass the rails by at most 12 and 14 mV, against 81 to 152 and 48 to 114 mV before, and rstb follows rst by 3.8 to 7.5 us (``make crossings``, wake schematic).
+     - Fixed. The wake timer and leakcomp's hold timer each trip by a pair on the ramp that steers copied currents into the drivers' Miller nodes, and no node of either block moves faster than 1.6 V/us after the enable edge (scratch runs, schematic). The wake bench takes steps of up to 10 us without marks and the settle's first transient 5 us steps, and every corner and all 30 samples finish, with residues of 3.17 to 5.16 mV at the corners and 2.66 to 4.86 mV on the samples. 30 samples at slow, outside CI, finish too, with 3.75 to 5.80 mV (design notes). rst and rstb now pass the rails by at most 12 and 14 mV, against 81 to 152 and 48 to 114 mV before, and rstb follows rst by 3.8 to 7.5 us (``make crossings``, wake schematic).
    * - 17
      - At the 1 Hz tune the reloaded point sits tens of millivolts from where a transient settles, so ``op_drift`` reads the reload's tolerance.
      - minor

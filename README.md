@@ -141,7 +141,7 @@ To reach the enabled point, a deck must settle the channel as our benches do:
 3. Name the deck `run.sp` and run ngspice in its folder, with `benches/` reachable from there, since the settle script builds each stage from the part of `run.sp` above `.control`.
 4. In `.control`, set `vtune` (or call `benches/lib/tune_spare` with `target` set to the low cutoff in Hz), `settle_time = 1` and `settle_step = 10m`, and call `benches/lib/settle`.
 
-The script runs 1.5 ms from ngspice's fallback point with 5 us steps (en low for 0.5 ms, then the wake and its release), then one second from the end of that with steps of up to 10 ms, and reloads the deck with the final node voltages as nodesets at reltol = 1e-3 and itl1 = 1000. If out then lands more than 0.15 V from the end of the transient, or any node more than 0.5 V from its own, it reloads again at reltol 2e-3, 5e-4 and 3e-3. Every later `op`, `ac` or `noise` starts from these nodesets. The `plain_op` bench runs exactly this after its own `op` and prints the gain at 1 kHz from it as `settle_gain_db`:
+The script runs 1.5 ms from ngspice's fallback point with 5 us steps (en low for 0.5 ms, then the wake and its release), then one second from the end of that with steps of up to 10 ms, and reloads the deck with the final node voltages as nodesets at reltol = 1e-3 and itl1 = 1000. If out then lands more than 0.15 V from the end of the transient, or any node more than 0.1 V from its own, it reloads again at reltol 2e-3, 5e-4 and 3e-3. Every later `op`, `ac` or `noise` starts from these nodesets. The `plain_op` bench runs exactly this after its own `op` and prints the gain at 1 kHz from it as `settle_gain_db`:
 
 | corner | own `op` | xn, xp, gr, out from vref (mV) | settle_gain_db (dB) | fL after the settle (Hz) | reload |
 |---|---|---|---|---|---|

@@ -123,11 +123,13 @@ Neither model can be changed inside the IP without weakening it. The pair and th
 
 **The reload of the settled point fell back to the 10 us transient at the 1 Hz tune.** Direct Newton from the nodesets needed more than ngspice's 100 iterations (itl1), then gmin and source stepping lost the nodesets, and the fallback put out at the rail with rst high (ac bench at tt: no valid band). The reload now allows 1000 iterations, and Newton converges from the nodesets at reltol = 1e-3 (not at 1e-4), though not always: in a clean-clone run at the 1 Hz tune the reload fell back at slow in the ac, noise and tune benches, and at fast in the ac bench it landed on a point with out at 0.04 V and no gain. The settle now checks the reloaded point against the end of its transient and, if out is more than 0.15 V away, reloads with reltol 2e-3, then 5e-4, then 3e-3: in scratch runs at the three corners every such miss converged at 2e-3, and the ac, noise and tune benches gave their figures at every corner. The wake transient with steps of up to 20 or 50 us instead of 5 us still stopped at a release at every corner (scratch runs, extracted blocks), so the 5 us steps stayed; they are 2 us now (below).
 
-**At slow the reload fell back to ngspice's transient and the check let it through.** With both trips current-steered, the reload at reltol = 1e-3 fell back at slow in the ac, tune, leakage and thd benches, all at the 1 Hz tune, and landed with out only 0.07 to 0.09 V from the settled value, inside the 0.15 V that the check allowed, while the wake timer and leakcomp's hold timer sat in their reset states (a node 1.08 V from its settled value). The transients from that point then stopped at their first step with a NaN solution, so those benches gave no figure at slow and the planted sink fault could not be told from the clean channel (clean-clone run of the first commit with both trips, extracted blocks). The check now also compares every node of the reloaded point with the end of the settling transient (`benches/lib/settle_gap.awk`, with its test), and a node more than 0.5 V away is a miss. A converged reload differs by tens of millivolts (26 and 27 mV at slow in the ac and leakage benches), and the next try at reltol = 2e-3 converged in the ac, leakage and thd benches. In the tune bench's first settle 2e-3 put out at 0.02 V with a node 0.63 V off, also a miss, and 3e-3 converged (`signoff sim` of the four benches at slow, extracted blocks).
+**The output rings for about 0.15 ms after each enable.** With en low, out sits at a rail. At enable the amplifier starts with the reset gates on and its loop closed through the chains in reset, so out slews to the other rail and comes back as the step response of that loop: at slow it swings to -539 mV from vref at 20 us, overshoots to +246 mV at 70 us, is within 20 mV at 130 us and within 0.3 mV at 200 us after the enable edge, about one and a half periods of 100 us, as a phase margin near 69 deg gives (scratch run of the wake bench's first wake at slow, extracted blocks, 10 us steps). All of it is over before the release (about 340 us), so it does not reach the residue, and no run of the wake bench stopped in it with steps of up to 10 us (clean-clone run named in the README, and the 30 samples at slow under the NaN solutions below).
+
+**At slow the reload fell back to ngspice's transient and the check let it through.** With both trips current-steered, the reload at reltol = 1e-3 fell back at slow in the ac, tune, leakage and thd benches, all at the 1 Hz tune, and landed with out only 0.07 to 0.09 V from the settled value, inside the 0.15 V that the check allowed, while the wake timer and leakcomp's hold timer sat in their reset states (a node 1.08 V from its settled value). The transients from that point then stopped at their first step with a NaN solution, so those benches gave no figure at slow and the planted sink fault could not be told from the clean channel (clean-clone run of the first commit with both trips, extracted blocks). The check now also compares every node of the reloaded point with the end of the settling transient (`benches/lib/settle_gap.awk`, with its test), and a node more than 0.1 V away is a miss. Over 211 reloads in the CI run, the curves and the crossings, every converged reload differed by at most 53 mV at any node, while the misses differed by 0.41 V or more. A first bound of 0.5 V let one of them through: at fast the noise bench's reload, and the model's channel deck, kept out within 2 mV of its settled value with leakcomp's sinks off (its stage one 0.41 V and the timer ramp 0.35 V from their settled values), which the 0.1 V bound catches. In the ac and leakage benches at slow the next try at reltol = 2e-3 converged in the ac, leakage and thd benches. In the tune bench's first settle 2e-3 put out at 0.02 V with a node 0.63 V off, also a miss, and 3e-3 converged (`signoff sim` of the four benches at slow, extracted blocks).
 
 **The noise sampled at release read six times its estimate, because the bench counted the electrode's noise.** The sampled output was (C1 + C2 + Cin)/C2 (v(xn) - v(xp)) - v(out), which holds the voltages of the input pins at the instant of release. 85 % of its power came from the 10 kOhm spreading resistances of the two electrode models, whose noise reaches the pins through C1 in series with the few picofarads at xn: their shares at the output, 2.5 and 1.4 mV rms, are about 25 and 14 uVrms at in and inref through the gain of 100. That noise is not frozen: it goes on after the release as the channel's input noise, which the noise row holds. What the release freezes is the charge on each input, so the bench now takes G (v(xn) - v(xp)) - A (v(in) - v(inref)) - (v(out) - v(vref)) with A the band peak and G = 1 + A. The sampled noise at tt fell from 4.22 to 0.82 mV rms (scratch run of the wake bench's sampled-noise step, extracted blocks).
 
-**The stops with "timestep too small" at vref were NaN solutions.** At the stop of a mismatch sample (tt sample 4, first release) every node but the sources reads NaN, so some device evaluation returns NaN and the solve spreads it; vref is only the first node in ngspice's list. The stop comes at the same accepted timepoint (421.657 us) with itl4 = 100, so it is not a matter of Newton iterations, and no step size from there converges. Any small change moves it: gmin = 1e-14 or 1e-12, vntol = 1e-5, pivrel = 1, 1 nF on vref, the MIM units without their 55 mOhm series resistor, or ideal resistors for the OTA's three rppd devices each got sample 4 through its first release, but under every one of these changes that we ran on other samples (gmin = 1e-12, the MIM change, vntol, pivrel and the rppd change), sample 3, 6 or 16 still stopped at its first or second release (scratch runs of the wake bench, extracted blocks). Which device returns NaN is not found yet. About half of the 30 samples stop this way, and single runs at slow (tune, psrr, wake settle) stop in their settling transients. The wake bench's stops come at the wake timer's trip: the nominal deck at tt stopped at 1.338 ms with the Schmitt trigger's internal node sn mid-flip, and in a 30-sample run at tt every stop came at the first or second trip (1.32 to 1.35 ms, 8.32 to 8.33 ms) or in a settle (scratch runs, extracted blocks). ngspice's interface to the compiled device models evaluates them at the last Newton iterate, with no predicted start after a rejected step, so one diverged iterate, for example on a node of a few femtofarads whose devices switch, plausibly leaves every later try at NaN. Two circuit changes at the trip were tried and taken back: 20 fF on the Schmitt trigger's internal nodes (as ideal capacitors they got the nominal deck through both trips; as MIM capacitors the nominal deck stopped at its first trip again, and at least 12 of 30 samples stopped), and a trip chain without hysteresis (a stacked inverter and three inverters): 12 of the first 15 samples stopped, now 20 us before the release as the first inverter's output fell through 1 V. The tune bench's stop at slow (10.35 ms into its second settle) was a slew from a bad start, which the settle now avoids (below). What does help is a smaller step through the trip: the nominal deck at tt and samples 3, 4, 7, 9 and 13 of that run, each of which had stopped at a trip with 5 us steps, all ran through the wake bench's 12 ms transient with 1 us and with 2 us steps (scratch runs, extracted blocks; 160 to 190 s a run instead of about 100 s). The settle's first transient now takes 2 us steps, the wake bench's transient 2 us steps around each trip (below), and the start-up bench, whose 112 ms transient takes 20 us steps, has breakpoints every 2 us for 0.6 ms where each wake trips. Both timers now trip by steering currents with a pair on their ramps (Bias and wake, Gate-current cancellation), and nothing in either block slews faster than 1.6 V/us after the enable edge (scratch runs of the wake_pulse deck with 50 ns steps at tt, ss_cold and ff_passives_wcs, schematic). The settle's first transient takes 5 us steps, the wake and start-up benches steps of up to 10 and 20 us without marks, the supply bench steps of up to 10 us and the function bench 5 us steps. In the clean-clone run of commit 5e993c2 (named in the README) every bench at every corner and all 30 wake samples ran through without a NaN stop.
+**The stops with "timestep too small" at vref were NaN solutions.** At the stop of a mismatch sample (tt sample 4, first release) every node but the sources reads NaN, so some device evaluation returns NaN and the solve spreads it; vref is only the first node in ngspice's list. The stop comes at the same accepted timepoint (421.657 us) with itl4 = 100, so it is not a matter of Newton iterations, and no step size from there converges. Any small change moves it: gmin = 1e-14 or 1e-12, vntol = 1e-5, pivrel = 1, 1 nF on vref, the MIM units without their 55 mOhm series resistor, or ideal resistors for the OTA's three rppd devices each got sample 4 through its first release, but under every one of these changes that we ran on other samples (gmin = 1e-12, the MIM change, vntol, pivrel and the rppd change), sample 3, 6 or 16 still stopped at its first or second release (scratch runs of the wake bench, extracted blocks). Which device returns NaN is not found yet. About half of the 30 samples stop this way, and single runs at slow (tune, psrr, wake settle) stop in their settling transients. The wake bench's stops come at the wake timer's trip: the nominal deck at tt stopped at 1.338 ms with the Schmitt trigger's internal node sn mid-flip, and in a 30-sample run at tt every stop came at the first or second trip (1.32 to 1.35 ms, 8.32 to 8.33 ms) or in a settle (scratch runs, extracted blocks). ngspice's interface to the compiled device models evaluates them at the last Newton iterate, with no predicted start after a rejected step, so one diverged iterate, for example on a node of a few femtofarads whose devices switch, plausibly leaves every later try at NaN. Two circuit changes at the trip were tried and taken back: 20 fF on the Schmitt trigger's internal nodes (as ideal capacitors they got the nominal deck through both trips; as MIM capacitors the nominal deck stopped at its first trip again, and at least 12 of 30 samples stopped), and a trip chain without hysteresis (a stacked inverter and three inverters): 12 of the first 15 samples stopped, now 20 us before the release as the first inverter's output fell through 1 V. The tune bench's stop at slow (10.35 ms into its second settle) was a slew from a bad start, which the settle now avoids (below). What does help is a smaller step through the trip: the nominal deck at tt and samples 3, 4, 7, 9 and 13 of that run, each of which had stopped at a trip with 5 us steps, all ran through the wake bench's 12 ms transient with 1 us and with 2 us steps (scratch runs, extracted blocks; 160 to 190 s a run instead of about 100 s). The settle's first transient now takes 2 us steps, the wake bench's transient 2 us steps around each trip (below), and the start-up bench, whose 112 ms transient takes 20 us steps, has breakpoints every 2 us for 0.6 ms where each wake trips. Both timers now trip by steering currents with a pair on their ramps (Bias and wake, Gate-current cancellation), and nothing in either block slews faster than 1.6 V/us after the enable edge (scratch runs of the wake_pulse deck with 50 ns steps at tt, ss_cold and ff_passives_wcs, schematic). The settle's first transient takes 5 us steps, the wake and start-up benches steps of up to 10 and 20 us without marks, the supply bench steps of up to 10 us and the function bench 5 us steps. In the clean-clone run of commit 5e993c2 (named in the README) every bench at every corner and all 30 wake samples ran through without a NaN stop. The wake bench at slow with 30 mismatch samples, which CI does not run and where the review's run had stopped twice, finished every sample as well, with residues of 3.75 to 5.80 mV, pulses of 320 to 367 us and rstb 5.2 to 10.9 us after rst (`signoff sim` of the wake bench at slow on commit 5e993c2, extracted blocks).
 
 **At slow the settle's release left out at the rail.** The settle's first transient started from ngspice's fallback point in the reset state with en high, held only by a bench sink on the timer, so xn began wherever the fallback had put it (0.07 V in the tune bench at slow). xn resets through its own chain, about 6 MOhm on 203 pF at slow (1.2 ms), longer than the 0.54 ms pulse, so the release left xn 130 mV below vref and out at the rail, and the second transient slewed back with millisecond steps until it stopped with a NaN solution. The first transient now starts with en low for 0.5 ms (a source in series with the en pin, only while a bench settles), so the hold gates set xn and xp to vref (about 46 us at slow) and the channel then wakes as it does for a user. With it the tune bench at slow gives a 0.754 Hz lowest cutoff and the ac bench at slow 39.96 dB and 12.96 kHz (scratch runs, extracted blocks), where both had given nothing.
 
