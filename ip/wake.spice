@@ -33,12 +33,12 @@ xpla da da vdd vdd sg13_lv_pmos w=2u l=8u $ ramp half, 100 nA after the trip
 xplb db db vdd vdd sg13_lv_pmos w=2u l=8u $ reference half, 100 nA during the pulse
 
 * HALF COPIES
-* Every copy is 1/8 um or a multiple, long against drain-voltage effects, and each output
-* carries about half its diode's current.
-xrfb nbd db vdd vdd sg13_lv_pmos w=1u l=8u
-xndb nbd nbd vss vss sg13_lv_nmos w=1u l=8u
-xrfa nad da vdd vdd sg13_lv_pmos w=1u l=8u
-xnda nad nad vss vss sg13_lv_nmos w=1u l=8u
+* Every copy is 8 um long against drain-voltage effects. A 1 um copy of a 2 um diode carries
+* half its current, about 50 nA.
+xrfb nbd db vdd vdd sg13_lv_pmos w=1u l=8u $ half of the reference half
+xndb nbd nbd vss vss sg13_lv_nmos w=1u l=8u $ diode for the NMOS copies below
+xrfa nad da vdd vdd sg13_lv_pmos w=1u l=8u $ half of the ramp half
+xnda nad nad vss vss sg13_lv_nmos w=1u l=8u $ diode for the NMOS copies below
 
 * RST DRIVER
 * The reference half holds rst high during the pulse. After the trip the ramp half charges
@@ -63,10 +63,10 @@ xrbgu grstb db vdd vdd sg13_lv_pmos w=1.5u l=8u $ holds grstb high during the pu
 * DISABLED STATE
 * With en low the bias is off and no mirror carries current, so these switches hold the
 * reset lines on and their Miller nodes off.
-xrsh rst en vdd vdd sg13_lv_pmos w=0.15u l=0.13u
-xrgh grst enb vss vss sg13_lv_nmos w=0.15u l=0.13u
-xrbh rstb enb vss vss sg13_lv_nmos w=0.15u l=0.13u
-xrbgh grstb en vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xrsh rst en vdd vdd sg13_lv_pmos w=0.15u l=0.13u $ minimum, only holds a static line
+xrgh grst enb vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum, only holds a static line
+xrbh rstb enb vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum, only holds a static line
+xrbgh grstb en vdd vdd sg13_lv_pmos w=0.15u l=0.13u $ minimum, only holds a static line
 
 * WIRE LOADS
 xwen enb vss cparasitic c=2f

@@ -41,7 +41,7 @@ The benches drive the two tune pins together, vtune_n = vt and vtune_p = vdd - v
 
 ## Results
 
-The table is the specification table of `.ci/run` on a clean clone of commit 5e993c2 on 2026-12-26, with an empty HOME and no other runs on the machine. Its test step took 1583 s on 8 cores, of which the channel's spec check took 1290 s and its faults check 172 s. The channel configuration ended in SIGNOFF OPEN, with every failing row on the pending list, and both planted circuit faults were caught. The channel's rows simulate the extraction of ota, pseudores and caparray and the schematics of leakcomp, bias and wake; signoff calls such a figure "on the schematic" while any block is undrawn. After the run only documents and the reasons of the pending list changed.
+The table is the specification table of `.ci/run` on a clean clone of commit 338e08a on 2026-12-26, with an empty HOME and no other runs on the machine. Its test step took 1670 s on 8 cores, of which the channel's spec check took 1359 s and its faults check 194 s. The channel configuration ended in SIGNOFF OPEN, with every failing row on the pending list, and both planted circuit faults were caught. The channel's rows simulate the extraction of ota, pseudores and caparray and the schematics of leakcomp, bias and wake; signoff calls such a figure "on the schematic" while any block is undrawn. After the run only documents, the reasons of the pending list, the datasheet plots and comments in the wake netlist changed.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -51,15 +51,15 @@ The table is the specification table of `.ci/run` on a clean clone of commit 5e9
 | upper -3 dB cutoff, 10 pF load | at least 7500 | 12802 | Hz | fast | 12802 | 13069 | met on the schematic |
 | lowest low cutoff that the tune pins reach within the supply | at most 1 | 0.71675 | Hz | tt | 0.68978 | 0.71675 | met on the schematic |
 | highest low cutoff that the tune pins reach within the supply | at least 300 | 392.95 | Hz | slow | 392.95 | 395.72 | met on the schematic |
-| input-referred noise 10 Hz to 5 kHz, input AC-grounded, low cutoff at 1 Hz | at most 6 | 5.6579 | uVrms | fast | 4.3085 | 5.6579 | met on the schematic |
-| input-referred noise 10 Hz to 5 kHz, stretch | at most 4 | 5.6579 | uVrms | fast | 4.3085 | 5.6579 | missed on the schematic (stretch) |
+| input-referred noise 10 Hz to 5 kHz, input AC-grounded, low cutoff at 1 Hz | at most 6 | 5.6575 | uVrms | fast | 4.3085 | 5.6575 | met on the schematic |
+| input-referred noise 10 Hz to 5 kHz, stretch | at most 4 | 5.6575 | uVrms | fast | 4.3085 | 5.6575 | missed on the schematic (stretch) |
 | largest output departure from the steady enabled value from 1 ms after enable, low cutoff at 100 Hz | at most 10 | 5.1637 | mV | slow | 3.1659 | 5.1637 | met on the schematic |
 | wake residue under mismatch, every sample | at most 10 | 4.8618 | mV | tt sample 18 | 2.6645 | 4.8618 | met on the schematic |
 | THD at 0.8 Vpp output and 1 kHz, low cutoff at 1 Hz | at most 1 | 0.024814 | % | slow | 0.024814 | 0.024814 | met on the schematic |
 | supply rejection at 1 kHz | at least 50 | 68.132 | dB | fast | 68.132 | 68.355 | met on the schematic |
 | supply current, enabled and settled, bench bias current excluded | at most 18 | 11.144 | uA | tt | 11.144 | 11.144 | met on the schematic |
 | phase margin of the channel's feedback loop, 10 pF load, enabled after wake | at least 60 | 99.35 | deg | fast | 99.35 | 102.13 | met on the schematic |
-| model's integrated input noise against the transistors, absolute difference | at most 1.5 | 0.1651 | dB | fast | 0.1537 | 0.1651 | met on the schematic |
+| model's integrated input noise against the transistors, absolute difference | at most 1.5 | 0.1656 | dB | fast | 0.1537 | 0.1656 | met on the schematic |
 | phase margin of the feedback loop with the reset gates on, as during the wake pulse | at least 45 | 52.449 | deg | fast | 52.449 | 68.69 | met on the schematic |
 | pseudo-resistor current departure from its small-signal line over +-0.4 V at the 1 Hz tune | at most 7.5 | 3.3219 | pA | slow | 3.3219 | 3.3219 | met |
 | tail current source VDS - VDSAT with the input common mode at vref | at least 0.05 |  | V |  |  |  | not measured |

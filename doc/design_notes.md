@@ -129,7 +129,7 @@ Neither model can be changed inside the IP without weakening it. The pair and th
 
 **The noise sampled at release read six times its estimate, because the bench counted the electrode's noise.** The sampled output was (C1 + C2 + Cin)/C2 (v(xn) - v(xp)) - v(out), which holds the voltages of the input pins at the instant of release. 85 % of its power came from the 10 kOhm spreading resistances of the two electrode models, whose noise reaches the pins through C1 in series with the few picofarads at xn: their shares at the output, 2.5 and 1.4 mV rms, are about 25 and 14 uVrms at in and inref through the gain of 100. That noise is not frozen: it goes on after the release as the channel's input noise, which the noise row holds. What the release freezes is the charge on each input, so the bench now takes G (v(xn) - v(xp)) - A (v(in) - v(inref)) - (v(out) - v(vref)) with A the band peak and G = 1 + A. The sampled noise at tt fell from 4.22 to 0.82 mV rms (scratch run of the wake bench's sampled-noise step, extracted blocks).
 
-**The stops with "timestep too small" at vref were NaN solutions.** At the stop of a mismatch sample (tt sample 4, first release) every node but the sources reads NaN, so some device evaluation returns NaN and the solve spreads it; vref is only the first node in ngspice's list. The stop comes at the same accepted timepoint (421.657 us) with itl4 = 100, so it is not a matter of Newton iterations, and no step size from there converges. Any small change moves it: gmin = 1e-14 or 1e-12, vntol = 1e-5, pivrel = 1, 1 nF on vref, the MIM units without their 55 mOhm series resistor, or ideal resistors for the OTA's three rppd devices each got sample 4 through its first release, but under every one of these changes that we ran on other samples (gmin = 1e-12, the MIM change, vntol, pivrel and the rppd change), sample 3, 6 or 16 still stopped at its first or second release (scratch runs of the wake bench, extracted blocks). Which device returns NaN is not found yet. About half of the 30 samples stop this way, and single runs at slow (tune, psrr, wake settle) stop in their settling transients. The wake bench's stops come at the wake timer's trip: the nominal deck at tt stopped at 1.338 ms with the Schmitt trigger's internal node sn mid-flip, and in a 30-sample run at tt every stop came at the first or second trip (1.32 to 1.35 ms, 8.32 to 8.33 ms) or in a settle (scratch runs, extracted blocks). ngspice's interface to the compiled device models evaluates them at the last Newton iterate, with no predicted start after a rejected step, so one diverged iterate, for example on a node of a few femtofarads whose devices switch, plausibly leaves every later try at NaN. Two circuit changes at the trip were tried and taken back: 20 fF on the Schmitt trigger's internal nodes (as ideal capacitors they got the nominal deck through both trips; as MIM capacitors the nominal deck stopped at its first trip again, and at least 12 of 30 samples stopped), and a trip chain without hysteresis (a stacked inverter and three inverters): 12 of the first 15 samples stopped, now 20 us before the release as the first inverter's output fell through 1 V. The tune bench's stop at slow (10.35 ms into its second settle) was a slew from a bad start, which the settle now avoids (below). What does help is a smaller step through the trip: the nominal deck at tt and samples 3, 4, 7, 9 and 13 of that run, each of which had stopped at a trip with 5 us steps, all ran through the wake bench's 12 ms transient with 1 us and with 2 us steps (scratch runs, extracted blocks; 160 to 190 s a run instead of about 100 s). The settle's first transient now takes 2 us steps, the wake bench's transient 2 us steps around each trip (below), and the start-up bench, whose 112 ms transient takes 20 us steps, has breakpoints every 2 us for 0.6 ms where each wake trips. Both timers now trip by steering currents with a pair on their ramps (Bias and wake, Gate-current cancellation), and nothing in either block slews faster than 1.6 V/us after the enable edge (scratch runs of the wake_pulse deck with 50 ns steps at tt, ss_cold and ff_passives_wcs, schematic). The settle's first transient takes 5 us steps, the wake and start-up benches steps of up to 10 and 20 us without marks, the supply bench steps of up to 10 us and the function bench 5 us steps. In the clean-clone run of commit 5e993c2 (named in the README) every bench at every corner and all 30 wake samples ran through without a NaN stop. The wake bench at slow with 30 mismatch samples, which CI does not run and where the review's run had stopped twice, finished every sample as well, with residues of 3.75 to 5.80 mV, pulses of 320 to 367 us and rstb 5.2 to 10.9 us after rst (`signoff sim` of the wake bench at slow on commit 5e993c2, extracted blocks).
+**The stops with "timestep too small" at vref were NaN solutions.** At the stop of a mismatch sample (tt sample 4, first release) every node but the sources reads NaN, so some device evaluation returns NaN and the solve spreads it; vref is only the first node in ngspice's list. The stop comes at the same accepted timepoint (421.657 us) with itl4 = 100, so it is not a matter of Newton iterations, and no step size from there converges. Any small change moves it: gmin = 1e-14 or 1e-12, vntol = 1e-5, pivrel = 1, 1 nF on vref, the MIM units without their 55 mOhm series resistor, or ideal resistors for the OTA's three rppd devices each got sample 4 through its first release, but under every one of these changes that we ran on other samples (gmin = 1e-12, the MIM change, vntol, pivrel and the rppd change), sample 3, 6 or 16 still stopped at its first or second release (scratch runs of the wake bench, extracted blocks). Which device returns NaN is not found yet. About half of the 30 samples stop this way, and single runs at slow (tune, psrr, wake settle) stop in their settling transients. The wake bench's stops come at the wake timer's trip: the nominal deck at tt stopped at 1.338 ms with the Schmitt trigger's internal node sn mid-flip, and in a 30-sample run at tt every stop came at the first or second trip (1.32 to 1.35 ms, 8.32 to 8.33 ms) or in a settle (scratch runs, extracted blocks). ngspice's interface to the compiled device models evaluates them at the last Newton iterate, with no predicted start after a rejected step, so one diverged iterate, for example on a node of a few femtofarads whose devices switch, plausibly leaves every later try at NaN. Two circuit changes at the trip were tried and taken back: 20 fF on the Schmitt trigger's internal nodes (as ideal capacitors they got the nominal deck through both trips; as MIM capacitors the nominal deck stopped at its first trip again, and at least 12 of 30 samples stopped), and a trip chain without hysteresis (a stacked inverter and three inverters): 12 of the first 15 samples stopped, now 20 us before the release as the first inverter's output fell through 1 V. The tune bench's stop at slow (10.35 ms into its second settle) was a slew from a bad start, which the settle now avoids (below). What does help is a smaller step through the trip: the nominal deck at tt and samples 3, 4, 7, 9 and 13 of that run, each of which had stopped at a trip with 5 us steps, all ran through the wake bench's 12 ms transient with 1 us and with 2 us steps (scratch runs, extracted blocks; 160 to 190 s a run instead of about 100 s). The settle's first transient now takes 2 us steps, the wake bench's transient 2 us steps around each trip (below), and the start-up bench, whose 112 ms transient takes 20 us steps, has breakpoints every 2 us for 0.6 ms where each wake trips. Both timers now trip by steering currents with a pair on their ramps (Bias and wake, Gate-current cancellation), and nothing in either block slews faster than 1.6 V/us after the enable edge (scratch runs of the wake_pulse deck with 50 ns steps at tt, ss_cold and ff_passives_wcs, schematic). The settle's first transient takes 5 us steps, the wake and start-up benches steps of up to 10 and 20 us without marks, the supply bench steps of up to 10 us and the function bench 5 us steps. In the clean-clone run of commit 338e08a (named in the README) every bench at every corner and all 30 wake samples ran through without a NaN stop. The wake bench at slow with 30 mismatch samples, which CI does not run and where the review's run had stopped twice, finished every sample as well, with residues of 3.75 to 5.80 mV, pulses of 320 to 367 us and rstb 5.2 to 10.9 us after rst (`signoff sim` of the wake bench at slow on commit 5e993c2, whose circuit and wake bench are those of the README's run, extracted blocks).
 
 **At slow the settle's release left out at the rail.** The settle's first transient started from ngspice's fallback point in the reset state with en high, held only by a bench sink on the timer, so xn began wherever the fallback had put it (0.07 V in the tune bench at slow). xn resets through its own chain, about 6 MOhm on 203 pF at slow (1.2 ms), longer than the 0.54 ms pulse, so the release left xn 130 mV below vref and out at the rail, and the second transient slewed back with millisecond steps until it stopped with a NaN solution. The first transient now starts with en low for 0.5 ms (a source in series with the en pin, only while a bench settles), so the hold gates set xn and xp to vref (about 46 us at slow) and the channel then wakes as it does for a user. With it the tune bench at slow gives a 0.754 Hz lowest cutoff and the ac bench at slow 39.96 dB and 12.96 kHz (scratch runs, extracted blocks), where both had given nothing.
 
@@ -172,7 +172,7 @@ Neither model can be changed inside the IP without weakening it. The pair and th
 
 **The wake bench took two thirds of the simulation time of a CI run.** Its 33 runs (three corners and 30 samples) each spent most of their time in the 12 ms two-wake transient, held to 2 us steps everywhere because 5 us steps across the timer's trip had stopped with NaN solutions. Breakpoints every 2 us over the whole 0.75 ms after each enable cost more than they saved, since ngspice shortens the step after every breakpoint (6025 against 7919 timepoints, 77 against 83 s at tt); the same marks in the settle's first transient were tried once and dropped for that reason. Breakpoints every 2 us from 280 to 424 us after each rising edge of en, around the trip (pulse 322 to 360 us over the corners and samples), with steps of up to 20 us elsewhere, take 3266 timepoints and 60 s; most of them now lie in the first 250 us after each edge of en, where the step control itself asks for them (scratch runs of the transient at tt, extracted blocks). In a run of the bench over its three corners and 30 samples every run finished, samples 16 and 29 included, which had stopped at a trip with 2 us steps throughout; the trip itself is unchanged, so its NaN stops are not explained (`signoff sim` of the wake bench, extracted blocks). With the current-steered trip the marks are gone, and the transient takes steps of up to 10 us: 3052 timepoints in 47 s at tt, where steps of up to 20 us took 2500 timepoints but 50 s (scratch runs of the transient at tt, extracted blocks). A wake run takes about 150 s in a CI run, and the wake bench is still about half of its simulation time (5066 of 10280 s of run time in the CI run of the first commit with both trips).
 
-**A current-steered hold trip in leakcomp moved the wake timer's NaN stops.** A PMOS pair on the hold timer's ramp that steers fixed currents onto holdb and hold, instead of two minimum inverters, ran the model's input-current deck through at every corner with first steps of 1 to 20 us, and kept the leakage, wake and start-up rows (block and channel runs of `signoff sim`). In the channel's CI run with it, the first settling transient of `tune` at fast and of wake sample 14 stopped with a NaN solution at about 0.82 ms, where the wake timer trips, although both had run through before. The new devices change the mismatch draws and the solver's path, and the wake timer's trip is the NaN source that is left. The trip was left out of the channel until the wake timer's trip is redesigned too, and the model's input-current deck keeps its 1 us first steps. With the wake trip current-steered too, both trips are in the channel, and in the clean-clone run of commit 5e993c2 `tune` at fast and every wake sample ran through.
+**A current-steered hold trip in leakcomp moved the wake timer's NaN stops.** A PMOS pair on the hold timer's ramp that steers fixed currents onto holdb and hold, instead of two minimum inverters, ran the model's input-current deck through at every corner with first steps of 1 to 20 us, and kept the leakage, wake and start-up rows (block and channel runs of `signoff sim`). In the channel's CI run with it, the first settling transient of `tune` at fast and of wake sample 14 stopped with a NaN solution at about 0.82 ms, where the wake timer trips, although both had run through before. The new devices change the mismatch draws and the solver's path, and the wake timer's trip is the NaN source that is left. The trip was left out of the channel until the wake timer's trip is redesigned too, and the model's input-current deck keeps its 1 us first steps. With the wake trip current-steered too, both trips are in the channel, and in the clean-clone run of commit 338e08a `tune` at fast and every wake sample ran through.
 
 ## Model
 
@@ -203,4 +203,4 @@ A further round changed the circuit once and the benches three times: the limit 
 
 The next round changed no circuit, only benches: the tone analysis of the thd and function benches, the thd bench's settle without its tone, and the wake bench's steps (above). In the clean-clone run of commit ef56bed (named in that release's README) THD at slow is met at 0.026 % and the wake row is met on all 30 mismatch samples (2.67 to 4.94 mV), so both left the pending list. `op_drift` at the 1 Hz tune is still missed (33.8 to 64.6 mV) and stays pending after its third attempt.
 
-The round after that changed two circuits and the benches' steps: both timers trip by current steering, and every transient runs through each wake with steps of 5 us or more. In the clean-clone run of commit 5e993c2 (named in the README) every row that was met stays met, the wake row reads 3.17 to 5.16 mV at the corners and 2.66 to 4.86 mV on the 30 samples, and `op_drift` reads 21.7 to 31.9 mV, still missed after its third attempt. `plain_op` had its third attempt in this round, recorded under Operating point and benches, and stays pending with the settle procedure's 39.96 dB at every corner.
+The round after that changed two circuits and the benches' steps: both timers trip by current steering, and every transient runs through each wake with steps of 5 us or more. In the clean-clone run of commit 338e08a (named in the README) every row that was met stays met, the wake row reads 3.17 to 5.16 mV at the corners and 2.66 to 4.86 mV on the 30 samples, and `op_drift` reads 21.7 to 31.9 mV, still missed after its third attempt. `plain_op` had its third attempt in this round, recorded under Operating point and benches, and stays pending with the settle procedure's 39.96 dB at every corner.
