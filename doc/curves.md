@@ -6,14 +6,14 @@ The datasheet's four main curves are the channel's gain at four tunes, its input
 
 ## Runs
 
-Every figure in this note comes from one run of `make curves` on the committed decks, which took 22.7 minutes with `-j 2`. It runs each deck through `signoff sim curves/channel.toml` into its own folder under `build/curves/`.
+Every figure in this note comes from one run of `make curves` on the committed decks (commit 7834513), which took 29.5 minutes with `-j 2` on a machine where nothing else ran. It runs each deck through `signoff sim curves/channel.toml` into its own folder under `build/curves/`.
 
-| plot | deck | corners | settled points a run | wall time |
-|---|---|---|---|---|
-| `doc/gain.png` | `curves/gain.sp` | tt | 4 | 4.6 min |
-| `doc/noise.png` | `curves/noise.sp` | tt, slow, fast | 1 | 2.3 min |
-| `doc/wake.png` | `curves/wake.sp` | tt, slow, fast | 1 | 2.9 min |
-| `doc/tuning.png` | `curves/tuning.sp` | tt, slow, fast | 4 | 13.0 min |
+| plot | deck | corners | settled points a run |
+|---|---|---|---|
+| `doc/gain.png` | `curves/gain.sp` | tt | 4 |
+| `doc/noise.png` | `curves/noise.sp` | tt, slow, fast | 1 |
+| `doc/wake.png` | `curves/wake.sp` | tt, slow, fast | 1 |
+| `doc/tuning.png` | `curves/tuning.sp` | tt, slow, fast | 4 |
 
 ## Gain
 
@@ -23,12 +23,12 @@ The gain is out over v(in) - v(inref), with the benches' electrode models on bot
 
 | target | vt (V) | fL (Hz) | peak gain (dB) |
 |---|---|---|---|
-| 1 Hz | 0.3287 | 1.092 | 40.11 |
+| 1 Hz | 0.3287 | 1.036 | 40.11 |
 | 10 Hz | 0.4970 | 10.18 | 40.11 |
-| 100 Hz | 0.7053 | 101.3 | 40.12 |
-| 300 Hz | 0.7993 | 299.5 | 40.12 |
+| 100 Hz | 0.7053 | 101.4 | 40.12 |
+| 300 Hz | 0.7993 | 299.6 | 40.12 |
 
-Below fL the gain falls at 20 dB a decade. The upper roll-off does not move with the tune, and the gain at 10 kHz is 37.96 to 38.09 dB at all four. At the 1 Hz tune the channel's fL is 9 % above the target, while the other three tunes are within 2 %. At this tune the reloaded point lands 39 mV from the end of the settling transient (0.634 against 0.595 V), where the noise deck's reload lands within 5 mV and gives 0.999 Hz at the same vt. This is the drift at the 1 Hz tune that the design notes describe (Operating point and benches).
+Below fL the gain falls at 20 dB a decade. The upper roll-off does not move with the tune, and the gain at 10 kHz is 37.96 to 38.09 dB at all four. At the 1 Hz tune the channel's fL is 4 % above the target, while the other three tunes are within 2 %. At this tune the reloaded point lands 10 mV from the end of the settling transient (0.610 against 0.600 V), where the noise deck's reload lands within 3 mV and gives 1.005 Hz at the same vt. This is the drift at the 1 Hz tune that the design notes describe (Operating point and benches).
 
 ## Noise
 
@@ -38,9 +38,9 @@ The curve is ngspice's input-referred noise density from the source between in a
 
 | corner | fL (Hz) | at 10 Hz (nV/rtHz) | at 1 kHz (nV/rtHz) | at 20 kHz (nV/rtHz) | 10 Hz to 5 kHz (uVrms) |
 |---|---|---|---|---|---|
-| tt | 0.999 | 722 | 59.1 | 37.1 | 4.70 |
-| slow | 0.983 | 558 | 56.3 | 33.9 | 4.31 |
-| fast | 1.02 | 1114 | 64.5 | 42.4 | 5.66 |
+| tt | 1.00 | 723 | 59.1 | 37.1 | 4.70 |
+| slow | 1.03 | 557 | 56.3 | 33.9 | 4.31 |
+| fast | 0.99 | 1115 | 64.5 | 42.4 | 5.66 |
 
 The integral over the noise row's band, 10 Hz to 5 kHz, agrees with the noise bench's figures in the README's Results (4.69, 4.31 and 5.66 uVrms). The density falls with frequency through the whole band and flattens only above a few kilohertz. At tt and slow the three parts of the band (10 to 100 Hz, 100 Hz to 1 kHz, 1 to 5 kHz) each give about a third of the noise power, while at fast the part from 10 to 100 Hz gives 46 %. Fast is the noisiest corner over the whole range, most of all at low frequency. Below fL the density rises steeply, because the gain falls.
 
@@ -48,17 +48,17 @@ The integral over the noise row's band, 10 Hz to 5 kHz, agrees with the noise be
 
 ![wake](wake.png)
 
-The deck tunes fL to 100 Hz, holds en low for 1 ms from ngspice's fallback point and then enables the channel, with the wake bench's 2 us step marks around the trip of the wake timer. The time axis starts at the enable edge. The upper panel shows the pulse and the release, and each dotted line marks rst falling through vdd/2. The lower panel shows out less the settled enabled value, from a settle after the transient, from 1 ms to 6 ms, with the wake row's 10 mV band (`make curves`, `curves/wake.sp` at tt, slow and fast, extracted ota, pseudores and caparray, schematics of the other blocks).
+The deck tunes fL to 100 Hz, holds en low for 1 ms from ngspice's fallback point and then enables the channel, with steps of up to 10 us as in the wake bench. The time axis starts at the enable edge. The upper panel shows the pulse and the release, and each dotted line marks rst falling through vdd/2. The lower panel shows out less the settled enabled value, from a settle after the transient, from 1 ms to 6 ms, with the wake row's 10 mV band (`make curves`, `curves/wake.sp` at tt, slow and fast, extracted ota, pseudores and caparray, schematics of the other blocks).
 
 | corner | fL (Hz) | out before enable (V) | release after enable (us) | settled out (V) | within 10 mV from (us) | departure from 1 ms (mV) |
 |---|---|---|---|---|---|---|
-| tt | 101.4 | 0.599 | 342 | 0.6000 | 54 | 0.71 |
-| slow | 100.4 | 1.079 | 353 | 0.5402 | 146 | 3.20 |
-| fast | 101.2 | 0.648 | 323 | 0.6600 | 90 | 1.40 |
+| tt | 101.3 | 0.599 | 342 | 0.6001 | 54 | 0.65 |
+| slow | 100.4 | 1.079 | 341 | 0.5402 | 146 | 3.20 |
+| fast | 101.1 | 0.648 | 342 | 0.6602 | 91 | 0.64 |
 
-With en low the amplifier is off, and out rests at a level the loop does not set, at the upper rail at slow. At enable the loop closes with both inputs held, and out swings for tens of microseconds (to the lower rail at slow, to 1.13 V at fast) before it settles. Out is within 10 mV of its settled value well before the release and stays there through it. From the release to 1 ms it departs by at most 0.65, 0.59 and 3.93 mV at tt, slow and fast. From 1 ms the slow corner drifts away from its settled value, by 3.2 mV at 6 ms, while tt and fast stay within 1.4 mV.
+With en low the amplifier is off, and out rests at a level the loop does not set, at the upper rail at slow. At enable the loop closes with both inputs held, and out swings for tens of microseconds (to the lower rail at slow, to 1.13 V at fast) before it settles. Out is within 10 mV of its settled value well before the release and stays there through it. From the release to 1 ms it departs by at most 0.45, 0.41 and 3.18 mV at tt, slow and fast. From 1 ms the slow corner drifts away from its settled value, by 3.2 mV at 6 ms, while tt and fast stay within 0.65 mV.
 
-The release times agree with the wake bench's pulses (342, 354 and 324 us in the README's Results). The bench's departures over its two wakes were 0.70, 3.17 and 0.85 mV. The departure at fast here is 0.55 mV higher, and we have not traced why. The settled value that both subtract moves by 0.5 to 2.0 mV in 10 s at this tune (design notes, Operating point and benches).
+The release times agree with the wake bench's pulses (343, 341 and 343 us in the README's Results). The bench's departures over its two wakes were 0.68, 3.12 and 0.56 mV, within 0.1 mV of these. The settled value that both subtract moves by 0.7 to 1.7 mV in 10 s at this tune (design notes, Operating point and benches).
 
 ## Tuning
 
@@ -68,20 +68,20 @@ The lines are the spare pseudo-resistor, swept over vt from 0 to vdd in 120 step
 
 | corner | target | vt (V) | channel fL (Hz) |
 |---|---|---|---|
-| tt | 1 Hz | 0.329 | 1.09 |
+| tt | 1 Hz | 0.329 | 1.04 |
 | tt | 10 Hz | 0.497 | 10.2 |
 | tt | 100 Hz | 0.705 | 101 |
-| tt | 300 Hz | 0.799 | 299 |
-| slow | 1 Hz | 0.393 | 0.994 |
+| tt | 300 Hz | 0.799 | 300 |
+| slow | 1 Hz | 0.393 | 1.00 |
 | slow | 10 Hz | 0.544 | 10.2 |
 | slow | 100 Hz | 0.689 | 100 |
 | slow | 300 Hz | 0.774 | 297 |
-| fast | 1 Hz | 0.049 | 1.01 |
-| fast | 10 Hz | 0.275 | 9.98 |
+| fast | 1 Hz | 0.049 | 0.991 |
+| fast | 10 Hz | 0.275 | 10.0 |
 | fast | 100 Hz | 0.815 | 101 |
 | fast | 300 Hz | 0.913 | 300 |
 
-The channel follows the spare within 2 % at every settled tune but the 1 Hz tune at tt (see Gain). The tune range reaches 1147, 529 and 1463 Hz at vt = vdd at tt, slow and fast.
+The channel follows the spare within 2 % at every settled tune but the 1 Hz tune at tt, where it is 4 % above (see Gain). The tune range reaches 1147, 529 and 1463 Hz at vt = vdd at tt, slow and fast.
 
 - At tt and slow the curve has a knee just below the 1 Hz tune. At tt fL is 0.081 Hz at 0.31 V, 0.54 Hz at 0.32 V and 1.07 Hz at 0.33 V, and it falls to 0.0024 Hz toward vt = 0. At slow it is 0.080 Hz at 0.369 V, 0.74 Hz at 0.387 V and 1.13 Hz at 0.396 V. The 1 Hz tune therefore needs vt held to a few millivolts at both corners.
 - At fast there is no knee. The spare gives 0.70 Hz at vt = 0, and fL stays between 15 and 30 Hz from 0.3 to 0.65 V, so the 10 and 100 Hz tunes lie 0.54 V apart.
