@@ -113,7 +113,7 @@ With these models changed in scratch decks of the channel (extracted blocks), as
 | RF card on every MOSFET | | falls back at tt |
 | both | | converges by source stepping at tt (xn -1.3, out +3.3 mV from vref) and fast (xn -2.7, out -2.6 mV), falls back at slow |
 
-Neither model can be changed inside the IP without weakening it. The pair and the pseudo-resistor followers are ordinary devices, which the extraction gives the standard card, and the MIM's series resistor is on the top plate, which the caparray puts on xn and xp, since the bottom plate carries about 1.5 pF to the substrate (on in). Nodesets cannot help while Newton does not converge from the solved point itself, and with the kit's models the tune stepped down from 1.0 V with itl1 = 1000, each step from the last point's nodesets, stopped at 0.534 V at tt, so there was no exact point at the 1 Hz tune to take nodesets from. A `.nodeset` value can be an expression of parameters but not of node voltages, so it cannot follow vref either. No change was made to the IP, and `plain_op` stays pending: the `signoff sim` runs of `plain_op` at tt, slow and fast on commit b86b340 (extracted ota, pseudores and caparray) fell back with the levels and `settle_gain_db` of the README's table. The same resolution is a likely cause of the reload's spread and of the open drift at the 1 Hz tune (0.1 pA of solver error is 8 mV at out); this was not traced. Note also that `rshunt` puts 1e15 Ohm on each of the 101 internal MIM nodes of xn and of xp, about 60 fA at 0.6 V on each input, which the per-node figure below understates.
+Neither model can be changed inside the IP without weakening it. The pair and the pseudo-resistor followers are ordinary devices, which the extraction gives the standard card, and the MIM's series resistor is on the top plate, which the caparray puts on xn and xp, since the bottom plate carries about 1.5 pF to the substrate (on in). Nodesets cannot help while Newton does not converge from the solved point itself, and with the kit's models the tune stepped down from 1.0 V with itl1 = 1000, each step from the last point's nodesets, stopped at 0.534 V at tt, so there was no exact point at the 1 Hz tune to take nodesets from. A `.nodeset` value can be an expression of parameters but not of node voltages, so it cannot follow vref either. No change was made to the IP, and `plain_op` stays pending: the `signoff sim` runs of `plain_op` at tt, slow and fast on commit b86b340 (extracted ota, pseudores and caparray) fell back, with xn 392 to 467 mV below vref, and the settle procedure gave 39.96 dB at every corner. With the current-steered trips the fallback leaves xn 341 to 458 mV below vref (`plain_op` in the clean-clone run named in the README). The same resolution is a likely cause of the reload's spread and of the open drift at the 1 Hz tune (0.1 pA of solver error is 8 mV at out); this was not traced. Note also that `rshunt` puts 1e15 Ohm on each of the 101 internal MIM nodes of xn and of xp, about 60 fA at 0.6 V on each input, which the per-node figure below understates.
 
 **Transients through the release stopped with "timestep too small" at node vref.** A 100 pF decoupling capacitor on the reference pin got the first transients through. With the revised reset the stop came back at every corner, at the instant the wake Schmitt trigger regenerates, and it moved with any small change of the circuit. reltol = 1e-4 and a shunt of 1e15 Ohm on every node (`rshunt`, 0.6 fA at mid-supply, well below every current budget) get the supply transient through at tt, slow and fast in scratch runs of the channel (schematic). A larger gmin, a larger itl4, trap integration or breakpoints every 5 us did not help on their own. Steps above 5 us through the release still stop, and 5 us steps stopped too in many mismatch samples, so transients through a release now take 2 us steps (see the NaN solutions below).
 
