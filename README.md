@@ -41,7 +41,7 @@ The benches drive the two tune pins together, vtune_n = vt and vtune_p = vdd - v
 
 ## Results
 
-The table is the specification table of `.ci/run` on a clean clone of commit 338e08a on 2026-12-26, with an empty HOME and no other runs on the machine. Its test step took 1670 s on 8 cores, of which the channel's spec check took 1359 s and its faults check 194 s. The channel configuration ended in SIGNOFF OPEN, with every failing row on the pending list, and both planted circuit faults were caught. The channel's rows simulate the extraction of ota, pseudores and caparray and the schematics of leakcomp, bias and wake; signoff calls such a figure "on the schematic" while any block is undrawn. After the run only documents, the reasons of the pending list, the datasheet plots and comments in the wake netlist changed.
+The table is the specification table of `.ci/run` on a clean clone of commit 338e08a on 2026-12-26, with an empty HOME and no other runs on the machine. Its test step took 1670 s on 8 cores, of which the channel's spec check took 1359 s and its faults check 194 s. The last `.ci/run`, on a clean clone of commit 6a8f30a in the same way, gave the same table to the last digit and took 1828 s (spec check 1523 s, faults check 172 s), and one on commit 5e993c2 took 1583 s, so the time of a run varies by about 15 % and the last one passed 30 minutes. The channel configuration ended in SIGNOFF OPEN, with every failing row on the pending list, and both planted circuit faults were caught. The channel's rows simulate the extraction of ota, pseudores and caparray and the schematics of leakcomp, bias and wake; signoff calls such a figure "on the schematic" while any block is undrawn. After the run only documents, the reasons of the pending list, the datasheet plots and comments in the wake netlist changed.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -217,6 +217,7 @@ This is the revised channel: C1 = 200 pF, eight-section pseudo-resistors, gate-c
 
 In the clean-clone run named under Results every specification row that has a bench is met at every corner where it is judged, and the wake row on all 30 mismatch samples, except the tail headroom, which has no figure (the headroom bench cannot read the extracted amplifier's devices, a `tool:` item). The stretch noise goal of 4 uVrms is missed (4.31 to 5.66 uVrms). The wake timer and leakcomp's hold timer trip by steering currents with a differential pair on their ramps, so no node slews rail to rail and every transient runs through each wake with steps of 5 us or more (10 us in the wake bench), at every corner and on all 30 samples. What is still open, each written up in the design notes:
 - At the 1 Hz tune the settled point drifts by 22 to 32 mV in 10 s (own row `op_drift`, limit 1 mV); at the 100 Hz tune by 0.74 to 1.66 mV (wake, psrr and stability benches).
+- `.ci/run` takes 1583 to 1828 s on 8 cores over the last three clean-clone runs, so it does not keep within 30 minutes with any margin. The wake bench is about half of the simulation time (30 samples and three corners at about 160 s each), and the headroom bench spends about 560 s of run time settling before it fails on the extracted amplifier's device names.
 - Every bench starts from ngspice's transient fallback, as signoff notes: no state of the channel converges in DC from ngspice's own start, and a user's deck must settle the channel as described under Simulating the channel (own row `plain_op`, pending). The figures at the enabled equilibrium come from the settled transients and the reload, and count only with a valid band; the function bench's tone gain is taken 4 to 6 ms after an enable that follows 100 us of en low from the fallback point.
 - With both inputs held at vref, the cancellation leaves -7.3 pA in each input at ff, 1.08 V and 70 C (`make crossings`, see the crossings note), against the plan's 1.5 pA. In the channel the inputs settle where the current is small.
 - The model agrees with the channel's noise within 0.15 to 0.17 dB, but puts fL at fast at 2.3 Hz against the channel's 0.99 Hz, since its input-current deck with both inputs on ideal sources meets the cancellation miss above. The datasheet and the design notes give the details.
