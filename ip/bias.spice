@@ -28,7 +28,8 @@ xlcb dlc nbias vss vss sg13_lv_nmos w=0.5u l=20u $ one unit
 xlct iblc nbias dlc vss sg13_lv_nmos w=5u l=1u $ one cascode unit
 
 * WAKE TRIP BIAS 100 NA
-* No cascode: the trip pair's tail sits about 0.15 V above vss at slow, below the cascode's knee.
+* One unit without its cascode, so that the trip pair's tail, 0.24 V above vss at slow before
+* the trip, has the headroom of a single device.
 xtrb ibtrip nbias vss vss sg13_lv_nmos w=0.5u l=20u $ one unit
 
 * WAKE TIMER BIAS 5 NA

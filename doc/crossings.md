@@ -105,7 +105,7 @@ The deck feeds 1 uA into ibias and holds every output at vdd/2, with en high and
 | ibwk, en low (pA) | 0.29 | 0.03 | 9.2 | 0.03 | 9.4 | 0 |
 | ibtrip, en low (pA) | 32.9 | 2.28 | 514 | 2.28 | 530 | 0 |
 
-ibtrip is one mirror unit without the cascode, because the trip pair's tail sits below the cascode's knee at slow, so at vdd/2 it reads 6 to 8 % above 100 nA. The trip needs only a tail current, and its timing does not depend on its value.
+ibtrip is one mirror unit without the cascode, to leave the trip pair's tail the headroom of a single device (the tail sits 0.24 V above vss at slow before the trip, in the ac bench's operating point of the clean-clone run of the first commit with both trips), so at vdd/2 it reads 6 to 8 % above 100 nA. The trip needs only a tail current, and its timing does not depend on its value.
 
 ## Gate-current cancellation
 

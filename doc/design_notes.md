@@ -125,7 +125,7 @@ Neither model can be changed inside the IP without weakening it. The pair and th
 
 **The output rings for about 0.15 ms after each enable.** With en low, out sits at a rail. At enable the amplifier starts with the reset gates on and its loop closed through the chains in reset, so out slews to the other rail and comes back as the step response of that loop: at slow it swings to -539 mV from vref at 20 us, overshoots to +246 mV at 70 us, is within 20 mV at 130 us and within 0.3 mV at 200 us after the enable edge, about one and a half periods of 100 us, as a phase margin near 69 deg gives (scratch run of the wake bench's first wake at slow, extracted blocks, 10 us steps). All of it is over before the release (about 340 us), so it does not reach the residue, and no run of the wake bench stopped in it with steps of up to 10 us (clean-clone run named in the README, and the 30 samples at slow under the NaN solutions below).
 
-**At slow the reload fell back to ngspice's transient and the check let it through.** With both trips current-steered, the reload at reltol = 1e-3 fell back at slow in the ac, tune, leakage and thd benches, all at the 1 Hz tune, and landed with out only 0.07 to 0.09 V from the settled value, inside the 0.15 V that the check allowed, while the wake timer and leakcomp's hold timer sat in their reset states (a node 1.08 V from its settled value). The transients from that point then stopped at their first step with a NaN solution, so those benches gave no figure at slow and the planted sink fault could not be told from the clean channel (clean-clone run of the first commit with both trips, extracted blocks). The check now also compares every node of the reloaded point with the end of the settling transient (`benches/lib/settle_gap.awk`, with its test), and a node more than 0.1 V away is a miss. Over 211 reloads in the CI run, the curves and the crossings, every converged reload differed by at most 53 mV at any node, while the misses differed by 0.41 V or more. A first bound of 0.5 V let one of them through: at fast the noise bench's reload, and the model's channel deck, kept out within 2 mV of its settled value with leakcomp's sinks off (its stage one 0.41 V and the timer ramp 0.35 V from their settled values), which the 0.1 V bound catches. In the ac and leakage benches at slow the next try at reltol = 2e-3 converged in the ac, leakage and thd benches. In the tune bench's first settle 2e-3 put out at 0.02 V with a node 0.63 V off, also a miss, and 3e-3 converged (`signoff sim` of the four benches at slow, extracted blocks).
+**At slow the reload fell back to ngspice's transient and the check let it through.** With both trips current-steered, the reload at reltol = 1e-3 fell back at slow in the ac, tune, leakage and thd benches, all at the 1 Hz tune, and landed with out only 0.07 to 0.09 V from the settled value, inside the 0.15 V that the check allowed, while the wake timer and leakcomp's hold timer sat in their reset states (a node 1.08 V from its settled value). The transients from that point then stopped at their first step with a NaN solution, so those benches gave no figure at slow and the planted sink fault could not be told from the clean channel (clean-clone run of the first commit with both trips, extracted blocks). The check now also compares every node of the reloaded point with the end of the settling transient (`benches/lib/settle_gap.awk`), and a node more than 0.1 V away is a miss. `make check` runs the comparison on .ic files with known differences and the whole reload on a deck whose slow node lands a known step away (`tests/cases/settle.sp`): 0.03 V is kept at the first try, 0.3 V is a miss at all four tolerances, and without the comparison script the run stops with an error. Over 211 reloads in the CI run, the curves and the crossings, every converged reload differed by at most 53 mV at any node, while the misses differed by 0.41 V or more. A first bound of 0.5 V let one of them through: at fast the noise bench's reload, and the model's channel deck, kept out within 2 mV of its settled value with leakcomp's sinks off (its stage one 0.41 V and the timer ramp 0.35 V from their settled values), which the 0.1 V bound catches. In the ac and leakage benches at slow the next try at reltol = 2e-3 converged in the ac, leakage and thd benches. In the tune bench's first settle 2e-3 put out at 0.02 V with a node 0.63 V off, also a miss, and 3e-3 converged (`signoff sim` of the four benches at slow, extracted blocks).
 
 **The noise sampled at release read six times its estimate, because the bench counted the electrode's noise.** The sampled output was (C1 + C2 + Cin)/C2 (v(xn) - v(xp)) - v(out), which holds the voltages of the input pins at the instant of release. 85 % of its power came from the 10 kOhm spreading resistances of the two electrode models, whose noise reaches the pins through C1 in series with the few picofarads at xn: their shares at the output, 2.5 and 1.4 mV rms, are about 25 and 14 uVrms at in and inref through the gain of 100. That noise is not frozen: it goes on after the release as the channel's input noise, which the noise row holds. What the release freezes is the charge on each input, so the bench now takes G (v(xn) - v(xp)) - A (v(in) - v(inref)) - (v(out) - v(vref)) with A the band peak and G = 1 + A. The sampled noise at tt fell from 4.22 to 0.82 mV rms (scratch run of the wake bench's sampled-noise step, extracted blocks).
 
