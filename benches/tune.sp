@@ -3,7 +3,8 @@ tune: lowest and highest low cutoff that the tune pins reach within the supply
 * and the channel leaves its linear range, and near vdd the band can vanish (fL above fH).
 * So each end is taken where the spare pseudo-resistor puts fL a margin beyond the limit:
 * 0.7 Hz and 400 Hz. A valid channel band there with fL at most 1 Hz, and at least 300 Hz,
-* shows that the pins reach the limit.
+* shows that the pins reach the limit. Where 400 Hz lies beyond the supply, the search ends
+* at vt = vdd and the figure is fL there.
 .include ip/channel.spice
 .include benches/electrode.spice
 .include benches/fixture.spice
@@ -40,14 +41,25 @@ benches/lib/settle
 benches/lib/channel_fl
 echo "vt_max_v = $vtune"
 
+* UPPER END ON A FINE SWEEP
+* Twenty points a decade read a cutoff near 300 Hz up to 1 Hz high by interpolation alone,
+* so this end is read again on 1000 points a decade against the same passband peak.
+set validmax = "$&band_valid"
+let edge = gpk - 3
+set edge = "$&edge"
+ac dec 1000 100 1k
+let g = db(v(out)/(v(in) - v(inref)))
+let flfine = -1
+meas ac flfine when g=$edge rise=1
+
 * A cutoff counts only below a valid band.
 if $validmin eq 1
   echo "fl_min_hz = $flmin"
 else
   echo "tune: no valid band at the 0.7 Hz tune"
 end
-if band_valid eq 1
-  echo "fl_max_hz = $&fl"
+if $validmax eq 1 and flfine gt 0
+  echo "fl_max_hz = $&flfine"
 else
   echo "tune: no valid band at the 400 Hz tune"
 end
