@@ -29,7 +29,7 @@ xnf nf nf vss vss sg13_lv_nmos w=0.5u l=10u $ 2 nA for the limiters
 xta pa vtune_n sa3 vss sg13_lv_nmos w=0.15u l=10u $ lift current rises with vtune_n
 xta2 sa3 vtune_n sa2 vss sg13_lv_nmos w=0.15u l=10u $ stacked against leakage at fast
 xda sa2 sa2 sa vss sg13_lv_nmos w=0.15u l=10u $ halves the tune slope
-xla sa nf vss vss sg13_lv_nmos w=2.5u l=10u $ caps the lift current near 10 nA
+xla sa nf vss vss sg13_lv_nmos w=3u l=10u $ caps the lift current near 12 nA, for 300 Hz at slow and 1.32 V
 xpa pa pa vdd vdd sg13_lv_pmos w=0.5u l=10u $ twice the section sources
 xlb sb ib vdd vdd sg13_lv_pmos w=1.5u l=4u $ caps the tail current near 15 nA
 xdb sb2 sb2 sb vdd sg13_lv_pmos w=0.3u l=3u $ halves the tune slope

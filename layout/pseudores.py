@@ -94,7 +94,7 @@ def bias_nmos():
         transistor("nmos", 0.15, 10, "pa", "vtune_n", "sa3"),
         transistor("nmos", 0.15, 10, "sa3", "vtune_n", "sa2"),
         transistor("nmos", 0.15, 10, "sa2", "sa2", "sa"),
-        transistor("nmos", 2.5, 10, "sa", "nf", "vss"),
+        transistor("nmos", 3, 10, "sa", "nf", "vss"),
         transistor("nmos", 0.3, 10, "nb", "nb", "nbm"),
         transistor("nmos", 0.3, 10, "nbm", "nb", "vss"),
         transistor("nmos", 0.25, 10, "nc", "nf", "vss"),
