@@ -15,6 +15,31 @@ cload out 0 10p
 .control
 set num_threads=1
 
+* DEVICE NAMES
+* The margins are read by the schematic's device names, which an extracted amplifier does
+* not keep. Without them the run stops here rather than after a settle of several minutes.
+set nmos = ( xnld xnlo xnrep xnsnk xnfeed xnfl xnout )
+set pmos = ( xpinn xpinp xprep xptail xpsrc xpfeed xpfl xpout )
+set found = 1
+foreach dev $nmos
+  let width = -1
+  let width = @n.xdut.xota.{$dev}.nsg13_lv_nmos[w]
+  if width lt 0
+    set found = 0
+  end
+end
+foreach dev $pmos
+  let width = -1
+  let width = @n.xdut.xota.{$dev}.nsg13_lv_pmos[w]
+  if width lt 0
+    set found = 0
+  end
+end
+if $found eq 0
+  echo "headroom: the amplifier's devices are not found by their schematic names, no figure"
+  quit
+end
+
 * TUNE AND SETTLE
 set target = 1
 benches/lib/tune_spare
@@ -24,8 +49,6 @@ benches/lib/settle
 
 * MARGINS AT THE OPERATING POINT
 op
-set nmos = ( xnld xnlo xnrep xnsnk xnfeed xnfl xnout )
-set pmos = ( xpinn xpinp xprep xptail xpsrc xpfeed xpfl xpout )
 let worst = 10
 foreach dev $nmos
   let m = @n.xdut.xota.{$dev}.nsg13_lv_nmos[vds] - @n.xdut.xota.{$dev}.nsg13_lv_nmos[vdss]
