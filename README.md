@@ -2,7 +2,7 @@
 
 One recording channel of a duty-cycled in-vitro microelectrode array chip, on IHP SG13G2 `sg13_lv` devices, for one supply of 1.08 to 1.32 V and 0 to 70 C. It is a capacitively coupled amplifier with capacitive feedback (gain -100, 40 dB), built on both inputs: the recording electrode and the reference electrode each drive their own C1 of 200 pF, and each amplifier input has its own C2 of 2 pF and an eight-section subthreshold pseudo-resistor. A wake one-shot holds both pseudo-resistors hard on, and xp at vref through a reset gate, for about 345 us after enable (`make crossings`, wake schematic at tt, see the crossings note), then releases them to their tune values. xn has no reset gate of its own: a low-resistance gate from out to xn would put a pole at 1/(2 pi R C1) inside the amplifier's crossover, so xn resets through its own chain (a few megohms) with the loop closed, and the loop holds it at xp. Because both chains are alike, their release charge lands on both inputs and cancels at the output to the matching of the halves.
 
-The thin-oxide input pair leaks tens of pA of gate current into the teraohm input nodes. A quarter-width replica of one input device shares the pair's tail and drain voltage, a small amplifier holds its gate at vref by sinking its gate current through one NMOS unit, and matched four-unit sinks take the same current, scaled up, from both inputs (`leakcomp`). The net DC current into each input is then about 1 pA or less instead of 10 to 30 pA (block runs of the OTA with leakcomp, schematic; 0.12 and 0.10 pA at tt, 0.31 and 0.05 pA at slow and 0.34 and 0.19 pA at fast into xn and xp in the channel's `leakage` bench of the clean-clone run named under Results).
+The thin-oxide input pair leaks tens of pA of gate current into the teraohm input nodes. A quarter-width replica of one input device shares the pair's tail and drain voltage, a small amplifier holds its gate at vref by sinking its gate current through one NMOS unit, and matched four-unit sinks take the same current, scaled up, from both inputs (`leakcomp`). The net DC current into each input of the nominal channel is then about 1 pA or less instead of 10 to 30 pA (block runs of the OTA with leakcomp, schematic; 0.12 and 0.10 pA at tt, 0.31 and 0.05 pA at slow and 0.34 and 0.19 pA at fast into xn and xp in the channel's `leakage` bench of the clean-clone run named under Results).
 
 The architecture is that of "Planar Microelectrode Array with CMOS Standard Process" (Materials and Method, Figs. 2, 3 and 5). The changes from it are listed under Changes below.
 
@@ -32,7 +32,7 @@ The architecture is that of "Planar Microelectrode Array with CMOS Standard Proc
 | out | output | amplified signal, centred on vref, drives 10 pF |
 | vref | input | mid-supply reference, vdd/2, decoupled |
 | ibias | input | bias current, 1 uA nominal, sunk by an NMOS diode to vss |
-| en | input | enable, CMOS level; low powers the channel down and holds both inputs at vref |
+| en | input | enable, CMOS level; low powers the channel down and holds both inputs at vref. It must be low while vdd comes up and for at least 0.9 ms after vdd has reached its level, because only the hold gates reset xn |
 | vtune_n | input | NMOS gate drive of the pseudo-resistors, rises with the pin |
 | vtune_p | input | PMOS gate drive of the pseudo-resistors, rises as the pin falls |
 | vdd, vss | supply | 1.08 to 1.32 V |
@@ -181,7 +181,7 @@ These tools and the kit are part of the machine image. `.ci/run` installs make, 
 |---|---|---|
 | function_typical, function | `function` | transient from en low through the wake, 1 kHz 1 mVpp tone from 2 ms, gain from the tone fits of input and output from 4 to 6 ms |
 | gain, upper_cutoff, op_drift | `ac` | AC at the settled equilibrium with fL at 1 Hz; then 10 s of transient from that point |
-| tune_low, tune_high | `tune` | channel fL where the spare pseudo-resistor puts it at 0.7 Hz and at 400 Hz |
+| tune_low, tune_high, tune_high_top | `tune` | channel fL where the spare pseudo-resistor puts it at 0.7 Hz and at 400 Hz (or at vt = vdd, where 400 Hz lies beyond the supply), the upper end read again on 1000 points a decade; tune_high_top holds that end at slow process with the supply at 1.32 V |
 | noise, noise_stretch | `noise` | `.noise` from 10 Hz to 5 kHz, inputs at vref, fL at 1 Hz; the share of each device group and each input's igs and igd |
 | wake, wake_mismatch | `wake` | 1 ms with en low, then two wakes with fL at 100 Hz against the settled enabled value, plus three sigma of the noise of the charges frozen at release; steps of up to 10 us throughout |
 | thd | `thd` | 1 kHz tone for 0.8 Vpp at the output from the settled equilibrium, last three of five periods |

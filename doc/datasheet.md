@@ -32,7 +32,7 @@ The architecture is that of "Planar Microelectrode Array with CMOS Standard Proc
 | `bias` | NMOS input diode on ibias and the mirrors of every block, all off while en is low | schematic with wire loads |
 | `wake` | one-shot timed by a `cap_cmim` charged from the bias, a current-steering pair that compares its ramp with vref, and the drivers of rst and rstb | schematic with wire loads |
 
-The thin-oxide input pair leaks tens of pA of gate current into the teraohm input nodes. Three measures answer it. C1 and C2 are scaled up 20 times from the published 10 pF and 100 fF, so the shot noise on C1 and the cutoff floor on C2 fall. Each pseudo-resistor has eight sections, which halves the floor again. The `leakcomp` block measures the gate current of a replica device that shares the pair's tail and drain voltage and sinks the same current, scaled up, from both inputs, so the net current into each input is a fraction of a picoampere at every corner.
+The thin-oxide input pair leaks tens of pA of gate current into the teraohm input nodes. Three measures answer it. C1 and C2 are scaled up 20 times from the published 10 pF and 100 fF, so the shot noise on C1 and the cutoff floor on C2 fall. Each pseudo-resistor has eight sections, which halves the floor again. The `leakcomp` block measures the gate current of a replica device that shares the pair's tail and drain voltage and sinks the same current, scaled up, from both inputs, so the net current into each input is a fraction of a picoampere at every corner on the nominal channel, and a few picoamperes under mismatch (design review, finding 19).
 
 ## Normal operation
 
@@ -45,6 +45,8 @@ The input-referred noise is the amplifier's input noise times (C1 + C2 + Cin)/C1
 While en is low every mirror is off, both pseudo-resistors and the xp reset gate are driven hard on, the leakcomp sinks are clamped off, and hold gates keep xn, xp and gr at vref. Both C2 are shorted, so each wake starts from the same state.
 
 When en rises the bias starts, the amplifier settles as a follower with xp held at vref, and xn follows through its own chain in reset (a few megohms) with the loop closed. xn has no reset gate of its own, since a low-resistance gate across C2 puts a pole at 1/(2 pi R C1) inside the loop's crossover. leakcomp's hold timer releases gr about 19 us after en (14 to 26 us over the corners), and its loop settles inside the pulse. At the end of the pulse, when the timer ramp passes vref, the drivers ramp rst down and then rstb up a few microseconds later, at currents copied from the trip pair, and release both pseudo-resistors and the reset gate. The charges that the release puts on xn and xp are alike and cancel at the output to within the difference of the two halves, and the xn half then settles with R C2 (1.6 ms at the 100 Hz tune).
+
+en must be low while vdd comes up and for at least 0.9 ms after vdd has reached its level, as the `startup` bench runs it. xn has no reset gate, and only the hold gates set it to vref while en is low. A channel powered up with en already high starts with xn far from vref, its chain in reset does not bring xn to vref before the pulse ends, and the channel fails the wake row.
 
 The residue that the specification holds is the output's largest departure from its steady enabled value from 1 ms after enable, with fL at 100 Hz. It is the release step that is left after 1 ms plus three sigma of the noise frozen on both inputs when the gates open.
 
@@ -68,7 +70,7 @@ The residue that the specification holds is the output's largest departure from 
 | out | output | about 0.05 V to vdd - 0.05 V | amplified signal around vref, drives 10 pF |
 | vref | input | vdd/2 | mid-supply reference, decoupled (100 pF on the benches) |
 | ibias | input | 1 uA | bias current, sunk by an NMOS diode to vss |
-| en | input | CMOS level | high enables; low powers the channel down and holds both inputs at vref |
+| en | input | CMOS level | high enables; low powers the channel down and holds both inputs at vref. Must be low while vdd comes up and for at least 0.9 ms after vdd has reached its level (see Wake) |
 | vtune_n | input | 0 to vdd | NMOS gate drive of the pseudo-resistors, R falls as it rises |
 | vtune_p | input | 0 to vdd | PMOS gate drive of the pseudo-resistors, R falls as it falls |
 | vdd, vss | supply | 1.08 to 1.32 V | |
@@ -89,12 +91,12 @@ The channel's figures come from the sign-off run of `.ci/run` on a clean clone o
 | midband gain at 1 kHz (dB) | 39.96 | 39.96 | 39.96 | `ac` | extracted core |
 | gain of a 1 kHz tone after a wake (dB) | 40.12 | 40.08 | 40.13 | `function` | extracted core |
 | upper -3 dB cutoff (kHz) | 13.07 | 12.94 | 12.80 | `ac` | extracted core |
-| lowest low cutoff that the pins reach (Hz) | 0.717 | 0.690 | 0.713 | `tune` | extracted core |
-| highest low cutoff that the pins reach (Hz) | 395.4 | 393.0 | 395.7 | `tune` | extracted core |
+| fL at the 0.7 Hz tune (Hz) | 0.717 | 0.690 | 0.713 | `tune` | extracted core |
+| fL at the 400 Hz tune (Hz) | 395.4 | 393.0 | 395.7 | `tune` | extracted core |
 | input noise, 10 Hz to 5 kHz, fL at 1 Hz (uVrms) | 4.69 | 4.31 | 5.66 | `noise` | extracted core |
 | wake residue, fL at 100 Hz (mV) | 3.17 | 5.16 | 3.53 | `wake` | extracted core |
 | wake residue over 30 mismatch samples at tt (mV) | 2.66 to 4.86 | | | `wake` | extracted core |
-| start-up residue after a supply ramp (mV) | 0.28 | 0.04 | 1.22 | `startup` | extracted core |
+| start-up residue after a supply ramp with en low (mV) | 0.28 | 0.04 | 1.22 | `startup` | extracted core |
 | THD at 0.80 Vpp and 1 kHz, fL at 1.00 Hz (%) | | 0.025 | | `thd` | extracted core |
 | PSRR at 1 kHz (dB) | 68.4 | 68.2 | 68.1 | `psrr` | extracted core |
 | supply current, bias current excluded (uA) | 11.14 | | | `supply` | extracted core |
@@ -113,6 +115,8 @@ Further figures of the same run and of the drawn blocks:
 | input capacitance that an electrode sees, at tt | C1 of 200.9 pF, with 1.54 pF of bottom plate to substrate on the pin | `cap_ratio` of `signoff/caparray.toml` | extracted caparray |
 | area of the drawn blocks | caparray 0.486 mm2, ota 0.146 mm2, pseudores 0.032 mm2 | `signoff/caparray.toml`, `ota.toml`, `pseudores.toml` | extracted layouts |
 | area of leakcomp, bias and wake | not drawn, no figure | | |
+
+The offset above is taken at the 100 Hz tune. At the 1 Hz tune the untrimmed offset is the net input current times about 80 GOhm, and under mismatch it reaches hundreds of millivolts (design review, finding 19), so in some samples at slow 0.8 Vpp no longer fits the output range.
 
 The MIM array sits between Metal5 and TopMetal1 and can cover other circuits. It exceeds the kit's recommended total MIM area per chip (rule MIM.gR), which is listed as open.
 
@@ -169,5 +173,5 @@ Every item still open is listed in `signoff/pending`, which CI prints. Those tha
 - the settled point at the 1 Hz tune drifts by 34 to 65 mV in 10 s (own row `op_drift`), so figures at that tune carry that uncertainty;
 - the tail headroom has no figure on the extracted amplifier (a `tool:` item);
 - the MIM area rule MIM.gR;
-- leakcomp, bias and wake are not drawn, and the net input current has no rows under mismatch yet;
+- leakcomp, bias and wake are not drawn, and the net input current under mismatch misses the plan's 1.5 pA (design review, finding 19) and has no rows yet;
 - the channel does not yet find its operating point in a user's plain deck.
