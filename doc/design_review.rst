@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the specification and the plan. A second review added four cases (R1 to R4), and the revised plan (C1 = 200 pF, eight sections, gate-current cancellation, figures at the enabled equilibrium) was read once more, which gave findings 10 to 14. The reset of xn was then changed (finding 3), and that change was reviewed in the same way by a reader who had only the specification, the plan and the change, which gave R5 to R8. A review of the drawn channel, with a clean-clone run and plain decks of the kind a user writes, gave findings 15 to 19. Each finding has a bench or run that covers it. The last column says what that bench shows now, in the clean-clone run named in the README unless a block run or a scratch run is named. Findings that are still open are rows of ``signoff/pending``.
+The plan was reviewed before design work by readers who had only the specification and the plan. A second review added four cases (R1 to R4), and the revised plan (C1 = 200 pF, eight sections, gate-current cancellation, figures at the enabled equilibrium) was read once more, which gave findings 10 to 14. The reset of xn was then changed (finding 3), and that change was reviewed in the same way by a reader who had only the specification, the plan and the change, which gave R5 to R8. A review of the drawn channel, with a clean-clone run and plain decks of the kind a user writes, gave findings 15 to 19, and a run at slow process with the supply at 1.32 V gave finding 20. Each finding has a bench or run that covers it. The last column says what that bench shows now, in the clean-clone run named in the README unless a block run or a scratch run is named. Findings that are still open are rows of ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +18,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - fatal
      - C1 = 200 pF and C2 = 2 pF, eight sections, net-current cancellation, pair 200/3 um with its drains below the gates.
      - ``leakage``, ``noise`` (group shares)
-     - The net currents into xn and xp are 0.29 and 0.10 pA at tt, -0.09 and 0.05 pA at slow and 0.27 and 0.19 pA at fast (met), and the cutoff floor falls from 2.9 to 8.0 Hz without cancellation to 0.005 to 0.27 Hz with it (``leakage``), except on xn at slow, where the bench reads 1.5 Hz because the reload at reltol 2e-3 leaves the xn chain's two end currents 4.5 pA apart, against -0.04 pA of inner current in the pseudores block. The lowest cutoff that the tune reaches at slow is 0.69 Hz (``tune``). A latched state of the cancellation loop in four mismatch samples is fixed by a limit on the sink gates (design notes). Noise, see finding 7.
+     - The net currents into xn and xp are 0.17 and 0.10 pA at tt, -0.09 and 0.05 pA at slow and 0.27 and 0.19 pA at fast (met). On xp at every corner and on xn at fast the cutoff floor falls from 4.4 to 7.8 Hz without cancellation to 0.003 to 0.03 Hz with it (``leakage``). On xn at tt and slow the bench reads 0.76 and 3.9 Hz, because the reload at reltol 1e-3 leaves the xn chain's two end currents 2.4 and 11.9 pA apart, against -0.08 and -0.04 pA of inner current in the pseudores block. The lowest cutoff that the tune reaches is 0.69 to 0.77 Hz (``tune``). A latched state of the cancellation loop in four mismatch samples is fixed by a limit on the sink gates (design notes). Noise, see finding 7.
    * - 2
      - Pseudo-resistor sections that share their gates act as one device and clamp the output near 0.25 V.
      - fatal
@@ -30,31 +30,31 @@ The plan was reviewed before design work by readers who had only the specificati
      - serious
      - xn resets through its own chain alone, driven hard (3.1 to 6.0 MOhm), so the loop crosses where the feedback factor is C2/(C1 + C2 + Cin); the xn gate pair is a dummy with its gates tied off. Own row ``pm_wake``.
      - ``stability``
-     - pm_wake 59.1, 68.7 and 52.4 deg at tt, slow and fast on the extracted blocks (``stability``, met). A gate from out to xn of 2 to 58 kOhm gave 10 to 40 deg, since the pole 1/(2 pi R_wake C1) fell inside the crossover.
+     - pm_wake 59.1, 68.7 and 52.5 deg at tt, slow and fast on the extracted blocks (``stability``, met). A gate from out to xn of 2 to 58 kOhm gave 10 to 40 deg, since the pole 1/(2 pi R_wake C1) fell inside the crossover.
    * - 4
      - At slow the sections alone give megohms of reset resistance, too slow for the pulse.
      - serious
      - A reset transmission gate from xp to vref. xn keeps its chain alone (finding 3), and the loop settles it.
      - ``pr_range`` (row ``reset_resistance``), ``wake`` (``xn_err_mv``)
-     - The xp gate is 5.9, 58 and 2.0 kOhm and the xn chain in reset 3.7, 6.0 and 3.1 MOhm at tt, slow and fast (extracted ``pr_range``). xn is within 0.54 and 0.04 mV of out before release at tt and slow; at fast the chains' own gate current leaves 4.0 mV on C2 (``wake``, ``xn_err_mv``).
+     - The xp gate is 5.9, 58 and 2.0 kOhm and the xn chain in reset 3.7, 6.0 and 3.1 MOhm at tt, slow and fast (extracted ``pr_range``). xn is within 0.39 and 0.02 mV of out before release at tt and slow; at fast the chains' own gate current leaves 3.3 mV on C2 (``wake``, ``xn_err_mv``).
    * - 5
      - The balanced network cancels the release step only at the moment of release, since xp settles about 100 times slower than xn.
      - serious
      - Each half budgeted alone, and the steady value taken from the settled operating point with en high.
      - ``wake``, ``pr_release`` (row ``release_charge_match``), ``model`` (residue with both time constants)
-     - The release charges of the two halves differ by 0.78 to 0.88 fC on the extracted block (0.4 mV on C2). Wake figures in the README. The model's residue, from the release charges, tau_n = C2/gn, tau_p = (C1 + C2 + Cin)/gp and the kT/C noise of both inputs, is 2.21, 2.04 and 2.50 mV at tt, slow and fast against 3.19, 5.21 and 3.83 mV in ``wake``; it leaves out the settling error on xn at release.
+     - The release charges of the two halves differ by 0.39 to 0.88 fC on the extracted block (at most 0.44 mV on C2). Wake figures in the README. The model's residue, from the release charges, tau_n = C2/gn, tau_p = (C1 + C2 + Cin)/gp and the kT/C noise of both inputs, is 2.08, 2.04 and 2.45 mV at tt, slow and fast against 2.64, 5.45 and 3.88 mV in ``wake``; it leaves out the settling error on xn at release.
    * - 6
      - With the tune at the on rail no band exists, so a tune bench that looks for fL there cannot run.
      - serious
      - Each end of the tune range is taken where the spare pseudo-resistor puts fL a margin beyond the limit (0.7 Hz and 400 Hz), and a cutoff counts only below a band that peaks within 1 dB of 40 dB.
      - ``tune``
-     - 0.677, 0.691 and 0.769 Hz at the 0.7 Hz tune and 395.2, 392.8 and 395.9 Hz at the 400 Hz tune at tt, slow and fast (met).
+     - 0.691, 0.722 and 0.765 Hz at the 0.7 Hz tune (at fast at vt = 0, where the spare stays above 0.7 Hz) and 395.2, 391.9 and 395.2 Hz at the 400 Hz tune at tt, slow and fast (met).
    * - 7
      - Flicker and the input capacitance do not fit the noise line at fast.
      - serious
      - Pair at 600 um2 a device, class-AB bias devices long and at half current, noise budgeted at fast with passives at bcs.
      - ``noise`` at every corner
-     - 4.69, 4.31 and 5.66 uVrms at tt, slow and fast with fL at 1.00, 0.98 and 1.02 Hz (met). The OTA and leakcomp alone give 5.88 uVrms at fast in a block run.
+     - 4.70, 4.31 and 5.66 uVrms at tt, slow and fast with fL at 0.96, 1.01 and 1.02 Hz (met). The OTA and leakcomp alone give 5.88 uVrms at fast in a block run.
    * - 8
      - The slow-corner headroom misses its own 50 mV margin.
      - minor
@@ -126,13 +126,13 @@ The plan was reviewed before design work by readers who had only the specificati
      - serious
      - None needed at the pulse lengths built (324 to 354 us), as long as the xn error at release stays small.
      - ``wake`` (``pulse_us``, ``xn_err_mv``)
-     - Pulse 343, 341 and 343 us at tt, slow and fast with xn within 0.36, 0.02 and 3.3 mV of out before release, and wake residue 3.17, 5.16 and 3.53 mV (met); at fast the error is the chains' own gate current, not settling. All 30 mismatch samples give 2.66 to 4.86 mV (met).
+     - Pulse 343, 341 and 343 us at tt, slow and fast with xn within 0.39, 0.02 and 3.3 mV of out before release, and wake residue 2.64, 5.45 and 3.88 mV (met); at fast the error is the chains' own gate current, not settling. All 30 mismatch samples give 2.66 to 5.75 mV (met).
    * - R6
      - While the xp gate is still on, it drains part of the chain's release charge on xp but not on xn, so the halves no longer cancel.
      - serious
      - Release the xp gate ahead of the chains if the match is lost.
      - ``pr_release`` (row ``release_charge_match``)
-     - The halves differ by -0.78, 0.88 and -0.86 fC at tt, slow and fast on the extracted block, because the xp gate turns off early in the edge while the chain gates fall slowly. No change was made.
+     - The halves differ by -0.39, 0.88 and -0.72 fC at tt, slow and fast on the extracted block, because the xp gate turns off early in the edge while the chain gates fall slowly. No change was made.
    * - R7
      - The xp gate's own release charge has no counterpart on xn.
      - minor
@@ -156,22 +156,28 @@ The plan was reviewed before design work by readers who had only the specificati
      - serious
      - Trips in which no node slews rail to rail in nanoseconds, for example a differential pair on the timer ramp that steers the drivers' currents.
      - ``wake`` with 5 us steps, every corner and all 30 samples
-     - Fixed. The wake timer and leakcomp's hold timer each trip by a pair on the ramp that steers copied currents into the drivers' Miller nodes, and no node of either block moves faster than 1.6 V/us after the enable edge (scratch runs, schematic). The wake bench takes steps of up to 10 us without marks and the settle's first transient 5 us steps, and every corner and all 30 samples finish, with residues of 3.17 to 5.16 mV at the corners and 2.66 to 4.86 mV on the samples. 30 samples at slow, outside CI, finish too, with 3.75 to 5.80 mV (design notes). rst and rstb now pass the rails by at most 12 and 14 mV, against 81 to 152 and 48 to 114 mV before, and rstb follows rst by 3.8 to 7.5 us (``make crossings``, wake schematic).
+     - Fixed. The wake timer and leakcomp's hold timer each trip by a pair on the ramp that steers copied currents into the drivers' Miller nodes, and no node of either block moves faster than 1.6 V/us after the enable edge (scratch runs, schematic). The wake bench takes steps of up to 10 us without marks and the settle's first transient 5 us steps, and every corner and all 30 samples finish, with residues of 2.64 to 5.45 mV at the corners and 2.66 to 5.75 mV on the samples. 30 samples at slow, outside CI, finish too, with 3.75 to 5.80 mV (design notes). rst and rstb now pass the rails by at most 12 and 14 mV, against 81 to 152 and 48 to 114 mV before, and rstb follows rst by 3.8 to 7.5 us (``make crossings``, wake schematic).
    * - 17
      - At the 1 Hz tune the reloaded point sits tens of millivolts from where a transient settles, so ``op_drift`` reads the reload's tolerance.
      - minor
      - Figures from ``op`` once finding 15 is fixed. Until then ``op_drift`` keeps its 1 mV and its pending reason says what it reads.
      - ``ac`` ``op_drift_mv`` at every corner
-     - Still open: ``op_drift`` reads 31.9, 21.7 and 24.3 mV at tt, slow and fast (pending), and 0.74 to 1.66 mV at the 100 Hz tune in ``wake``, ``psrr`` and ``stability``. At slow the reload fell back to ngspice's transient with out only 0.07 to 0.09 V off and the timers in their reset states, which the settle's check now catches by comparing every node (design notes).
+     - Still open: ``op_drift`` reads 27.1, 15.9 and 13.3 mV at tt, slow and fast (pending), and 0.54 to 1.67 mV at the 100 Hz tune in ``wake``, ``psrr`` and ``stability``. At slow the reload fell back to ngspice's transient with out only 0.07 to 0.09 V off and the timers in their reset states, which the settle's check now catches by comparing every node (design notes).
    * - 18
      - The tone analysis subtracts a line fitted to the tone itself. Over whole periods a sine's fitted slope is not zero, so a pure sine reads 5.3 % THD and the fundamental about 7 % low.
      - serious
      - One analysis script for the tone benches, ``benches/lib/tone``, fitting offset, slope and the first nine harmonics together, with a test deck of known signals.
      - ``tests/cases/tone.sp`` in ``make check``; ``thd`` at slow
-     - In a run of the deck it read under 1e-11 % on a pure sine, 1.000 % with 1 % of third harmonic, the amplitude of a sine on a ramp within 5 ppm, and gave no figure without a tone or with a missing signal; ``make check`` holds these bounds. ``thd`` at slow read 0.026 % at 0.80 Vpp with fL at 0.99 Hz from the same run (met) in 199 s, where the bench had passed its 15-minute time-out while its tone was on during the settle. In the clean-clone run named in the README it reads 0.025 % at 0.80 Vpp with fL at 1.00 Hz.
+     - In a run of the deck it read under 1e-11 % on a pure sine, 1.000 % with 1 % of third harmonic, the amplitude of a sine on a ramp within 5 ppm, and gave no figure without a tone or with a missing signal; ``make check`` holds these bounds. ``thd`` at slow read 0.026 % at 0.80 Vpp with fL at 0.99 Hz from the same run (met) in 199 s, where the bench had passed its 15-minute time-out while its tone was on during the settle. In the clean-clone run named in the README it reads 0.023 % at 0.80 Vpp with fL at 1.03 Hz.
    * - 19
      - Under mismatch the net current into xn spreads -1.6 to +2.0 pA at slow and -1.9 to +3.2 pA at fast, and flows through the feedback chain. out then sits up to 318 mV from xn at slow, where 0.8 Vpp leaves 0.14 V to each rail.
      - serious
      - Copy sinks matched to the pair's gate current within about 0.15 pA sigma, common-centroid with the sense sink, and leakcomp drawn.
      - ``leakage`` on 30 samples at slow and fast with own rows on every sample; THD at slow on the samples with the largest offset
      - Not built. With both inputs held at vref, the net current is -7.3 pA at ff, 1.08 V, 70 C (``make crossings``, leakcomp schematic with the extracted amplifier), so the block bench that this needs will also bind at the crossings.
+   * - 20
+     - At slow process, 1.32 V and 0 C the pins reach only 299.4 Hz, since both tune drives stand at their caps.
+     - serious
+     - Lift cap near 12 nA (xla 3 um).
+     - ``tune`` (own row ``tune_high_top``)
+     - 369.8 Hz (met).

@@ -2,7 +2,7 @@
 
 One recording channel of a duty-cycled in-vitro microelectrode array chip, on IHP SG13G2 `sg13_lv` devices, for one supply of 1.08 to 1.32 V and 0 to 70 C. It is a capacitively coupled amplifier with capacitive feedback (gain -100, 40 dB), built on both inputs: the recording electrode and the reference electrode each drive their own C1 of 200 pF, and each amplifier input has its own C2 of 2 pF and an eight-section subthreshold pseudo-resistor. A wake one-shot holds both pseudo-resistors hard on, and xp at vref through a reset gate, for about 345 us after enable (`make crossings`, wake schematic at tt, see the crossings note), then releases them to their tune values. xn has no reset gate of its own: a low-resistance gate from out to xn would put a pole at 1/(2 pi R C1) inside the amplifier's crossover, so xn resets through its own chain (a few megohms) with the loop closed, and the loop holds it at xp. Because both chains are alike, their release charge lands on both inputs and cancels at the output to the matching of the halves.
 
-The thin-oxide input pair leaks tens of pA of gate current into the teraohm input nodes. A quarter-width replica of one input device shares the pair's tail and drain voltage, a small amplifier holds its gate at vref by sinking its gate current through one NMOS unit, and matched four-unit sinks take the same current, scaled up, from both inputs (`leakcomp`). The net DC current into each input of the nominal channel is then about 1 pA or less instead of 10 to 30 pA (block runs of the OTA with leakcomp, schematic; 0.12 and 0.10 pA at tt, 0.31 and 0.05 pA at slow and 0.34 and 0.19 pA at fast into xn and xp in the channel's `leakage` bench of the clean-clone run named under Results).
+The thin-oxide input pair leaks tens of pA of gate current into the teraohm input nodes. A quarter-width replica of one input device shares the pair's tail and drain voltage, a small amplifier holds its gate at vref by sinking its gate current through one NMOS unit, and matched four-unit sinks take the same current, scaled up, from both inputs (`leakcomp`). The net DC current into each input of the nominal channel is then about 1 pA or less instead of 10 to 30 pA (block runs of the OTA with leakcomp, schematic; 0.17 and 0.10 pA at tt, -0.09 and 0.05 pA at slow and 0.27 and 0.19 pA at fast into xn and xp in the channel's `leakage` bench of the clean-clone run named under Results).
 
 The architecture is that of "Planar Microelectrode Array with CMOS Standard Process" (Materials and Method, Figs. 2, 3 and 5). The changes from it are listed under Changes below.
 
@@ -41,32 +41,33 @@ The benches drive the two tune pins together, vtune_n = vt and vtune_p = vdd - v
 
 ## Results
 
-The table is the specification table of `.ci/run` on a clean clone of commit 338e08a on 2026-12-26, with an empty HOME and no other runs on the machine. Its test step took 1670 s on 8 cores, of which the channel's spec check took 1359 s and its faults check 194 s. The last `.ci/run`, on a clean clone of commit 6a8f30a in the same way, gave the same table to the last digit and took 1828 s (spec check 1523 s, faults check 172 s), and one on commit 5e993c2 took 1583 s, so the time of a run varies by about 15 % and the last one passed 30 minutes. The channel configuration ended in SIGNOFF OPEN, with every failing row on the pending list, and both planted circuit faults were caught. The channel's rows simulate the extraction of ota, pseudores and caparray and the schematics of leakcomp, bias and wake; signoff calls such a figure "on the schematic" while any block is undrawn. After the run only documents, the reasons of the pending list, the datasheet plots and comments in the wake netlist changed.
+The table is the specification table of `.ci/run` on a clean clone of commit 6810c8a on 2026-12-26, with an empty HOME and no other runs on the machine. It exited 0 in 2265 s on 8 cores, of which the channel's spec check took 1875 s and its faults check 240 s. The channel configuration ended in SIGNOFF OPEN, with every failing row on the pending list, and both planted circuit faults were caught. The channel's rows simulate the extraction of ota, pseudores and caparray and the schematics of leakcomp, bias and wake; signoff calls such a figure "on the schematic" while any block is undrawn. After the run only documents, the reasons of the pending list and the datasheet plots changed.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 1 kHz tone gain in a transient from enable, whole channel on transistors, typical corner | at least 39, at most 41 | 40.117 | dB | tt | 40.117 | 40.117 | met on the schematic |
-| 1 kHz tone gain in a transient from enable, whole channel on transistors | at least 39, at most 41 | 40.132 | dB | fast | 40.082 | 40.132 | met on the schematic |
-| midband gain at 1 kHz, 10 pF load | at least 39, at most 41 | 39.956 | dB | slow | 39.956 | 39.959 | met on the schematic |
-| upper -3 dB cutoff, 10 pF load | at least 7500 | 12802 | Hz | fast | 12802 | 13069 | met on the schematic |
-| lowest low cutoff that the tune pins reach within the supply | at most 1 | 0.71675 | Hz | tt | 0.68978 | 0.71675 | met on the schematic |
-| highest low cutoff that the tune pins reach within the supply | at least 300 | 392.95 | Hz | slow | 392.95 | 395.72 | met on the schematic |
-| input-referred noise 10 Hz to 5 kHz, input AC-grounded, low cutoff at 1 Hz | at most 6 | 5.6575 | uVrms | fast | 4.3085 | 5.6575 | met on the schematic |
-| input-referred noise 10 Hz to 5 kHz, stretch | at most 4 | 5.6575 | uVrms | fast | 4.3085 | 5.6575 | missed on the schematic (stretch) |
-| largest output departure from the steady enabled value from 1 ms after enable, low cutoff at 100 Hz | at most 10 | 5.1637 | mV | slow | 3.1659 | 5.1637 | met on the schematic |
-| wake residue under mismatch, every sample | at most 10 | 4.8618 | mV | tt sample 18 | 2.6645 | 4.8618 | met on the schematic |
-| THD at 0.8 Vpp output and 1 kHz, low cutoff at 1 Hz | at most 1 | 0.024814 | % | slow | 0.024814 | 0.024814 | met on the schematic |
-| supply rejection at 1 kHz | at least 50 | 68.132 | dB | fast | 68.132 | 68.355 | met on the schematic |
-| supply current, enabled and settled, bench bias current excluded | at most 18 | 11.144 | uA | tt | 11.144 | 11.144 | met on the schematic |
-| phase margin of the channel's feedback loop, 10 pF load, enabled after wake | at least 60 | 99.35 | deg | fast | 99.35 | 102.13 | met on the schematic |
-| model's integrated input noise against the transistors, absolute difference | at most 1.5 | 0.1656 | dB | fast | 0.1537 | 0.1656 | met on the schematic |
-| phase margin of the feedback loop with the reset gates on, as during the wake pulse | at least 45 | 52.449 | deg | fast | 52.449 | 68.69 | met on the schematic |
-| pseudo-resistor current departure from its small-signal line over +-0.4 V at the 1 Hz tune | at most 7.5 | 3.3219 | pA | slow | 3.3219 | 3.3219 | met |
+| 1 kHz tone gain in a transient from enable, whole channel on transistors, typical corner | at least 39, at most 41 | 40.116 | dB | tt | 40.116 | 40.116 | met on the schematic |
+| 1 kHz tone gain in a transient from enable, whole channel on transistors | at least 39, at most 41 | 40.129 | dB | fast | 40.081 | 40.129 | met on the schematic |
+| midband gain at 1 kHz, 10 pF load | at least 39, at most 41 | 39.957 | dB | slow | 39.957 | 39.959 | met on the schematic |
+| upper -3 dB cutoff, 10 pF load | at least 7500 | 12795 | Hz | fast | 12795 | 13074 | met on the schematic |
+| lowest low cutoff that the tune pins reach within the supply | at most 1 | 0.76494 | Hz | fast | 0.69119 | 0.76494 | met on the schematic |
+| highest low cutoff that the tune pins reach within the supply | at least 300 | 391.9 | Hz | slow | 391.9 | 395.17 | met on the schematic |
+| input-referred noise 10 Hz to 5 kHz, input AC-grounded, low cutoff at 1 Hz | at most 6 | 5.6566 | uVrms | fast | 4.3084 | 5.6566 | met on the schematic |
+| input-referred noise 10 Hz to 5 kHz, stretch | at most 4 | 5.6566 | uVrms | fast | 4.3084 | 5.6566 | missed on the schematic (stretch) |
+| largest output departure from the steady enabled value from 1 ms after enable, low cutoff at 100 Hz | at most 10 | 5.4458 | mV | slow | 2.6418 | 5.4458 | met on the schematic |
+| wake residue under mismatch, every sample | at most 10 | 5.748 | mV | tt sample 16 | 2.664 | 5.748 | met on the schematic |
+| THD at 0.8 Vpp output and 1 kHz, low cutoff at 1 Hz | at most 1 | 0.022816 | % | slow | 0.022816 | 0.022816 | met on the schematic |
+| supply rejection at 1 kHz | at least 50 | 68.105 | dB | fast | 68.105 | 68.38 | met on the schematic |
+| supply current, enabled and settled, bench bias current excluded | at most 18 | 11.182 | uA | tt | 11.182 | 11.182 | met on the schematic |
+| phase margin of the channel's feedback loop, 10 pF load, enabled after wake | at least 60 | 99.349 | deg | fast | 99.349 | 102.12 | met on the schematic |
+| model's integrated input noise against the transistors, absolute difference | at most 1.5 | 0.167 | dB | fast | 0.1519 | 0.167 | met on the schematic |
+| phase margin of the feedback loop with the reset gates on, as during the wake pulse | at least 45 | 52.453 | deg | fast | 52.453 | 68.691 | met on the schematic |
+| highest low cutoff that the tune pins reach within the supply, slow process with the supply at its top | at least 300 | 369.81 | Hz | slow vdd=1.32 | 369.81 | 369.81 | met on the schematic |
+| pseudo-resistor current departure from its small-signal line over +-0.4 V at the 1 Hz tune | at most 7.5 | 3.3299 | pA | slow | 3.3299 | 3.3299 | met |
 | tail current source VDS - VDSAT with the input common mode at vref | at least 0.05 |  | V |  |  |  | not measured |
-| net DC current into the inverting input from the amplifier and the cancellation at the 1 Hz tune, against the plan's 1.5 pA budget | at least -1.5, at most 1.5 | 0.29117 | pA | tt | -0.092826 | 0.29117 | met on the schematic |
-| net DC current into the non-inverting input from the amplifier and the cancellation at the 1 Hz tune, against the plan's 1.5 pA budget | at least -1.5, at most 1.5 | 0.18794 | pA | fast | 0.045532 | 0.18794 | met on the schematic |
-| largest move of out, xn, xp and gr in 10 s from the AC bench's operating point, which must be the enabled equilibrium | at most 1 | 31.878 | mV | tt | 21.699 | 31.878 | missed on the schematic |
-| output departure from 1 ms after enable, after a supply ramp from zero and after 100 ms with enable low, low cutoff at 100 Hz | at most 10 | 1.2224 | mV | fast | 0.0447 | 1.2224 | met on the schematic |
+| net DC current into the inverting input from the amplifier and the cancellation at the 1 Hz tune, against the plan's 1.5 pA budget | at least -1.5, at most 1.5 | 0.26848 | pA | fast | -0.087354 | 0.26848 | met on the schematic |
+| net DC current into the non-inverting input from the amplifier and the cancellation at the 1 Hz tune, against the plan's 1.5 pA budget | at least -1.5, at most 1.5 | 0.18785 | pA | fast | 0.045277 | 0.18785 | met on the schematic |
+| largest move of out, xn, xp and gr in 10 s from the AC bench's operating point, which must be the enabled equilibrium | at most 1 | 27.085 | mV | tt | 13.337 | 27.085 | missed on the schematic |
+| output departure from 1 ms after enable, after a supply ramp from zero and after 100 ms with enable low, low cutoff at 100 Hz | at most 10 | 0.4644 | mV | fast | 0.1064 | 0.4644 | met on the schematic |
 | midband gain at 1 kHz from the operating point that ngspice finds from its own start in a plain deck, fL near 1 Hz | at least 39, at most 41 |  | dB |  |  |  | not measured |
 | upper -3 dB cutoff that the model predicts from the OTA block's open-loop gain and the feedback factor, 10 pF load | at least 7500 | 12533 | Hz | slow | 12533 | 12815 | met on the schematic |
 
@@ -76,25 +77,26 @@ A row has a value in this table only when every corner gave one. The figures tha
 |---|---|---|---|---|
 | function gain (dB) | 40.12 | 40.08 | 40.13 | `function` |
 | midband gain (dB) | 39.96 | 39.96 | 39.96 | `ac` |
-| upper cutoff (kHz) | 13.07 | 12.94 | 12.80 | `ac` |
-| fL at the 0.7 Hz tune (Hz) | 0.717 | 0.690 | 0.713 | `tune` |
-| fL at the 400 Hz tune (Hz) | 395.4 | 393.0 | 395.7 | `tune` |
-| input noise (uVrms), at fL | 4.69, at 1.00 Hz | 4.31, at 1.03 Hz | 5.66, at 0.99 Hz | `noise` |
-| wake residue (mV) | 3.17: departure 0.68, three sigma of 0.83 mV rms; pulse 343 us | 5.16: departure 3.12, three sigma of 0.68; pulse 341 us | 3.53: departure 0.56, three sigma of 0.99; pulse 343 us | `wake` |
-| THD at 0.80 Vpp (%), at fL | | 0.025, at 1.00 Hz | | `thd` |
+| upper cutoff (kHz) | 13.07 | 12.96 | 12.80 | `ac` |
+| fL at the 0.7 Hz tune (Hz) | 0.691 | 0.722 | 0.765, at vt = 0 | `tune` |
+| fL at the 400 Hz tune (Hz) | 395.2 | 391.9 | 395.2 | `tune` |
+| fL at vt = vdd, slow process at 1.32 V (Hz) | | 369.8 | | `tune` |
+| input noise (uVrms), at fL | 4.70, at 0.96 Hz | 4.31, at 1.01 Hz | 5.66, at 1.02 Hz | `noise` |
+| wake residue (mV) | 2.64: departure 0.15, three sigma of 0.83 mV rms; pulse 343 us | 5.45: departure 3.41, three sigma of 0.68; pulse 341 us | 3.88: departure 0.90, three sigma of 0.99; pulse 343 us | `wake` |
+| THD at 0.80 Vpp (%), at fL | | 0.023, at 1.03 Hz | | `thd` |
 | PSRR at 1 kHz (dB) | 68.4 | 68.2 | 68.1 | `psrr` |
-| supply current (uA) | 11.14 | | | `supply` |
+| supply current (uA) | 11.18 | | | `supply` |
 | phase margin, released (deg) | 101.0 | 102.1 | 99.3 | `stability` |
-| phase margin, reset state (deg) | 59.1 | 68.7 | 52.4 | `stability` |
-| net current into xn, xp (pA) | 0.29, 0.10 | -0.09, 0.05 | 0.27, 0.19 | `leakage` |
-| drift in 10 s from the settled point (mV) | 31.9 | 21.7 | 24.3 | `ac` |
-| start-up residue (mV) | 0.28 | 0.04 | 1.22 | `startup` |
-| model against channel: noise (uVrms) | 4.78 / 4.69 | 4.39 / 4.31 | 5.77 / 5.66 | `model` |
-| model against channel: fH (kHz) | 12.81 / 13.29 | 12.53 / 13.20 | 12.63 / 12.98 | `model` |
-| model against channel: fL at the 1 Hz tune (Hz) | 1.14 / 1.00 | 1.01 / 1.03 | 2.32 / 0.99 | `model` |
-| model's wake residue (mV) | 2.21 | 2.04 | 2.50 | `model` |
+| phase margin, reset state (deg) | 59.1 | 68.7 | 52.5 | `stability` |
+| net current into xn, xp (pA) | 0.17, 0.10 | -0.09, 0.05 | 0.27, 0.19 | `leakage` |
+| drift in 10 s from the settled point (mV) | 27.1 | 15.9 | 13.3 | `ac` |
+| start-up residue (mV) | 0.11 | 0.23 | 0.46 | `startup` |
+| model against channel: noise (uVrms) | 4.78 / 4.70 | 4.39 / 4.31 | 5.77 / 5.66 | `model` |
+| model against channel: fH (kHz) | 12.81 / 13.29 | 12.53 / 13.20 | 12.63 / 12.99 | `model` |
+| model against channel: fL at the 1 Hz tune (Hz) | 1.14 / 0.96 | 1.01 / 1.01 | 2.32 / 1.02 | `model` |
+| model's wake residue (mV) | 2.08 | 2.04 | 2.45 | `model` |
 
-All 30 mismatch samples of the wake bench gave a figure, 2.66 to 4.86 mV, with pulses of 323 to 367 us and rstb 3.0 to 8.3 us after rst.
+At fast the spare pseudo-resistor does not reach 0.7 Hz within the supply, so the search ends at vt = 0 and the tune bench takes the channel's fL there. All 30 mismatch samples of the wake bench gave a figure, 2.66 to 5.75 mV, with pulses of 323 to 367 us and rstb 3.0 to 8.2 us after rst.
 
 The blocks' own configurations (extracted layout) ran in the same CI run: `ota` and `pseudores` ended in SIGNOFF PASS, and `caparray` in SIGNOFF OPEN on the kit's recommended MIM area rule only.
 
@@ -102,11 +104,12 @@ The blocks' own configurations (extracted layout) ran in the same CI run: `ota` 
 |---|---|---|---|---|
 | OTA GBW as a follower, 10 pF (MHz) | 1.33 | 1.31 | 1.31 | `signoff/ota.toml` |
 | OTA follower phase margin (deg) | 69.7 | 64.5 | 68.4 | `signoff/ota.toml` |
-| pseudo-resistor departure, 1 Hz tune (pA) | | 3.33 | | `signoff/pseudores.toml` |
+| pseudo-resistor departure, 1 Hz tune (pA) | | 3.34 | | `signoff/pseudores.toml` |
 | inner-node current, xn chain (pA) | -0.08 | -0.04 | -0.54 | `signoff/pseudores.toml` |
+| xn chain at vt = vdd (MOhm) | 59.4 | 114.8 | 52.7 | `signoff/pseudores.toml` |
 | xp reset gate (kOhm) | 5.86 | 58.0 | 2.01 | `signoff/pseudores.toml` |
 | xn chain in reset (MOhm) | 3.75 | 5.96 | 3.11 | `signoff/pseudores.toml` |
-| release charge difference, xn minus xp (fC) | -0.78 | 0.88 | -0.88 | `signoff/pseudores.toml` |
+| release charge difference, xn minus xp (fC) | -0.39 | 0.88 | -0.72 | `signoff/pseudores.toml` |
 | C1/C2 ratio error (%) | 0.070 | 0.064 | 0.078 | `signoff/caparray.toml` |
 
 ## Area
@@ -145,9 +148,9 @@ The script runs 1.5 ms from ngspice's fallback point with 5 us steps (en low for
 
 | corner | own `op` | xn, xp, gr, out from vref (mV) | settle_gain_db (dB) | fL after the settle (Hz) | reload |
 |---|---|---|---|---|---|
-| tt | fell back | -341, -358, +2, -562 | 39.96 | 1.04 | reltol 1e-3 |
-| slow | fell back | -458, -156, +4, -105 | 39.96 | 1.00 | reltol 2e-3, after a miss at 1e-3 |
-| fast | fell back | -435, -443, -1, -503 | 39.96 | 0.99 | reltol 2e-3, after a miss at 1e-3 |
+| tt | fell back | -413, -429, +5, -542 | 39.96 | 1.00 | reltol 2e-3, after a miss at 1e-3 |
+| slow | fell back | -458, -156, +4, -104 | 39.96 | 1.03 | reltol 2e-3, after a miss at 1e-3 |
+| fast | fell back | -407, -415, 0, -549 | 39.96 | 0.99 | reltol 2e-3, after a miss at 1e-3 |
 
 The figures come from the `plain_op` runs of the clean-clone run named under Results (extracted ota, pseudores and caparray, schematics of leakcomp, bias and wake). The row `plain_op` takes its gain only from the direct `op`, so it stays pending.
 
@@ -216,8 +219,8 @@ The tone benches (`function`, `thd`) take amplitude and distortion from `benches
 This is the revised channel: C1 = 200 pF, eight-section pseudo-resistors, gate-current cancellation, and the amplifier, pseudo-resistors and capacitor array drawn, DRC-clean (but for MIM.gR) and LVS-matched, with every channel row simulating their extraction. The open rows and the parts not built yet are in `signoff/pending`, which CI prints.
 
 In the clean-clone run named under Results every specification row that has a bench is met at every corner where it is judged, and the wake row on all 30 mismatch samples, except the tail headroom, which has no figure (the headroom bench cannot read the extracted amplifier's devices, a `tool:` item). The stretch noise goal of 4 uVrms is missed (4.31 to 5.66 uVrms). The wake timer and leakcomp's hold timer trip by steering currents with a differential pair on their ramps, so no node slews rail to rail and every transient runs through each wake with steps of 5 us or more (10 us in the wake bench), at every corner and on all 30 samples. What is still open, each written up in the design notes:
-- At the 1 Hz tune the settled point drifts by 22 to 32 mV in 10 s (own row `op_drift`, limit 1 mV); at the 100 Hz tune by 0.74 to 1.66 mV (wake, psrr and stability benches).
-- `.ci/run` takes 1583 to 1828 s on 8 cores over the last three clean-clone runs, so it does not keep within 30 minutes with any margin. The wake bench is about half of the simulation time (30 samples and three corners at about 160 s each), and the headroom bench spends about 560 s of run time settling before it fails on the extracted amplifier's device names.
+- At the 1 Hz tune the settled point drifts by 13 to 27 mV in 10 s (own row `op_drift`, limit 1 mV); at the 100 Hz tune by 0.54 to 1.67 mV (wake, psrr and stability benches).
+- `.ci/run` took 2265 s on 8 cores in the clean-clone run named under Results, so it does not keep within 30 minutes. The runs of the channel's benches add up to about 13,400 s, and the wake bench is half of that (33 runs of 180 to 370 s). A wake run spends about 55 s in its 12 ms transient, 35 s in the settle's first transient, which repeats a wake, and 33 s settling the reset state for the sampled noise, and each settle's first transient opens with about 12 s of failed DC attempts (scratch run of the wake bench at tt). The headroom bench now stops before its settle, since the extracted amplifier has no devices by the names it reads. The faults check, whose runs changed only by the pseudo-resistor's wider lift device, took 240 s against 172 to 198 s in the three clean-clone runs before, so this run also met a slower machine.
 - Every bench starts from ngspice's transient fallback, as signoff notes: no state of the channel converges in DC from ngspice's own start, and a user's deck must settle the channel as described under Simulating the channel (own row `plain_op`, pending). The figures at the enabled equilibrium come from the settled transients and the reload, and count only with a valid band; the function bench's tone gain is taken 4 to 6 ms after an enable that follows 100 us of en low from the fallback point.
 - With both inputs held at vref, the cancellation leaves -7.3 pA in each input at ff, 1.08 V and 70 C (`make crossings`, see the crossings note), against the plan's 1.5 pA. In the channel the inputs settle where the current is small.
-- The model agrees with the channel's noise within 0.15 to 0.17 dB, but puts fL at fast at 2.3 Hz against the channel's 0.99 Hz, since its input-current deck with both inputs on ideal sources meets the cancellation miss above. The datasheet and the design notes give the details.
+- The model agrees with the channel's noise within 0.15 to 0.17 dB, but puts fL at fast at 2.3 Hz against the channel's 1.02 Hz, since its input-current deck with both inputs on ideal sources meets the cancellation miss above. The datasheet and the design notes give the details.

@@ -13,7 +13,7 @@ Note that ss_cold differs from CI's slow corner only in its passives, because sl
 
 ## Runs
 
-`make crossings` runs one configuration a block from `crossings/`, each with the corner table above and tt. Every figure below comes from one such run of the committed sources, at signoff's fixed seed and without mismatch. The last run took under 15 minutes on a machine shared with other runs. It ends with an error, because the leakcomp configuration fails (see Misses below).
+`make crossings` runs one configuration a block from `crossings/`, each with the corner table above and tt. Every figure below comes from one such run of the committed sources, at signoff's fixed seed and without mismatch. After the pseudo-resistors' lift cap was widened, the pseudo-resistor and wake configurations were run again in the same way, and their tables come from those runs. The lift reaches no other block. The last run took under 15 minutes on a machine shared with other runs. It ends with an error, because the leakcomp configuration fails (see Misses below).
 
 | configuration | bench | netlist | verdict |
 |---|---|---|---|
@@ -44,23 +44,25 @@ The passives move the margin more than the transistors do. The Miller capacitors
 
 ## Pseudo-resistors
 
-The benches bisect the tune to 80 GOhm (1 Hz on 2 pF) from out to xn, sweep either end over +-0.4 V, and read the ends of the tune range, the inner-node currents, the reset gates and the release charge at the 100 Hz tune. The upper end of the range is held against the architecture's pseudo-resistor range (Budgets), 265 MOhm for 300 Hz. All figures come from `make crossings`, `crossings/pseudores.toml`, extracted.
+The benches bisect the tune to 80 GOhm (1 Hz on 2 pF) from out to xn, sweep either end over +-0.4 V, and read the ends of the tune range, the inner-node currents, the reset gates and the release charge at the 100 Hz tune. The upper end of the range is held against the architecture's pseudo-resistor range (Budgets), 265 MOhm for 300 Hz. All figures come from a run of `crossings/pseudores.toml` as `make crossings` runs it, on commit 6810c8a with the 3 um lift cap (xla), extracted.
 
 | figure | tt | ss_cold | ff_hot_low | ss_passives_bcs | ff_passives_wcs | limit | met |
 |---|---|---|---|---|---|---|---|
-| departure at the 1 Hz tune (pA) | 5.02 | 3.33 | 38.3 | 3.33 | 15.4 | at most 7.5 at slow process, 1.08 V and 0 C | yes at ss, where the row binds, and over 7.5 at ff_hot_low and ff_passives_wcs |
-| vt at the 1 Hz tune (V) | 0.329 | 0.391 | 0.023 | 0.391 | 0.061 | inside 0 to vdd | yes |
-| R at vt = 0 (GOhm) | 1346 | 2808 | 105 | 2808 | 126 | at least 80 | yes |
-| R at vt = vdd (MOhm) | 69 | 136 | 43 | 136 | 60 | at most 265 (budget) | yes |
+| departure at the 1 Hz tune (pA) | 5.09 | 3.34 | 38.3 | 3.34 | 15.4 | at most 7.5 at slow process, 1.08 V and 0 C | yes at ss, where the row binds, and over 7.5 at ff_hot_low and ff_passives_wcs |
+| vt at the 1 Hz tune (V) | 0.329 | 0.391 | 0.023 | 0.391 | 0.060 | inside 0 to vdd | yes |
+| R at vt = 0 (GOhm) | 33142 | 2935 | 104 | 2935 | 126 | at least 80 | yes |
+| R at vt = vdd (MOhm) | 59 | 115 | 39 | 115 | 53 | at most 265 (budget) | yes |
 | inner-node current, xn chain (pA) | -0.08 | -0.04 | -0.78 | -0.04 | -0.54 | -1.5 to 1.5 | yes |
 | inner-node current, xp chain (pA) | -0.08 | -0.04 | -0.78 | -0.04 | -0.54 | -1.5 to 1.5 | yes |
 | xp reset gate (kOhm) | 5.86 | 58.0 | 4.49 | 58.0 | 2.01 | at most 100 at slow process, 1.08 V and 0 C | yes |
 | xn chain in reset (MOhm) | 3.75 | 5.96 | 3.96 | 5.96 | 3.11 | none | |
-| release charge difference, xn minus xp (fC) | -0.78 | 0.88 | 0.74 | 0.88 | -0.88 | -2 to 2 | yes |
+| release charge difference, xn minus xp (fC) | -0.39 | 0.88 | 0.80 | 0.88 | -0.72 | -2 to 2 | yes |
+
+No crossing puts slow process at the top of the supply, where the NMOS sections' body effect makes the top of the range lowest. The channel's own row `tune_high_top` holds it there (369.8 Hz at ss, 1.32 V and 0 C in the clean-clone run named in the README).
 
 The block contains no resistor or capacitor of the kit, and its extracted wiring capacitance is fixed, so its figures do not move with the passives. ss_passives_bcs equals ss_cold, and ff_passives_wcs equals CI's fast corner.
 
-Some operating points came from ngspice's transient fallback, which signoff notes. In `pr_iv` at ss these are two of the bisection's 24 points (vt = 0.27 and 0.34 V, both on the high-resistance side of the result), and the direction of the bisection at those steps is plain. In `pr_range` they are the point at vt = 0 at tt, ss_cold and ss_passives_bcs, and the same two bisection points at ss. The resistance at vt = 0 at those three corners is therefore less certain, but it lies 17 to 35 times above its limit. At ff, where the margin is small, every point converged in DC.
+Some operating points came from ngspice's transient fallback, which signoff notes. In `pr_iv` at ss these are two of the bisection's 24 points (vt = 0.27 and 0.34 V, both on the high-resistance side of the result), and the direction of the bisection at those steps is plain. In `pr_range` they are the point at vt = 0 at ss_cold and ss_passives_bcs, and the same two bisection points at ss. The resistance at vt = 0 at those two corners is therefore less certain, but it lies 37 times above its limit. At tt every point converged in DC, and the resistance at vt = 0 reads 33,142 GOhm, where an earlier run from the fallback read 1,346 GOhm. At ff, where the margin is small, every point converged in DC.
 
 ## Capacitor array
 
@@ -83,7 +85,7 @@ The deck drives en through 10 kOhm with a 1 us edge at 100 us, feeds 5 nA into i
 |---|---|---|---|---|---|---|---|
 | pulse (us) | 346.1 | 312.3 | 315.3 | 281.3 | 422.7 | 250 to 450 (budget) | yes |
 | release skew (us) | 5.83 | 7.52 | 4.90 | 6.75 | 3.82 | none | |
-| rst above vdd (mV) | 7.6 | 12.3 | 0.0 | 12.2 | 0.0 | none | |
+| rst above vdd (mV) | 7.6 | 12.2 | 0.0 | 12.2 | 0.0 | none | |
 | rstb below vss (mV) | 7.5 | 13.5 | 5.5 | 13.8 | 6.4 | none | |
 
 rst never went below vss and rstb never above vdd. rst was high and rstb low before the edge, and both ended at their rails, at every crossing. The timer capacitor sets the spread, so the two passive crossings give the shortest and the longest pulse. rstb follows rst by design, since with rstb up while rst was still high the pseudo-resistor sections pushed rstb past vdd (design notes, Bias and wake).
@@ -145,7 +147,7 @@ The OTA contains passives, so no crossing repeats a CI corner. Its GBW at the cr
 
 - **Net input current at ff.** With the inputs at vref, the net current into xn and xp is -7.35 and -7.38 pA at ff_hot_low and -4.94 and -5.10 pA at ff_passives_wcs, against the 1.5 pA budget. The sinks take more than the pair's gate current (51.6 against 44.3 pA at ff_hot_low). At ff and 70 C the gr amplifier holds gr 1.7 to 2.3 mV below vref, where it holds it within 0.1 mV at tt and ss, and its first-stage mirror runs with unequal drains (0.17 V against 0.28 to 0.32 V). The sinks copy a replica biased from gr while the pair sits at vref, and in the scratch runs above the net current moves by about 1.8 pA per mV of input level. The channel's leakage bench, where the inputs are free, was not run at ff_hot_low.
 - **Pseudo-resistor departure at ff.** The departure is 38.3 pA at ff_hot_low and 15.4 pA at ff_passives_wcs, against the 7.5 pA budget, which binds at slow process only because the THD row is specified there. Both crossings tune within 23 and 61 mV of the low rail, and over the five runs the departure grows as the tune nears that rail.
-- **Little tune range at ff and low supply.** At ff_hot_low the pseudo-resistor reaches only 105 GOhm with the tune pins at their rails, so the lowest cutoff on 2 pF is 0.76 Hz before any net input current lowers it further. The channel's tune bench was not run there.
+- **Little tune range at ff and low supply.** At ff_hot_low the pseudo-resistor reaches only 104 GOhm with the tune pins at their rails, so the lowest cutoff on 2 pF is 0.76 Hz before any net input current lowers it further. The channel's tune bench was not run there.
 - **Follower margin with passives at bcs.** The OTA's follower margin falls to 46.6 deg at ss_passives_bcs and 54.9 deg at ss_cold, against 64.5 deg at CI's slow corner. The bench has no limit, and the channel's stability bench was not run at the crossings.
 - **rst and rstb passed the rails at the trip.** Before the trip was redesigned, rst rose 81 to 152 mV above vdd and rstb fell 48 to 114 mV below vss at every crossing. With the current-steered trip the largest excursions are 12 and 14 mV, at ss_cold and ss_passives_bcs.
 - **Bias outputs leak with en low.** At ff and 70 C the disabled mirrors pass 4.5 nA on ibota, 0.45 nA on ibpr and iblc and 9 pA on ibwk, at both supplies. No row holds it. It is the open item of the design notes (Bias and wake).

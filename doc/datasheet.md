@@ -84,26 +84,27 @@ Every figure below is taken under these conditions unless its row says otherwise
 
 ## Results
 
-The channel's figures come from the sign-off run of `.ci/run` on a clean clone of commit 338e08a (the run that the README's Results name), where every channel row simulates the extracted ota, pseudores and caparray and the schematics of leakcomp, bias and wake. The model's figures come from the `model` bench of the same run. The specification's limits are in the README's table.
+The channel's figures come from the sign-off run of `.ci/run` on a clean clone of commit 6810c8a (the run that the README's Results name), where every channel row simulates the extracted ota, pseudores and caparray and the schematics of leakcomp, bias and wake. The model's figures come from the `model` bench of the same run. The specification's limits are in the README's table.
 
 | figure | tt | slow | fast | run | from |
 |---|---|---|---|---|---|
 | midband gain at 1 kHz (dB) | 39.96 | 39.96 | 39.96 | `ac` | extracted core |
 | gain of a 1 kHz tone after a wake (dB) | 40.12 | 40.08 | 40.13 | `function` | extracted core |
-| upper -3 dB cutoff (kHz) | 13.07 | 12.94 | 12.80 | `ac` | extracted core |
-| fL at the 0.7 Hz tune (Hz) | 0.717 | 0.690 | 0.713 | `tune` | extracted core |
-| fL at the 400 Hz tune (Hz) | 395.4 | 393.0 | 395.7 | `tune` | extracted core |
-| input noise, 10 Hz to 5 kHz, fL at 1 Hz (uVrms) | 4.69 | 4.31 | 5.66 | `noise` | extracted core |
-| wake residue, fL at 100 Hz (mV) | 3.17 | 5.16 | 3.53 | `wake` | extracted core |
-| wake residue over 30 mismatch samples at tt (mV) | 2.66 to 4.86 | | | `wake` | extracted core |
-| start-up residue after a supply ramp with en low (mV) | 0.28 | 0.04 | 1.22 | `startup` | extracted core |
-| THD at 0.80 Vpp and 1 kHz, fL at 1.00 Hz (%) | | 0.025 | | `thd` | extracted core |
+| upper -3 dB cutoff (kHz) | 13.07 | 12.96 | 12.80 | `ac` | extracted core |
+| fL at the 0.7 Hz tune (Hz) | 0.691 | 0.722 | 0.765, at vt = 0 | `tune` | extracted core |
+| fL at the 400 Hz tune (Hz) | 395.2 | 391.9 | 395.2 | `tune` | extracted core |
+| fL at vt = vdd, slow process at 1.32 V and 0 C (Hz) | | 369.8 | | `tune` | extracted core |
+| input noise, 10 Hz to 5 kHz, fL at 1 Hz (uVrms) | 4.70 | 4.31 | 5.66 | `noise` | extracted core |
+| wake residue, fL at 100 Hz (mV) | 2.64 | 5.45 | 3.88 | `wake` | extracted core |
+| wake residue over 30 mismatch samples at tt (mV) | 2.66 to 5.75 | | | `wake` | extracted core |
+| start-up residue after a supply ramp with en low (mV) | 0.11 | 0.23 | 0.46 | `startup` | extracted core |
+| THD at 0.80 Vpp and 1 kHz, fL at 1.03 Hz (%) | | 0.023 | | `thd` | extracted core |
 | PSRR at 1 kHz (dB) | 68.4 | 68.2 | 68.1 | `psrr` | extracted core |
-| supply current, bias current excluded (uA) | 11.14 | | | `supply` | extracted core |
+| supply current, bias current excluded (uA) | 11.18 | | | `supply` | extracted core |
 | phase margin, released (deg) | 101.0 | 102.1 | 99.3 | `stability` | extracted core |
-| phase margin, reset gates on (deg) | 59.1 | 68.7 | 52.4 | `stability` | extracted core |
-| net DC current into xn, xp (pA) | 0.29, 0.10 | -0.09, 0.05 | 0.27, 0.19 | `leakage` | extracted core |
-| drift in 10 s from the settled point, fL at 1 Hz (mV) | 31.9 | 21.7 | 24.3 | `ac` | extracted core, limit of the own row not met |
+| phase margin, reset gates on (deg) | 59.1 | 68.7 | 52.5 | `stability` | extracted core |
+| net DC current into xn, xp (pA) | 0.17, 0.10 | -0.09, 0.05 | 0.27, 0.19 | `leakage` | extracted core |
+| drift in 10 s from the settled point, fL at 1 Hz (mV) | 27.1 | 15.9 | 13.3 | `ac` | extracted core, limit of the own row not met |
 
 "Extracted core" means the extracted ota, pseudores and caparray with the schematics of leakcomp, bias and wake, which signoff reports as a figure on the schematic while any block is undrawn.
 
@@ -111,7 +112,7 @@ Further figures of the same run and of the drawn blocks:
 
 | figure | value | run | from |
 |---|---|---|---|
-| output offset at the 100 Hz tune, untrimmed, 30 mismatch samples at tt | -2.50 to +2.64 mV, mean -0.13 mV, sigma 1.30 mV | `wake`, read by `scripts/offsets.py` | extracted core |
+| output offset at the 100 Hz tune, untrimmed, 30 mismatch samples at tt | -2.49 to +3.87 mV, mean 0.05 mV, sigma 1.46 mV | `wake`, read by `scripts/offsets.py` | extracted core |
 | input capacitance that an electrode sees, at tt | C1 of 200.9 pF, with 1.54 pF of bottom plate to substrate on the pin | `cap_ratio` of `signoff/caparray.toml` | extracted caparray |
 | area of the drawn blocks | caparray 0.486 mm2, ota 0.146 mm2, pseudores 0.032 mm2 | `signoff/caparray.toml`, `ota.toml`, `pseudores.toml` | extracted layouts |
 | area of leakcomp, bias and wake | not drawn, no figure | | |
@@ -126,14 +127,14 @@ The model computes the channel from block decks run at the same corner (`model` 
 
 | figure | tt model / channel | slow model / channel | fast model / channel |
 |---|---|---|---|
-| input noise, 10 Hz to 5 kHz (uVrms) | 4.78 / 4.69 | 4.39 / 4.31 | 5.77 / 5.66 |
+| input noise, 10 Hz to 5 kHz (uVrms) | 4.78 / 4.70 | 4.39 / 4.31 | 5.77 / 5.66 |
 | difference (dB) | 0.15 | 0.16 | 0.17 |
 | gain at 1 kHz (dB) | 39.96 / 39.96 | 39.96 / 39.96 | 39.96 / 39.96 |
-| fL at the 1 Hz tune (Hz) | 1.14 / 1.00 | 1.01 / 1.03 | 2.32 / 0.99 |
-| fH (kHz) | 12.81 / 13.29 | 12.53 / 13.20 | 12.63 / 12.98 |
-| wake residue (mV), channel from `wake` | 2.21 / 3.17 | 2.04 / 5.16 | 2.50 / 3.53 |
+| fL at the 1 Hz tune (Hz) | 1.14 / 0.96 | 1.01 / 1.01 | 2.32 / 1.02 |
+| fH (kHz) | 12.81 / 13.29 | 12.53 / 13.20 | 12.63 / 12.99 |
+| wake residue (mV), channel from `wake` | 2.08 / 2.64 | 2.04 / 5.45 | 2.45 / 3.88 |
 
-The model's noise splits into the amplifier (4.44, 4.27 and 4.79 uVrms at tt, slow and fast), the shot noise of the input currents (1.74, 1.02 and 3.18 uVrms) and each pseudo-resistor chain (0.19, 0.16 and 0.32 uVrms). The noise-equivalent current of i(xp) - i(xn), which is what reaches the output, is 148, 61 and 405 pA. The model's fL at fast is twice the channel's because the block deck, with both inputs on ideal sources at vref, puts -4.9 and -5.0 pA into xn and xp, against 0.27 and 0.19 pA in the channel. Its residue is the release step left at 1 ms and the kT/C noise of both inputs' charges, and it leaves out the error that the settling of the OTA and of leakcomp leaves on xn at release, which the `wake` bench includes.
+The model's noise splits into the amplifier (4.44, 4.27 and 4.79 uVrms at tt, slow and fast), the shot noise of the input currents (1.74, 1.02 and 3.19 uVrms) and each pseudo-resistor chain (0.19, 0.16 and 0.32 uVrms). The noise-equivalent current of i(xp) - i(xn), which is what reaches the output, is 148, 61 and 405 pA. The model's fL at fast is more than twice the channel's because the block deck, with both inputs on ideal sources at vref, puts -4.9 and -5.0 pA into xn and xp, against 0.27 and 0.19 pA in the channel. Its residue is the release step left at 1 ms and the kT/C noise of both inputs' charges, and it leaves out the error that the settling of the OTA and of leakcomp leaves on xn at release, which the `wake` bench includes.
 
 ## Curves
 
@@ -162,15 +163,15 @@ The three layouts, each drawn by `scripts/layout_png.py` from `make gds`:
 ## Records
 
 The records that are too long for CI come from the model, with its parameters from one run of the model bench at tt, slow and fast, and are written by `make records` into `records/`, each naming its run:
-- linearity: THD against output amplitude from 0.1 to 1 Vpp at 1 kHz. The model gives 0.026 %, 0.027 % and 0.042 % at 0.8 Vpp at tt, slow and fast, and at slow it rises to 0.40 % at 1 Vpp, where the output stage reaches the rail. The channel's `thd` bench gives 0.026 % at slow.
+- linearity: THD against output amplitude from 0.1 to 1 Vpp at 1 kHz. The model gives 0.026 %, 0.027 % and 0.042 % at 0.8 Vpp at tt, slow and fast, and at slow it rises to 0.40 % at 1 Vpp, where the output stage reaches the rail. The channel's `thd` bench gives 0.023 % at slow.
 - spectra: the input-referred density from 0.1 Hz to 20 kHz at fL of 1, 10 and 100 Hz, beside the channel's own spectrum at 1 Hz.
-- tuning: fL against vt. fL = 1 Hz at vt = 0.331, 0.394 and 0.049 V and 300 Hz at 0.799, 0.774 and 0.913 V at tt, slow and fast.
+- tuning: fL against vt. fL = 1 Hz at vt = 0.331, 0.394 and 0.048 V and 300 Hz at 0.778, 0.764 and 0.895 V at tt, slow and fast.
 - duty: the residue over a hundred cycles of 10 ms awake and 90 ms asleep. It is the same in every cycle within 0.01 mV, because en low clears both inputs and both C2 each time.
 
 ## Open items
 
 Every item still open is listed in `signoff/pending`, which CI prints. Those that bear on this datasheet:
-- the settled point at the 1 Hz tune drifts by 34 to 65 mV in 10 s (own row `op_drift`), so figures at that tune carry that uncertainty;
+- the settled point at the 1 Hz tune drifts by 13 to 27 mV in 10 s (own row `op_drift`), so figures at that tune carry that uncertainty;
 - the tail headroom has no figure on the extracted amplifier (a `tool:` item);
 - the MIM area rule MIM.gR;
 - leakcomp, bias and wake are not drawn, and the net input current under mismatch misses the plan's 1.5 pA (design review, finding 19) and has no rows yet;

@@ -73,6 +73,7 @@ With cancellation the net current into xn and xp is -1.15/-0.85 pA at tt, -0.45/
 - **R at vt = 0 was only 58 GOhm at fast.** The long NMOS pull-downs leaked 1.2 nA. They are 0.13 um stacks now, with a 1 nA bleed on nc and a 16 um pass PMOS, for 126 GOhm (extracted).
 - **The reset-gate PMOS put 5 pA into xn at fast.** The reset gates are NMOS 1.5/0.13 and PMOS 0.45/0.13 um, and the hold PMOS sits in a well on vref. R_wake is 5.9, 58 and 2.0 kOhm at tt, slow and fast.
 - **The first layout left 3.6 fC between the release charges of the two halves**, because the xn track ran beside the swinging gn track. The tracks are ordered alike in every row with vss as a screen, for 0.8 to 1.1 fC.
+- **The top of the tune range fell to 299.4 Hz at slow process with the supply at 1.32 V.** At the top both drives of the sections stand at their current caps, and the NMOS sections' bulk stays at vss while their sources follow vref, so the same capped lift gives more resistance at the higher supply: from out to xn at vt = vdd, 136 MOhm at 1.08 V (`make crossings`, ss_cold) and 238 MOhm at 1.32 V (ss, 0 C, scratch run of the extracted block alone). At 27 and 70 C the same point gives 180 and 156 MOhm (schematic), so 0 C is the worst. CI's slow corner is at 1.08 V, no crossing puts slow process at 1.32 V, and `channel_fl`'s 20 points a decade read a cutoff near 300 Hz about 1 Hz high, so no bench showed it. The own row `tune_high_top` holds the tune bench's upper end at slow process and 1.32 V, read on 1000 points a decade, and gave 299.37 Hz before the fix. The lift sets the top: doubling its cap took R from 257 to 109 MOhm, and doubling the PMOS tune cap only to 248 MOhm (scratch runs of the spare at ss, 1.32 V, 0 C, schematic). xla is 3 um wide now, for a cap near 12 nA, and fL at vt = vdd is 369.8 Hz there (`signoff sim` of `tune` at slow with vdd = 1.32, extracted ota, pseudores and caparray, and the same in the clean-clone run named in the README; first attempt). The lift current at the 1 Hz tune is set by the tune devices, not by the cap.
 - **Open: the departure at fast is 15.4 pA (38.3 pA at ff, 1.08 V, 70 C)**, where the 1 Hz tune sits within 23 to 61 mV of its rail. No row holds it, since THD is specified at slow only (see the crossings note).
 
 ## Capacitor array
@@ -203,4 +204,6 @@ A further round changed the circuit once and the benches three times: the limit 
 
 The next round changed no circuit, only benches: the tone analysis of the thd and function benches, the thd bench's settle without its tone, and the wake bench's steps (above). In the clean-clone run of commit ef56bed (named in that release's README) THD at slow is met at 0.026 % and the wake row is met on all 30 mismatch samples (2.67 to 4.94 mV), so both left the pending list. `op_drift` at the 1 Hz tune is still missed (33.8 to 64.6 mV) and stays pending after its third attempt.
 
-The round after that changed two circuits and the benches' steps: both timers trip by current steering, and every transient runs through each wake with steps of 5 us or more. In the clean-clone run of commit 338e08a (named in the README) every row that was met stays met, the wake row reads 3.17 to 5.16 mV at the corners and 2.66 to 4.86 mV on the 30 samples, and `op_drift` reads 21.7 to 31.9 mV, still missed after its third attempt. `plain_op` had its third attempt in this round, recorded under Operating point and benches, and stays pending with the settle procedure's 39.96 dB at every corner.
+The round after that changed two circuits and the benches' steps: both timers trip by current steering, and every transient runs through each wake with steps of 5 us or more. In the clean-clone run of commit 338e08a every row that was met stays met, the wake row reads 3.17 to 5.16 mV at the corners and 2.66 to 4.86 mV on the 30 samples, and `op_drift` reads 21.7 to 31.9 mV, still missed after its third attempt. `plain_op` had its third attempt in this round, recorded under Operating point and benches, and stays pending with the settle procedure's 39.96 dB at every corner.
+
+The last round changed one device: the pseudo-resistors' lift cap (xla) went from 2.5 to 3 um for the new own row `tune_high_top` (Pseudo-resistors, above). In the clean-clone run of commit 6810c8a (named in the README) that row reads 369.8 Hz, every row that was met stays met, the wake row reads 2.64 to 5.45 mV at the corners and 2.66 to 5.75 mV on the 30 samples, the stretch noise row is unchanged at 5.66 uVrms, and `op_drift` reads 13.3 to 27.1 mV. At fast the spare no longer reaches 0.7 Hz within the supply, so the tune bench takes fL at vt = 0, 0.765 Hz.
