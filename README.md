@@ -41,7 +41,7 @@ The benches drive the two tune pins together, vtune_n = vt and vtune_p = vdd - v
 
 ## Results
 
-The table is the specification table of `.ci/run` on a clean clone of commit 6810c8a on 2026-12-26, with an empty HOME and no other runs on the machine. It exited 0 in 2265 s on 8 cores, of which the channel's spec check took 1875 s and its faults check 240 s. The channel configuration ended in SIGNOFF OPEN, with every failing row on the pending list, and both planted circuit faults were caught. The channel's rows simulate the extraction of ota, pseudores and caparray and the schematics of leakcomp, bias and wake; signoff calls such a figure "on the schematic" while any block is undrawn. After the run only documents, the reasons of the pending list and the datasheet plots changed.
+The table is the specification table of `.ci/run` on a clean clone of commit 6810c8a on 2026-12-26, with an empty HOME and no other runs on the machine. It exited 0 in 2265 s on 8 cores, of which the channel's spec check took 1875 s and its faults check 240 s. The channel configuration ended in SIGNOFF OPEN, with every failing row on the pending list, and both planted circuit faults were caught. The channel's rows simulate the extraction of ota, pseudores and caparray and the schematics of leakcomp, bias and wake; signoff calls such a figure "on the schematic" while any block is undrawn. After the run only documents, the reasons of the pending list, the datasheet plots and the tuning curve's time-out in `curves/channel.toml` (outside CI) changed.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
