@@ -42,15 +42,10 @@ benches/lib/channel_fl
 echo "vt_max_v = $vtune"
 
 * UPPER END ON A FINE SWEEP
-* Twenty points a decade read a cutoff near 300 Hz up to 1 Hz high by interpolation alone,
-* so this end is read again on 1000 points a decade against the same passband peak.
 set validmax = "$&band_valid"
-let edge = gpk - 3
-set edge = "$&edge"
-ac dec 1000 100 1k
-let g = db(v(out)/(v(in) - v(inref)))
-let flfine = -1
-meas ac flfine when g=$edge rise=1
+set fine_start = 100
+set fine_stop = 1k
+benches/lib/fine_fl
 
 * A cutoff counts only below a valid band.
 if $validmin eq 1
@@ -58,8 +53,8 @@ if $validmin eq 1
 else
   echo "tune: no valid band at the 0.7 Hz tune"
 end
-if $validmax eq 1 and flfine gt 0
-  echo "fl_max_hz = $&flfine"
+if $validmax eq 1 and fine_fl gt 0
+  echo "fl_max_hz = $&fine_fl"
 else
   echo "tune: no valid band at the 400 Hz tune"
 end

@@ -184,7 +184,7 @@ These tools and the kit are part of the machine image. `.ci/run` installs make, 
 |---|---|---|
 | function_typical, function | `function` | transient from en low through the wake, 1 kHz 1 mVpp tone from 2 ms, gain from the tone fits of input and output from 4 to 6 ms |
 | gain, upper_cutoff, op_drift | `ac` | AC at the settled equilibrium with fL at 1 Hz; then 10 s of transient from that point |
-| tune_low, tune_high, tune_high_top | `tune` | channel fL where the spare pseudo-resistor puts it at 0.7 Hz and at 400 Hz (or at vt = vdd, where 400 Hz lies beyond the supply), the upper end read again on 1000 points a decade; tune_high_top holds that end at slow process with the supply at 1.32 V |
+| tune_low, tune_high, tune_high_top | `tune` | channel fL where the spare pseudo-resistor puts it at 0.7 Hz and at 400 Hz (or at vt = vdd, where 400 Hz lies beyond the supply), the upper end read again on 1000 points a decade by `benches/lib/fine_fl`, which `make check` runs on a band of ideal elements with a known edge; tune_high_top holds that end at slow process with the supply at 1.32 V |
 | noise, noise_stretch | `noise` | `.noise` from 10 Hz to 5 kHz, inputs at vref, fL at 1 Hz; the share of each device group and each input's igs and igd |
 | wake, wake_mismatch | `wake` | 1 ms with en low, then two wakes with fL at 100 Hz against the settled enabled value, plus three sigma of the noise of the charges frozen at release; steps of up to 10 us throughout |
 | thd | `thd` | 1 kHz tone for 0.8 Vpp at the output from the settled equilibrium, last three of five periods |
@@ -220,7 +220,7 @@ This is the revised channel: C1 = 200 pF, eight-section pseudo-resistors, gate-c
 
 In the clean-clone run named under Results every specification row that has a bench is met at every corner where it is judged, and the wake row on all 30 mismatch samples, except the tail headroom, which has no figure (the headroom bench cannot read the extracted amplifier's devices, a `tool:` item). The stretch noise goal of 4 uVrms is missed (4.31 to 5.66 uVrms). The wake timer and leakcomp's hold timer trip by steering currents with a differential pair on their ramps, so no node slews rail to rail and every transient runs through each wake with steps of 5 us or more (10 us in the wake bench), at every corner and on all 30 samples. What is still open, each written up in the design notes:
 - At the 1 Hz tune the settled point drifts by 13 to 27 mV in 10 s (own row `op_drift`, limit 1 mV); at the 100 Hz tune by 0.54 to 1.67 mV (wake, psrr and stability benches).
-- `.ci/run` took 2265 s on 8 cores in the clean-clone run named under Results, so it does not keep within 30 minutes. The runs of the channel's benches add up to about 13,400 s, and the wake bench is half of that (33 runs of 180 to 370 s). A wake run spends about 55 s in its 12 ms transient, 35 s in the settle's first transient, which repeats a wake, and 33 s settling the reset state for the sampled noise, and each settle's first transient opens with about 12 s of failed DC attempts (scratch run of the wake bench at tt). The headroom bench now stops before its settle, since the extracted amplifier has no devices by the names it reads. The faults check, whose runs changed only by the pseudo-resistor's wider lift device, took 240 s against 172 to 198 s in the three clean-clone runs before, so this run also met a slower machine.
+- `.ci/run` took 2265 s on 8 cores in the clean-clone run named under Results, so it does not keep within 30 minutes. The runs of the channel's benches add up to about 13,400 s, and the wake bench is half of that (33 runs of 180 to 370 s). A wake run spends about 55 s in its 12 ms transient, 35 s in the settle's first transient, which repeats a wake, and 33 s settling the reset state for the sampled noise, and each settle's first transient opens with about 12 s of failed DC attempts (scratch run of the wake bench's deck from that run at tt, extracted ota, pseudores and caparray). The run times are read from the run folders of the same CI run. The headroom bench now stops before its settle, since the extracted amplifier has no devices by the names it reads. The faults check, whose runs changed only by the pseudo-resistor's wider lift device, took 240 s against 172 to 198 s in the three clean-clone runs before, so this run also met a slower machine.
 - Every bench starts from ngspice's transient fallback, as signoff notes: no state of the channel converges in DC from ngspice's own start, and a user's deck must settle the channel as described under Simulating the channel (own row `plain_op`, pending). The figures at the enabled equilibrium come from the settled transients and the reload, and count only with a valid band; the function bench's tone gain is taken 4 to 6 ms after an enable that follows 100 us of en low from the fallback point.
 - With both inputs held at vref, the cancellation leaves -7.3 pA in each input at ff, 1.08 V and 70 C (`make crossings`, see the crossings note), against the plan's 1.5 pA. In the channel the inputs settle where the current is small.
 - The model agrees with the channel's noise within 0.15 to 0.17 dB, but puts fL at fast at 2.3 Hz against the channel's 1.02 Hz, since its input-current deck with both inputs on ideal sources meets the cancellation miss above. The datasheet and the design notes give the details.

@@ -73,7 +73,7 @@ With cancellation the net current into xn and xp is -1.15/-0.85 pA at tt, -0.45/
 - **R at vt = 0 was only 58 GOhm at fast.** The long NMOS pull-downs leaked 1.2 nA. They are 0.13 um stacks now, with a 1 nA bleed on nc and a 16 um pass PMOS, for 126 GOhm (extracted).
 - **The reset-gate PMOS put 5 pA into xn at fast.** The reset gates are NMOS 1.5/0.13 and PMOS 0.45/0.13 um, and the hold PMOS sits in a well on vref. R_wake is 5.9, 58 and 2.0 kOhm at tt, slow and fast.
 - **The first layout left 3.6 fC between the release charges of the two halves**, because the xn track ran beside the swinging gn track. The tracks are ordered alike in every row with vss as a screen, for 0.8 to 1.1 fC.
-- **The top of the tune range fell to 299.4 Hz at slow process with the supply at 1.32 V.** At the top both drives of the sections stand at their current caps, and the NMOS sections' bulk stays at vss while their sources follow vref, so the same capped lift gives more resistance at the higher supply: from out to xn at vt = vdd, 136 MOhm at 1.08 V (`make crossings`, ss_cold) and 238 MOhm at 1.32 V (ss, 0 C, scratch run of the extracted block alone). At 27 and 70 C the same point gives 180 and 156 MOhm (schematic), so 0 C is the worst. CI's slow corner is at 1.08 V, no crossing puts slow process at 1.32 V, and `channel_fl`'s 20 points a decade read a cutoff near 300 Hz about 1 Hz high, so no bench showed it. The own row `tune_high_top` holds the tune bench's upper end at slow process and 1.32 V, read on 1000 points a decade, and gave 299.37 Hz before the fix. The lift sets the top: doubling its cap took R from 257 to 109 MOhm, and doubling the PMOS tune cap only to 248 MOhm (scratch runs of the spare at ss, 1.32 V, 0 C, schematic). xla is 3 um wide now, for a cap near 12 nA, and fL at vt = vdd is 369.8 Hz there (`signoff sim` of `tune` at slow with vdd = 1.32, extracted ota, pseudores and caparray, and the same in the clean-clone run named in the README; first attempt). The lift current at the 1 Hz tune is set by the tune devices, not by the cap.
+- **The top of the tune range fell to 299.4 Hz at slow process with the supply at 1.32 V.** At the top both drives of the sections stand at their current caps, and the NMOS sections' bulk stays at vss while their sources follow vref, so the same capped lift gives more resistance at the higher supply: from out to xn at vt = vdd, 136 MOhm at 1.08 V (`make crossings` before the change, ss_cold) and 238 MOhm at 1.32 V (ss, 0 C, scratch run of the extracted block alone). At 27 and 70 C the same point gives 180 and 156 MOhm (scratch runs, schematic), so 0 C is the worst. CI's slow corner is at 1.08 V, no crossing puts slow process at 1.32 V, and `channel_fl`'s 20 points a decade read a cutoff near 300 Hz about 1 Hz high, so no bench showed it. The own row `tune_high_top` holds the tune bench's upper end at slow process and 1.32 V, read on 1000 points a decade by `benches/lib/fine_fl` (tested in `make check` on a band of ideal elements, within 0.01 Hz of the known edge), and gave 299.37 Hz before the fix. The lift sets the top: doubling its cap took R from 257 to 109 MOhm, and doubling the PMOS tune cap only to 248 MOhm (scratch runs of the spare at ss, 1.32 V, 0 C, schematic). xla is 3 um wide now, for a cap near 12 nA, and fL at vt = vdd is 369.8 Hz there (`signoff sim` of `tune` at slow with vdd = 1.32, extracted ota, pseudores and caparray, and the same in the clean-clone run named in the README; first attempt). The lift current at the 1 Hz tune is set by the tune devices, not by the cap.
 - **Open: the departure at fast is 15.4 pA (38.3 pA at ff, 1.08 V, 70 C)**, where the 1 Hz tune sits within 23 to 61 mV of its rail. No row holds it, since THD is specified at slow only (see the crossings note).
 
 ## Capacitor array
@@ -146,7 +146,7 @@ Neither model can be changed inside the IP without weakening it. The pair and th
 
 **Open: at the 1 Hz tune the point drifts by tens of millivolts in 10 s.** In the leakage bench at tt the reloaded point moved out by -23 to +32 mV, while xn and xp moved together by -1.5 to +3 mV and gr held within 0.01 mV; the same transient with reltol = 1e-4 or 10 ms steps moved as much, and the reload at reltol = 1e-4 put out 6 mV from the reload at 1e-3 (scratch runs, extracted blocks). At this tune each input's DC level is its net current times about 80 GOhm, and the output's the sum of both, so 10 fA of net current is 0.8 mV on each input and 1.6 mV at out. A current tolerance of tens of femtoamperes in the solves then moves out by millivolts. Both inputs move together over seconds, as a source common to both, such as the shared sinks, would make them; this is not traced. With 5 s of settling instead of 1 s the ac bench at tt still drifted 22.7 mV (scratch run, extracted blocks). The op_drift row holds this point; at the 100 Hz tune the drift is 0.7 to 1.7 mV in the wake, psrr and stability benches (clean-clone run named in the README). After the settle change (en low first) the ac bench gives 22.5 and 38.9 mV at slow and fast and the noise bench 23.6 and 26.4 mV, while psrr and stability at the 100 Hz tune give 0.53 to 1.59 mV (scratch runs, extracted blocks). A 20 s second settling transient with 100 ms steps at the 1 Hz tune, to bring the nodesets nearer the equilibrium, had not finished after 20 minutes at slow in the tune and ac benches, and was stopped; so was the thd bench at slow with the 1 s settle, whose second transient crawled past signoff's 15-minute time-out. Whether the reloaded point is only tolerance-limited was tried in the ac bench at tt: a second solve from the first one's point (out 0.634 V, 39 mV from the settled transient) at reltol 1e-4, 3e-4 or 1e-5 landed on out at 0.07, 0.03 V or the fallback at the rail, each drifting by hundreds of millivolts (scratch runs, extracted blocks). A tighter solve is therefore no way to the equilibrium at this tune.
 
-**The noise and headroom benches voided every run on the extracted amplifier.** They read devices by their schematic names (`@n.xdut.xota.xpinn...`, and the per-device noise vectors for the group shares), and the extraction keeps none of them. The noise bench now prints only the total, and the group shares come from the amplifier's block run in an ideal C1/C2 network (schematic): at fast pair flicker 3.45, gate shot 3.54, class-AB bias 1.16, mirror load 1.87, pair thermal 1.77 and leakcomp 0.79 uVrms, 5.88 in all; at tt 3.32, 1.58, 1.04, 1.71, 1.55 and 1.16, 4.74 in all. The headroom bench is listed with a `tool:` reason, and the start-up bench prints the replica's gate against the inputs at release in place of the tail share.
+**The noise and headroom benches voided every run on the extracted amplifier.** They read devices by their schematic names (`@n.xdut.xota.xpinn...`, and the per-device noise vectors for the group shares), and the extraction keeps none of them. The noise bench now prints only the total, and the group shares come from the amplifier's block run in an ideal C1/C2 network (schematic): at fast pair flicker 3.45, gate shot 3.54, class-AB bias 1.16, mirror load 1.87, pair thermal 1.77 and leakcomp 0.79 uVrms, 5.88 in all; at tt 3.32, 1.58, 1.04, 1.71, 1.55 and 1.16, 4.74 in all. The headroom bench is listed with a `tool:` reason, and the start-up bench prints the replica's gate against the inputs at release in place of the tail share. The headroom bench still settled for about 560 s at each corner before it reached its first probe and stopped. It now looks the devices up by name before the settle, and on the extracted amplifier it stops in 3 to 4 s a corner (clean-clone run named in the README), while on the schematic it runs through (`signoff sim` of `headroom` at tt with `--schematic`, 76 s, tail margin 0.194 V).
 
 **Two shared measurements could print a figure from a failed step.** `op_drift` started its maximum from zero, so a transient that stopped still printed 0 mV, and `channel_fl` preset fL to zero, which could have passed for a low cutoff if the measure failed below a valid band. `op_drift` now starts from the first node's move, so a stopped transient gives an error and no figure, and a band counts only with a measured fL above zero. The ac bench no longer presets its gain.
 
@@ -172,6 +172,10 @@ Neither model can be changed inside the IP without weakening it. The pair and th
 **The tone analysis read percent-level distortion on a clean tone.** The thd and function benches subtracted a straight line fitted to the tone itself and then projected onto the harmonics. Over whole periods a sine's own fitted slope is not zero, so the subtracted line was a sawtooth with harmonics of several percent, and the fundamental came out about 7 % low. On the settled channel at slow it read 13.1 % at an apparent 0.68 Vpp, where the output swung 0.136 to 0.936 V. Both benches now call one script, `benches/lib/tone`, which fits offset, slope and the first nine harmonics together by least squares over whole periods. It reads 0.026 % at 0.80 Vpp on the same waveform, as an independent fit of the saved waveform did (scratch runs, extracted blocks). A deck of ideal sources (`tests/cases/tone.sp`, run by `make check`) holds it to a pure sine, 1 % of third harmonic, a sine on a ramp, no tone and a missing signal. The function gain at tt moved from 40.1148 to 40.1166 dB.
 
 **The wake bench took two thirds of the simulation time of a CI run.** Its 33 runs (three corners and 30 samples) each spent most of their time in the 12 ms two-wake transient, held to 2 us steps everywhere because 5 us steps across the timer's trip had stopped with NaN solutions. Breakpoints every 2 us over the whole 0.75 ms after each enable cost more than they saved, since ngspice shortens the step after every breakpoint (6025 against 7919 timepoints, 77 against 83 s at tt); the same marks in the settle's first transient were tried once and dropped for that reason. Breakpoints every 2 us from 280 to 424 us after each rising edge of en, around the trip (pulse 322 to 360 us over the corners and samples), with steps of up to 20 us elsewhere, take 3266 timepoints and 60 s; most of them now lie in the first 250 us after each edge of en, where the step control itself asks for them (scratch runs of the transient at tt, extracted blocks). In a run of the bench over its three corners and 30 samples every run finished, samples 16 and 29 included, which had stopped at a trip with 2 us steps throughout; the trip itself is unchanged, so its NaN stops are not explained (`signoff sim` of the wake bench, extracted blocks). With the current-steered trip the marks are gone, and the transient takes steps of up to 10 us: 3052 timepoints in 47 s at tt, where steps of up to 20 us took 2500 timepoints but 50 s (scratch runs of the transient at tt, extracted blocks). A wake run takes about 150 s in a CI run, and the wake bench is still about half of its simulation time (5066 of 10280 s of run time in the CI run of the first commit with both trips).
+
+**Open: `.ci/run` took 2265 s on 8 cores, over its 30 minutes.** The runs of the channel's benches add up to about 13,400 s, and the wake bench is half of that; the longest own-row runs (the tune bench at slow and 1.32 V, 441 s, and `startup` at slow, 416 s) start last (run folders of that run). In a wake run at tt about 55 s go to the two-wake transient, 35 s to the settle's first transient, which repeats a wake, and 33 s to the reset-state settle for the sampled noise (clean-clone run named in the README and a scratch run of its wake deck at tt, extracted blocks). The faults check took 240 s against 172 to 198 s in the runs before, with the same benches, so this machine was also slower. Two cuts that leave every figure's definition alone are still to try: the wake bench's steady-value settle starting from the end of its own wake transient, and the own rows with the longest benches listed first.
+
+**The tuning curve at slow passed its 25-minute time-out.** Its deck sweeps the spare over 121 tunes, 41 of which fall back to ngspice's transient at slow, and settles the channel four times, each settle taking several minutes at slow. Twice it ended with three of four settles done. The curve's configuration allows it 45 minutes now, and the deck took 27.7 minutes alone on the machine (`make curves`, curves note).
 
 **A current-steered hold trip in leakcomp moved the wake timer's NaN stops.** A PMOS pair on the hold timer's ramp that steers fixed currents onto holdb and hold, instead of two minimum inverters, ran the model's input-current deck through at every corner with first steps of 1 to 20 us, and kept the leakage, wake and start-up rows (block and channel runs of `signoff sim`). In the channel's CI run with it, the first settling transient of `tune` at fast and of wake sample 14 stopped with a NaN solution at about 0.82 ms, where the wake timer trips, although both had run through before. The new devices change the mismatch draws and the solver's path, and the wake timer's trip is the NaN source that is left. The trip was left out of the channel until the wake timer's trip is redesigned too, and the model's input-current deck keeps its 1 us first steps. With the wake trip current-steered too, both trips are in the channel, and in the clean-clone run of commit 338e08a `tune` at fast and every wake sample ran through.
 
