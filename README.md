@@ -41,7 +41,7 @@ The benches drive the two tune pins together, vtune_n = vt and vtune_p = vdd - v
 
 ## Results
 
-The table is the specification table of `.ci/run` on a clean clone of commit 6810c8a on 2026-12-26, with an empty HOME and no other runs on the machine. It exited 0 in 2265 s on 8 cores, of which the channel's spec check took 1875 s and its faults check 240 s. The channel configuration ended in SIGNOFF OPEN, with every failing row on the pending list, and both planted circuit faults were caught. The channel's rows simulate the extraction of ota, pseudores and caparray and the schematics of leakcomp, bias and wake; signoff calls such a figure "on the schematic" while any block is undrawn. After the run only documents, the reasons of the pending list, the datasheet plots and the tuning curve's time-out in `curves/channel.toml` (outside CI) changed.
+The table is the specification table of `.ci/run` on a clean clone of commit 6810c8a on 2026-12-26, with an empty HOME and no other runs on the machine. It exited 0 in 2265 s on 8 cores, of which the channel's spec check took 1875 s and its faults check 240 s. A second `.ci/run` on a clean clone of commit 15390e0, in the same way, in which the tune bench reads its fine cutoff through `benches/lib/fine_fl`, gave the same tables to the last digit and exited 0 in 3229 s (spec check 2625 s, faults check 377 s). Each of its runs took about 45 % longer than in the first (the wake bench at tt 277 s against 182 s), so the machine's speed varied that much between the two. The channel configuration ended in SIGNOFF OPEN, with every failing row on the pending list, and both planted circuit faults were caught. The channel's rows simulate the extraction of ota, pseudores and caparray and the schematics of leakcomp, bias and wake; signoff calls such a figure "on the schematic" while any block is undrawn. After the second run only documents changed.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -220,7 +220,7 @@ This is the revised channel: C1 = 200 pF, eight-section pseudo-resistors, gate-c
 
 In the clean-clone run named under Results every specification row that has a bench is met at every corner where it is judged, and the wake row on all 30 mismatch samples, except the tail headroom, which has no figure (the headroom bench cannot read the extracted amplifier's devices, a `tool:` item). The stretch noise goal of 4 uVrms is missed (4.31 to 5.66 uVrms). The wake timer and leakcomp's hold timer trip by steering currents with a differential pair on their ramps, so no node slews rail to rail and every transient runs through each wake with steps of 5 us or more (10 us in the wake bench), at every corner and on all 30 samples. What is still open, each written up in the design notes:
 - At the 1 Hz tune the settled point drifts by 13 to 27 mV in 10 s (own row `op_drift`, limit 1 mV); at the 100 Hz tune by 0.54 to 1.67 mV (wake, psrr and stability benches).
-- `.ci/run` took 2265 s on 8 cores in the clean-clone run named under Results, so it does not keep within 30 minutes. The runs of the channel's benches add up to about 13,400 s, and the wake bench is half of that (33 runs of 180 to 370 s). A wake run spends about 55 s in its 12 ms transient, 35 s in the settle's first transient, which repeats a wake, and 33 s settling the reset state for the sampled noise, and each settle's first transient opens with about 12 s of failed DC attempts (scratch run of the wake bench's deck from that run at tt, extracted ota, pseudores and caparray). The run times are read from the run folders of the same CI run. The headroom bench now stops before its settle, since the extracted amplifier has no devices by the names it reads. The faults check, whose runs changed only by the pseudo-resistor's wider lift device, took 240 s against 172 to 198 s in the three clean-clone runs before, so this run also met a slower machine.
+- `.ci/run` took 2265 s and then 3229 s on 8 cores in the two clean-clone runs named under Results, so it does not keep within 30 minutes (`ci_time` in the pending list). The runs of the channel's benches add up to about 13,400 s, and the wake bench is half of that (33 runs of 180 to 370 s). A wake run spends about 55 s in its 12 ms transient, 35 s in the settle's first transient, which repeats a wake, and 33 s settling the reset state for the sampled noise, and each settle's first transient opens with about 12 s of failed DC attempts (scratch run of the wake bench's deck from that run at tt, extracted ota, pseudores and caparray). The run times are read from the run folders of the same CI run. The headroom bench now stops before its settle, since the extracted amplifier has no devices by the names it reads. The faults check, whose runs changed only by the pseudo-resistor's wider lift device, took 240 s against 172 to 198 s in the three clean-clone runs before, so this run also met a slower machine.
 - Every bench starts from ngspice's transient fallback, as signoff notes: no state of the channel converges in DC from ngspice's own start, and a user's deck must settle the channel as described under Simulating the channel (own row `plain_op`, pending). The figures at the enabled equilibrium come from the settled transients and the reload, and count only with a valid band; the function bench's tone gain is taken 4 to 6 ms after an enable that follows 100 us of en low from the fallback point.
 - With both inputs held at vref, the cancellation leaves -7.3 pA in each input at ff, 1.08 V and 70 C (`make crossings`, see the crossings note), against the plan's 1.5 pA. In the channel the inputs settle where the current is small.
 - The model agrees with the channel's noise within 0.15 to 0.17 dB, but puts fL at fast at 2.3 Hz against the channel's 1.02 Hz, since its input-current deck with both inputs on ideal sources meets the cancellation miss above. The datasheet and the design notes give the details.

@@ -84,7 +84,7 @@ Every figure below is taken under these conditions unless its row says otherwise
 
 ## Results
 
-The channel's figures come from the sign-off run of `.ci/run` on a clean clone of commit 6810c8a (the run that the README's Results name), where every channel row simulates the extracted ota, pseudores and caparray and the schematics of leakcomp, bias and wake. The model's figures come from the `model` bench of the same run. The specification's limits are in the README's table.
+The channel's figures come from the sign-off run of `.ci/run` on a clean clone of commit 6810c8a (the first of the two runs that the README's Results name, which gave the same figures), where every channel row simulates the extracted ota, pseudores and caparray and the schematics of leakcomp, bias and wake. The model's figures come from the `model` bench of the same run. The specification's limits are in the README's table.
 
 | figure | tt | slow | fast | run | from |
 |---|---|---|---|---|---|

@@ -173,7 +173,7 @@ Neither model can be changed inside the IP without weakening it. The pair and th
 
 **The wake bench took two thirds of the simulation time of a CI run.** Its 33 runs (three corners and 30 samples) each spent most of their time in the 12 ms two-wake transient, held to 2 us steps everywhere because 5 us steps across the timer's trip had stopped with NaN solutions. Breakpoints every 2 us over the whole 0.75 ms after each enable cost more than they saved, since ngspice shortens the step after every breakpoint (6025 against 7919 timepoints, 77 against 83 s at tt); the same marks in the settle's first transient were tried once and dropped for that reason. Breakpoints every 2 us from 280 to 424 us after each rising edge of en, around the trip (pulse 322 to 360 us over the corners and samples), with steps of up to 20 us elsewhere, take 3266 timepoints and 60 s; most of them now lie in the first 250 us after each edge of en, where the step control itself asks for them (scratch runs of the transient at tt, extracted blocks). In a run of the bench over its three corners and 30 samples every run finished, samples 16 and 29 included, which had stopped at a trip with 2 us steps throughout; the trip itself is unchanged, so its NaN stops are not explained (`signoff sim` of the wake bench, extracted blocks). With the current-steered trip the marks are gone, and the transient takes steps of up to 10 us: 3052 timepoints in 47 s at tt, where steps of up to 20 us took 2500 timepoints but 50 s (scratch runs of the transient at tt, extracted blocks). A wake run takes about 150 s in a CI run, and the wake bench is still about half of its simulation time (5066 of 10280 s of run time in the CI run of the first commit with both trips).
 
-**Open: `.ci/run` took 2265 s on 8 cores, over its 30 minutes.** The runs of the channel's benches add up to about 13,400 s, and the wake bench is half of that; the longest own-row runs (the tune bench at slow and 1.32 V, 441 s, and `startup` at slow, 416 s) start last (run folders of that run). In a wake run at tt about 55 s go to the two-wake transient, 35 s to the settle's first transient, which repeats a wake, and 33 s to the reset-state settle for the sampled noise (clean-clone run named in the README and a scratch run of its wake deck at tt, extracted blocks). The faults check took 240 s against 172 to 198 s in the runs before, with the same benches, so this machine was also slower. Two cuts that leave every figure's definition alone are still to try: the wake bench's steady-value settle starting from the end of its own wake transient, and the own rows with the longest benches listed first.
+**Open: `.ci/run` took 2265 s on 8 cores, over its 30 minutes, and 3229 s in a second clean-clone run with the same figures.** The runs of the channel's benches add up to about 13,400 s, and the wake bench is half of that; the longest own-row runs (the tune bench at slow and 1.32 V, 441 s, and `startup` at slow, 416 s) start last (run folders of that run). In a wake run at tt about 55 s go to the two-wake transient, 35 s to the settle's first transient, which repeats a wake, and 33 s to the reset-state settle for the sampled noise (clean-clone run named in the README and a scratch run of its wake deck at tt, extracted blocks). The faults check took 240 s against 172 to 198 s in the runs before, with the same benches, and in the second run every run took about 45 % longer again, so the machine's speed varies widely. Two cuts that leave every figure's definition alone are still to try: the wake bench's steady-value settle starting from the end of its own wake transient, and the own rows with the longest benches listed first.
 
 **The tuning curve at slow passed its 25-minute time-out.** Its deck sweeps the spare over 121 tunes, 41 of which fall back to ngspice's transient at slow, and settles the channel four times, each settle taking several minutes at slow. Twice it ended with three of four settles done. The curve's configuration allows it 45 minutes now, and the deck took 27.7 minutes alone on the machine (`make curves`, curves note).
 
